@@ -28,7 +28,7 @@ rser3 low ser3 1k
 cph1 ph1 0 10f
 cph2 ph2 0 10f
 
-xpump vin vbuf clk en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
+xpump vin vbuf vbuf clk en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
 
 .save v(vin) i(vcell)
 .csparam voc = {voc}
@@ -46,6 +46,10 @@ let efficiency_pct = 100*vdd*iout_avg/pin_avg
 let iout_ua = 1e6*iout_avg
 echo "efficiency_pct = $&efficiency_pct"
 echo "iout_ua = $&iout_ua"
+
+* TEG pin excursion over the averaged cycles
+meas tran vin_min_v min v(vin)
+meas tran vin_max_v max v(vin)
 .endc
 
 .end

@@ -43,7 +43,7 @@ vtester tester 0 0.9
 rtester tester ipad 1k
 
 * blocks under test, sensor and bias on a measured branch of the buffer
-xpump vin rep clock en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
+xpump vin rep vbuf clock en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
 vaux vbuf aux 0
 xbias vbn vbp aux 0 bias
 xsensor rep ph1 ph2 sns rst tst vint ipad vbn vbp aux 0 sensor
@@ -57,7 +57,7 @@ ridle_cell idle_cell idle_buf 10
 vidle_vin idle_vin 0 pwl(0 {vdd/2} {segment+period/4} {vdd/2} {segment+period/4+10n} {vdd/3}
 + {2*segment+period/4} {vdd/3} {2*segment+period/4+10n} {vdd/4} {3*segment+period/4} {vdd/4}
 + {3*segment+period/4+10n} {vdd/5})
-xidle idle_vin idle_buf clock en ov stop ser1 ser2 ser3 sns idle_ph1 idle_ph2 idle_buf 0 pump_core
+xidle idle_vin idle_buf idle_buf clock en ov stop ser1 ser2 ser3 sns idle_ph1 idle_ph2 idle_buf 0 pump_core
 
 .save i(vcell) i(vaux) i(vidle_cell) i(vtester)
 .tran 1u {4*segment}

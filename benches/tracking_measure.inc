@@ -25,6 +25,10 @@ echo "m_settled = $&m_settled"
 let stop_flag = stop_level gt 0.7
 echo "stopped = $&stop_flag"
 
+* TEG pin excursion from the first trial to the end of the hold
+meas tran vin_min_v min v(vin) from=$&t_trial to=$&t_test
+meas tran vin_max_v max v(vin) from=$&t_trial to=$&t_test
+
 * average the power into the cell over whole clock cycles
 let window = 24*period
 meas tran i_hold avg i(vcell) from=$&t_hold to=$&t_test

@@ -2,7 +2,7 @@
 .include mppt.spice
 
 .subckt foyerpump VIN VBUF VSS VREF CLK TEST TSENSE MSEL1 MSEL0 IPAD
-xpump VIN REP CLK EN OV STOP SER1 SER2 SER3 SNS PH1 PH2 VBUF VSS pump_core
+xpump VIN REP VBUF CLK EN OV STOP SER1 SER2 SER3 SNS PH1 PH2 VBUF VSS pump_core
 xcontrol VIN REP PH1 PH2 EN OV STOP SER1 SER2 SER3 SNS VBUF VSS VREF CLK TEST TSENSE MSEL1 MSEL0 IPAD foyerpump_control
 .ends
 

@@ -1,6 +1,6 @@
 * Pump core
 
-.subckt pump_core VIN REP CLK EN OV STOP SER1 SER2 SER3 SNS PH1 PH2 VBUF VSS
+.subckt pump_core VIN REP SGATE CLK EN OV STOP SER1 SER2 SER3 SNS PH1 PH2 VBUF VSS
 
 * flying capacitors, top plate first
 xcap1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=295.8 l=295.8 ; 175 pF
@@ -14,6 +14,10 @@ cbottom1 b1 VSS 1.1p
 cbottom2 b2 VSS 1.1p
 cbottom3 b3 VSS 1.1p
 cbottom4 b4 VSS 1.1p
+
+* input reservoir, 12 units of 29.6 um (21 pF)
+* It carries the bottom plates' charge at each phase-2 start, which otherwise pulls VIN below ground.
+xcap_in VIN VSS sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 m=12
 
 * Logic PMOS use L = 0.25 because L = 0.15 leaks about 20 nA/um at ff_hot.
 
@@ -117,32 +121,32 @@ xout_main t4 gmain VBUF VBUF sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06
 * are saturated, so REP's error moves the copy only through DIBL.
 * Units of one width, because the kit bins lvt devices by width. The array is 20 instances of
 * m = 20, since m shares one mismatch draw and one instance would overstate its spread.
-xsense_array0 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array1 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array2 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array3 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array4 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array5 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array6 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array7 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array8 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array9 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array10 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array11 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array12 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array13 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array14 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array15 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array16 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array17 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array18 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array19 sense_drain VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array0 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array1 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array2 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array3 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array4 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array5 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array6 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array7 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array8 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array9 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array10 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array11 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array12 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array13 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array14 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array15 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array16 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array17 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array18 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array19 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_connect VBUF grep sense_drain VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; closed in phase 2 while sensing
 * four replica units, 3.5% sigma against 14% for one w=1 l=1 unit (tt_mm)
-xreplica0 REP VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreplica1 REP VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreplica2 REP VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreplica3 REP VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica0 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica1 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica2 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xreplica3 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Parallel links stay closed in both phases while the pump runs, so
 * they cost no drive power.
