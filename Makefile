@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc
+.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings
 
 all: tracking
 
@@ -63,3 +63,21 @@ startup-low-voc: rtl
 tracking-low-voc: rtl
 	@mkdir -p build/sweeps
 	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=0.5 2>&1 | tee build/sweeps/tracking_low_voc.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := pump_eff enable_trip bias_start regulation sensor_loop comparator_trip lvlshift_levels
+CROSSING_CORNERS := ss_cold_low_rc:1.6 ff_hot_low_vdd:1.6 ff_hot_high_rc:1.8
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@rm -f build/crossings/crossings.log
+	@failed=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for entry in $(CROSSING_CORNERS); do \
+	    corner=$${entry%%:*}; supply=$${entry##*:}; \
+	    echo "== $$bench at $$corner, buffer $$supply V" | tee -a build/crossings/crossings.log; \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --at vdd=$$supply 2>&1 \
+	      | tee -a build/crossings/crossings.log || failed=1; \
+	  done; \
+	done; \
+	exit $$failed
