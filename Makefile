@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc
+.PHONY: all rtl layout tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc
 
 all: tracking
 
@@ -14,6 +14,12 @@ rtl: build/mppt.vvp
 build/mppt.vvp: rtl/mppt.sv tb/mppt_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# draw pump_core
+layout: build/gds/pump_core.gds
+
+build/gds/pump_core.gds: layout/pump_core.py
+	python3 layout/pump_core.py $@
 
 # main job: the whole circuit at tt and Voc 2.0 V
 tracking: rtl
@@ -26,7 +32,8 @@ test: pytest signoff
 pytest: rtl
 	python3 -m pytest -v tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/pump_core.toml
 	signoff run $(CONFIG)
 
 # gm/ID tables on the kit
