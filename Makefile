@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc
+.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc
 
 all: tracking
 
@@ -16,10 +16,17 @@ build/mppt.vvp: rtl/mppt.sv tb/mppt_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # draw pump_core
-layout: build/gds/pump_core.gds
+layout:
+	python3 layout/pump_core.py build/gds/pump_core.gds
 
-build/gds/pump_core.gds: layout/pump_core.py
-	python3 layout/pump_core.py $@
+# extract it and merge its parallel units for simulation
+extract: layout
+	signoff extract signoff/pump_core.toml pump_core
+	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice
+
+# picture of the layout for the notes
+plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/pump_core.gds doc/pump_core_layout.png
 
 # main job: the whole circuit at tt and Voc 2.0 V
 tracking: rtl
@@ -32,7 +39,7 @@ test: pytest signoff
 pytest: rtl
 	python3 -m pytest -v tests
 
-signoff: rtl layout
+signoff: rtl extract
 	signoff run signoff/pump_core.toml
 	signoff run $(CONFIG)
 

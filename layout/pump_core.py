@@ -157,15 +157,18 @@ def tap(cell, x0, y0, kind, height):
 
 
 def mim_unit(cell, x0, y0, size):
-    """Draw one capm unit with a 3 by 3 top-plate contact; the plates are drawn by the caller."""
+    """Draw one capm unit with three top-plate contacts across its middle."""
     rect(cell, CAPM, x0, y0, x0 + size, y0 + size)
     for i in range(3):
-        for j in range(3):
-            box(cell, VIA3, x0 + size / 2 + (i - 1) * 4.0, y0 + size / 2 + (j - 1) * 4.0, 0.2, 0.2)
+        box(cell, VIA3, x0 + size / 2 + (i - 1) * 4.0, y0 + size / 2, 0.2, 0.2)
 
 
 def mim_array(cell, x0, y0, columns, rows, size):
-    """Draw a block of MIM units on one met3 bottom plate under one met4 top plate."""
+    """Draw a block of MIM units on one met3 bottom plate.
+
+    The top plates are tied by a met4 line along each row and a spine down the middle column.
+    A met4 sheet would do, but Magic counts met4 over capm as met4 to met3 overlap, which
+    would add about 4 % of false flying capacitance."""
     pitch = size + 0.84
     for c in range(columns):
         for r in range(rows):
@@ -173,7 +176,11 @@ def mim_array(cell, x0, y0, columns, rows, size):
     width = columns * pitch - 0.84 + 0.28
     height = rows * pitch - 0.84 + 0.28
     rect(cell, MET3, x0, y0, x0 + width, y0 + height)
-    rect(cell, MET4, x0 + 0.14, y0 + 0.14, x0 + width - 0.14, y0 + height - 0.14)
+    for r in range(rows):
+        yc = y0 + 0.14 + r * pitch + size / 2
+        rect(cell, MET4, x0 + 0.14, yc - 0.6, x0 + width - 0.14, yc + 0.6)
+    spine = x0 + 0.14 + (columns // 2) * pitch + size / 2
+    rect(cell, MET4, spine - 0.6, y0 + 0.14 + size / 2, spine + 0.6, y0 + height - 0.14 - size / 2)
     return width, height
 
 
@@ -476,7 +483,7 @@ def build(path):
     for index in range(1, 5):
         width, field_h = mim_array(cell, x, field_y, CAP_COLUMNS, CAP_ROWS, UNIT)
         links[f"b{index}"] = (x + 20.0, "met3")
-        links[f"t{index}"] = (x + 40.0, "met4")
+        links[f"t{index}"] = (x + 0.14 + (CAP_COLUMNS // 2) * (UNIT + 0.84) + UNIT / 2, "met4")
         x += width + PLATE_GAP
     right_x = x + 0.5
 
@@ -494,13 +501,15 @@ def build(path):
     links["VIN_reservoir"] = (edge - 1.8, "met4")
 
     # tie the straps and taps to their tracks
-    top_of = {"met3": field_y + 1.0, "met4": field_y + 1.0}
+    top_of = {"met3": field_y + 1.0, "met4": field_y + 0.14 + UNIT / 2}
     for key, (xs, metal) in links.items():
         net = {"t4_array": "t4", "VSS_reservoir": "VSS", "VIN_reservoir": "VIN"}.get(key, key)
         y = track[net]
         via_stack(cell, xs, y, "met2", metal)
-        if key.startswith("VSS") or key.startswith("VIN"):
+        if key.startswith("VSS"):
             top = reservoir_y + 1.0
+        elif key.startswith("VIN"):
+            top = reservoir_y + 0.14 + RESERVOIR_UNIT / 2
         elif key in ("t4_array", "sense_drain"):
             top = tap_y + 0.5
         else:
@@ -514,7 +523,8 @@ def build(path):
     reservoir_strap = links["VSS_reservoir"][0]
     rect(cell, MET3, right_x, reservoir_y, reservoir_strap + 0.25, reservoir_y + 1.0)
     vin_strap = links["VIN_reservoir"][0]
-    rect(cell, MET4, right_x + 0.14, reservoir_y + 0.14, vin_strap + 0.25, reservoir_y + 1.0)
+    row_y = reservoir_y + 0.14 + RESERVOIR_UNIT / 2
+    rect(cell, MET4, right_x + 0.14, row_y - 0.6, vin_strap + 0.25, row_y + 0.6)
 
     # risers from the devices to their tracks
     for net, points in pins.items():

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# Merge parallel devices of an extracted netlist
+
+import argparse
+import re
+import sys
+
+AREA_KEYS = ("ad", "as", "pd", "ps")
+
+
+def parse_value(text):
+    scale = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)", text)
+    if not match:
+        return None
+    return float(match.group(1)) * scale.get(match.group(2).lower(), 1.0)
+
+
+def join_continuations(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.rstrip("\n"))
+    return joined
+
+
+def merge(lines):
+    """Return the netlist with each group of equal parallel kit devices written once with m."""
+    out = []
+    groups = {}
+    order = []
+    for line in join_continuations(lines):
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            out.append(line)
+            continue
+        params = dict(f.split("=", 1) for f in fields if "=" in f)
+        positional = [f for f in fields[1:] if "=" not in f]
+        nodes, model = positional[:-1], positional[-1]
+        if "m" in params or len(nodes) not in (2, 4):
+            out.append(line)
+            continue
+        areas = {k: parse_value(params.pop(k)) for k in AREA_KEYS if k in params}
+
+        # put drain and source in a fixed order, with their areas
+        if len(nodes) == 4 and nodes[0] > nodes[2]:
+            nodes = [nodes[2], nodes[1], nodes[0], nodes[3]]
+            swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+            areas = {swap[k]: v for k, v in areas.items()}
+        key = (model, tuple(nodes), tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = {"name": fields[0], "count": 0, "areas": dict.fromkeys(areas, 0.0)}
+            order.append(key)
+            out.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for k, v in areas.items():
+            group["areas"][k] = group["areas"].get(k, 0.0) + v
+
+    text = []
+    for item in out:
+        if isinstance(item, tuple):
+            model, nodes, params = item
+            group = groups[item]
+            words = [group["name"], *nodes, model]
+            words += [f"{k}={v}" for k, v in params]
+            words += [f"{k}={group['areas'][k] / group['count']:.6g}" for k in AREA_KEYS if k in group["areas"]]
+            if group["count"] > 1:
+                words.append(f"m={group['count']}")
+            text.append(" ".join(words))
+        else:
+            text.append(item)
+    return text, sum(g["count"] for g in groups.values()), len(groups)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("source", help="netlist written by signoff extract")
+    parser.add_argument("target", help="merged netlist")
+    args = parser.parse_args()
+    with open(args.source) as handle:
+        lines = handle.readlines()
+    text, before, after = merge(lines)
+    with open(args.target, "w") as handle:
+        handle.write("\n".join(text) + "\n")
+    print(f"merge_parallel: {before} devices into {after} in {args.target}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
