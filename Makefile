@@ -21,7 +21,7 @@ layout:
 
 # extract it and merge its parallel units for simulation
 extract: layout
-	signoff extract signoff/pump_core.toml pump_core
+	signoff extract signoff/pump_core.toml pump_core -D merged=""
 	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice
 
 # picture of the layout for the notes

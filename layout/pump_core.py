@@ -332,6 +332,10 @@ STRIP = [
     """),
 ]
 
+# The tracks that run the length of the strip come first, and each net that toggles every
+# cycle lies between two quiet ones, so that no two long tracks swing against each other.
+LONG_TRACKS = ["g2p", "VSS", "g1n", "VBUF", "PH2", "VIN", "phase2_b", "halt"]
+
 # Sense array, one letter a pair of units sharing a drain: s sense, r replica, d dummy.
 # The replica pairs sit point-symmetric about the centre, so the four units share its centroid.
 SENSE_PATTERN = (
@@ -343,7 +347,7 @@ SENSE_PATTERN = (
     + ["dssssssd"] * 11
     + ["dsssssdd", "dddddddd"]
 )
-SENSE_TRACKS = ["t4", "sense_drain", "REP", "SGATE"]
+SENSE_TRACKS = ["t4", "sense_drain", "REP", "SGATE", "VBUF"]
 SENSE_ROW_PITCH = 5.0
 
 
@@ -362,7 +366,7 @@ def sense_array(cell, x0, y0):
     track_right = xd + inner + 2.6
 
     def track_y(channel, net):
-        base = y0 + (channel - 1) * SENSE_ROW_PITCH + 2.45 if channel else y0 - 1.9
+        base = y0 + (channel - 1) * SENSE_ROW_PITCH + 2.45 if channel else y0 - 2.4
         return base + SENSE_TRACKS.index(net) * TRACK_PITCH
 
     # channels of met2 tracks, one below each row and one above the top row
@@ -370,6 +374,10 @@ def sense_array(cell, x0, y0):
         for net in SENSE_TRACKS:
             y = track_y(channel, net)
             rect(cell, MET2, track_left, y - TRACK_WIDTH / 2, track_right, y + TRACK_WIDTH / 2)
+            if net == "VBUF":
+                via_stack(cell, x_tap_left + 0.21, y, "met1", "met2")
+                via_stack(cell, x_tap_right + 0.21, y, "met1", "met2")
+                continue
             strap = straps_left.get(net, straps_right.get(net))
             via_stack(cell, strap, y, "met2", "met3")
 
@@ -395,7 +403,7 @@ def sense_array(cell, x0, y0):
             box(cell, NPC, xm, yd - 0.32, 0.37, 0.37)
             box(cell, LI, xm, yd - 0.32, 0.33, 0.23)
             box(cell, MCON, xm, yd - 0.32, 0.17, 0.17)
-            net = "t4" if pattern[gate // 2] == "d" else "SGATE"
+            net = "VBUF" if pattern[gate // 2] == "d" else "SGATE"
             y = track_y(row, net)
             rect(cell, MET1, xm - 0.13, y - 0.16, xm + 0.13, yd - 0.175)
             via_stack(cell, xm, y, "met1", "met2")
@@ -412,7 +420,7 @@ def sense_array(cell, x0, y0):
                 box(cell, LICON, x_tap_left + 0.21 + i * 2.0, yt + 0.21, 0.17, 0.17)
 
     # well taps down both sides, tied below the lowest channel
-    tap_y = y0 - 2.5
+    tap_y = y0 - 3.0
     top = y0 + (rows - 1) * SENSE_ROW_PITCH + 2.0
     for x_tap in (x_tap_left, x_tap_right):
         rect(cell, TAP, x_tap, y0, x_tap + 0.42, top)
@@ -428,7 +436,7 @@ def sense_array(cell, x0, y0):
 
     # met3 straps
     bottom = track_y(0, "t4") - 0.25
-    upper = track_y(rows, "SGATE") + 0.25
+    upper = track_y(rows, "VBUF") + 0.25
     for x in list(straps_left.values()) + list(straps_right.values()):
         rect(cell, MET3, x - 0.25, bottom, x + 0.25, upper)
     taps = [x_tap_left + 0.21, x_tap_right + 0.21]
@@ -470,9 +478,8 @@ def build(path):
     strip_end = x
 
     # channel of met2 tracks above the strip, one per net
-    nets = list(dict.fromkeys(net for _, table in STRIP for line in table.strip().splitlines()
-                              for net in line.split()[4:7]))
-    nets += ["sense_drain"] if "sense_drain" not in nets else []
+    nets = list(dict.fromkeys(LONG_TRACKS + [net for _, table in STRIP for line in table.strip().splitlines()
+                                             for net in line.split()[4:7]]))
     channel_y = ROW_Y + FINGER_MAX + 1.5
     track = {net: channel_y + i * TRACK_PITCH for i, net in enumerate(nets)}
     field_y = channel_y + len(nets) * TRACK_PITCH + 2.0
