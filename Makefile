@@ -22,7 +22,7 @@ layout:
 # extract it and merge its parallel units for simulation
 extract: layout
 	signoff extract signoff/pump_core.toml pump_core -D merged=""
-	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice
+	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f
 
 # picture of the layout for the notes
 plot: layout

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Merge parallel devices of an extracted netlist
+"""Write each group of equal parallel devices of an extracted netlist once, with m."""
 
 import argparse
 import re
@@ -26,13 +27,32 @@ def join_continuations(lines):
     return joined
 
 
-def merge(lines):
-    """Return the netlist with each group of equal parallel kit devices written once with m."""
+def merge(lines, ground_net=None, ground_below=0.0):
+    """Return the netlist with each group of equal parallel kit devices written once with m.
+
+    With ground_net, coupling capacitors under ground_below go to that net instead, and each
+    net's capacitors to it are summed into one."""
     out = []
     groups = {}
     order = []
+    to_ground = {}
+
+    def grounded_caps():
+        return [f"Cg{i} {node} {ground_net} {value:.6g}" for i, (node, value) in enumerate(to_ground.items())]
+
     for line in join_continuations(lines):
         fields = line.split()
+        if fields and fields[0].upper().startswith("C") and len(fields) >= 4 and ground_net:
+            value = parse_value(fields[3])
+            a, b = fields[1], fields[2]
+            if ground_net in (a, b):
+                node = b if a == ground_net else a
+                to_ground[node] = to_ground.get(node, 0.0) + value
+                continue
+            if value < ground_below:
+                to_ground[a] = to_ground.get(a, 0.0) + value
+                to_ground[b] = to_ground.get(b, 0.0) + value
+                continue
         if not fields or not fields[0].upper().startswith("X"):
             out.append(line)
             continue
@@ -61,6 +81,8 @@ def merge(lines):
 
     text = []
     for item in out:
+        if isinstance(item, str) and item.startswith(".ends"):
+            text += grounded_caps()
         if isinstance(item, tuple):
             model, nodes, params = item
             group = groups[item]
@@ -79,10 +101,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", help="netlist written by signoff extract")
     parser.add_argument("target", help="merged netlist")
+    parser.add_argument("--ground", help="net that small coupling capacitors are moved to")
+    parser.add_argument("--ground-below", default="0", help="coupling capacitors under this go to --ground (1f)")
     args = parser.parse_args()
     with open(args.source) as handle:
         lines = handle.readlines()
-    text, before, after = merge(lines)
+    text, before, after = merge(lines, args.ground, parse_value(args.ground_below))
     with open(args.target, "w") as handle:
         handle.write("\n".join(text) + "\n")
     print(f"merge_parallel: {before} devices into {after} in {args.target}", file=sys.stderr)
