@@ -24,9 +24,10 @@ buffer, 1.6 to 1.8 V) and takes a 60 kHz clock and a 1.2 V bandgap reference fro
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/foyerpump.toml` that CI makes on a clean
-clone, on the schematic (no block is drawn yet). Where a row runs at several corners, the table gives
-the typical figure and then the worst over the corners. The last column is the specification's limit.
+Every figure below comes from the whole `signoff run signoff/foyerpump.toml` that CI made on a clean
+clone before pump_core was drawn, so every block is the schematic there. Where a row runs at several
+corners, the table gives the typical figure and then the worst over the corners. The last column is the
+specification's limit.
 
 | Row | Figure | tt | Worst over tt, ss_cold, ff_hot | Limit |
 |---|---|---|---|---|
@@ -48,8 +49,15 @@ the typical figure and then the worst over the corners. The last column is the s
 | bias_startup | reference after a slow ramp | 100% | 100% | at least 90% |
 | logic_reset | unknown outputs after reset, Icarus | 0 | | 0 |
 
+pump_core is now drawn (`layout/pump_core.py`, 0.429 mm²), and the whole-circuit benches simulate its
+extraction. Its own `signoff run signoff/pump_core.toml` passes DRC and LVS, and pump_efficiency_extracted
+is 92.21% at tt, 92.18% at ss_cold and 92.01% at ff_hot (at least 55%). The extracted bottom plates and
+gate wiring cost 5.4 points against the schematic, which no longer carries bottom-plate estimates (97.57%). The whole foyerpump run has not been repeated with
+the extracted core yet.
+
 The two planted faults (the search keeping the slowest M, and the output switch on the wrong phase)
-are each caught by the row they guard. The model, the logic's bench around it and the OpenROAD flow
+are each caught by the row they guard, and a planted layout fault (a replica pair wired to the array's
+drain) is caught by LVS. The model, the logic's bench around it and the OpenROAD flow
 are not built yet, so their rows are open.
 
 `signoff/pending` lists every row that is not met yet, every part of the specification that is not
@@ -100,7 +108,7 @@ forced M exactly as in the hold state.
 
 | Block | File | Function |
 |---|---|---|
-| pump_core | `circuits/pump_core.spice` | Ladder, switches, drivers, non-overlapping phases, sense array and replica |
+| pump_core | `circuits/pump_core.spice`, `layout/pump_core.py` | Ladder, switches, drivers, non-overlapping phases, sense array and replica |
 | startup | `circuits/startup.spice` | Charge diode, EN and RUN detector, OV comparator |
 | bias | `circuits/bias.spice` | Self-biased 10 nA reference with start-up |
 | ldo | `circuits/ldo.spice` | 1.4 V logic supply, PMOS pass device, 111 pF output capacitor |
@@ -115,7 +123,7 @@ run that covers each finding are in `doc/design_review.rst`.
 
 ## Using the project
 
-You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy and pytest, the
+You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, pytest and gdstk, the
 SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
@@ -128,5 +136,9 @@ power against each forced M:
 Run the project's own tests and the whole sign-off run:
 
     make test
+
+`make layout` draws pump_core into `build/gds/pump_core.gds`, `make extract` extracts it and writes the
+merged netlist that the benches simulate, and `make plot` redraws `doc/pump_core_layout.png`. `make test`
+does the first two before the sign-off runs.
 
 `make gmid` prints the gm/ID tables that the blocks were sized from.
