@@ -352,7 +352,7 @@ SENSE_ROW_PITCH = 5.0
 
 
 def sense_array(cell, x0, y0):
-    """Draw the sense array; returns its size and the x of each of its met3 straps."""
+    """Draw the sense array; returns its width, its met3 straps, its tap columns and the y of their ties."""
     rows = len(SENSE_PATTERN)
     pairs = len(SENSE_PATTERN[0])
     gate_pitch = 2.0 + SD
