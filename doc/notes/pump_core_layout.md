@@ -56,8 +56,9 @@ Between rows, a channel holds five met2 tracks (T4, sense_drain, REP, SGATE, VBU
 | `signoff run signoff/pump_core.toml`, pump_efficiency_extracted (vdd 1.8 V, Voc 2.0 V) | extracted | 92.21% | 92.18% | 92.01% |
 | `signoff sim signoff/pump_core.toml pump_eff --corner tt --schematic` | schematic | 97.57% | | |
 | `signoff sim signoff/foyerpump.toml pump_eff --corner tt`, models configuration | extracted | 92.21% | | |
+| `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0`, copy_error_pct at Voc 1.2 / 2.0 V | extracted pump_core, schematic sensor and bias | 0.235 / 0.475% | | |
 
-The same `signoff run` gives zero DRC errors (KLayout deck and Magic's full rules), an LVS match (146 devices on each side after netgen merges parallel ones, netlists match uniquely), a passing pex check on the merged netlist, and the planted fault caught by LVS. iout_ua at tt is 5.07 uA on the extraction against 5.37 uA on the schematic.
+The same `signoff run` gives zero DRC errors (KLayout deck and Magic's full rules), an LVS match (146 devices on each side after netgen merges parallel ones, netlists match uniquely), a passing pex check on the merged netlist, and the planted fault caught by LVS. iout_ua at tt is 5.07 uA on the extraction against 5.37 uA on the schematic. The tester figures are close to the 0.25 / 0.56% that CI gave on the schematic.
 
 ## Bottom plates and other parasitics
 
@@ -71,12 +72,12 @@ Magic writes each drawn unit as its own device: 412 MIM units, 593 lvt PMOS unit
 
 | Netlist of pump_core | Devices | Capacitors | pump_eff analysis time, 42 cycles | CPU per cycle | efficiency_pct |
 |---|---|---|---|---|---|
-| Schematic | 153 instances | 0 | 8.9 s | 0.21 s | 97.57 |
+| Schematic | 153 instances | 0 | 6.3 and 8.9 s | 0.15 to 0.21 s | 97.57 |
 | Magic's extraction as written | 1,147 | 1,061 | 320 s | 7.6 s | 92.19 |
-| Merged with m | 131 | 1,061 | 18.1 s | 0.43 s | 92.19 |
-| Merged, couplings under 1 fF to VSS (used) | 131 | 296 | 11.6 s | 0.28 s | 92.21 |
+| Merged with m | 131 | 1,061 | 18.1 and 20.1 s | 0.43 to 0.48 s | 92.19 |
+| Merged, couplings under 1 fF to VSS (used) | 131 | 296 | 9.5 and 11.6 s | 0.23 to 0.28 s | 92.21 |
 
-Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --corner tt` wrote, run alone with ngspice on a machine shared with other jobs (load 6 to 12 on 8 cores), so the times can vary by about 30% between runs. The extracted core takes 1.7 times the schematic's accepted time points, and its capacitors make each point dearer. A whole-circuit cycle will therefore cost somewhat more than on the schematic. The whole-circuit runs with the extracted core have not been timed yet.
+Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --corner tt` wrote (with `--schematic` for the first row), run directly with ngspice. The machine was shared with other jobs (load 6 to 12 on 8 cores), so where two runs were made both are given. The extracted core takes 1.7 times the schematic's accepted time points and costs about 1.5 times its CPU per cycle. The whole-circuit cycle cost with the extracted core has not been measured yet.
 
 ## Failures met
 
