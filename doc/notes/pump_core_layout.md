@@ -58,7 +58,7 @@ Between rows, a channel holds five met2 tracks (T4, sense_drain, REP, SGATE, VBU
 | `signoff sim signoff/foyerpump.toml pump_eff --corner tt`, models configuration | extracted | 92.21% | | |
 | `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0`, copy_error_pct at Voc 1.2 / 2.0 V | extracted pump_core, schematic sensor and bias | 0.235 / 0.475% | | |
 
-The same `signoff run` gives zero DRC errors (KLayout deck and Magic's full rules), an LVS match (146 devices on each side after netgen merges parallel ones, netlists match uniquely), a passing pex check on the merged netlist, and the planted fault caught by LVS. iout_ua at tt is 5.07 uA on the extraction against 5.37 uA on the schematic. The tester figures are close to the 0.25 / 0.56% that CI gave on the schematic.
+The row sets the buffer to 1.8 V at every corner, ss_cold included. The same `signoff run` gives zero DRC errors (KLayout deck and Magic's full rules), an LVS match (146 devices on each side after netgen merges parallel ones, netlists match uniquely), a passing pex check on the merged netlist, and the planted fault caught by LVS. iout_ua at tt is 5.07 uA on the extraction against 5.37 uA on the schematic. The tester figures are close to the 0.25 / 0.56% that CI gave on the schematic.
 
 ## Bottom plates and other parasitics
 
@@ -91,6 +91,7 @@ Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that 
 | Efficiency 0.8 points lower with the dummy gates on T4 | Their gate charge swings with T4 every cycle | Dummy gates on VBUF, `xsense_dummy` in the schematic | `signoff run signoff/pump_core.toml`, 91.45 to 92.19% at tt |
 | DRC and LVS failures after adding the VBUF track to the sense array | The lowest channel's fifth track ran into the bottom row's gate contacts | Lowest channel moved 0.5 um down | `signoff run signoff/pump_core.toml --only drc,lvs` |
 | `signoff extract` wrote no netlist, only checked the old merged one | With `extracted` set, extract checks that file instead of writing Magic's | `make extract` passes `-D merged=""` | `make extract` |
+| The planted output-switch fault of the whole circuit patched only the schematic | The benches now simulate the extracted core, which the patch did not change | The patch also changes the layout script, and its build is `make extract` | `signoff sim signoff/foyerpump.toml pump_eff --corner tt` in a patched copy, -229.6% |
 | pump_eff 2.1 times the schematic's CPU time on the merged netlist | 1,061 coupling capacitors, most under 1 fF | Those under 1 fF go to VSS, efficiency moves by 0.02 points | table above |
 
 A scratch cell with one transistor of each kind, one MIM unit and one via stack was not drawn separately. The whole block was checked from its first version, and the failures above were fixed on it.
