@@ -143,7 +143,7 @@ xreplica2 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 xreplica3 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Dummy units around and inside the array keep every active unit's neighbourhood alike. Their
 * gates sit at VBUF, so they draw no gate charge from T4 (tied to T4, they cost 0.8 % of efficiency).
-xsense_dummy t4 VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=172 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_dummy t4 VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=172 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the array's unit, so its edge units see the same neighbours
 
 * Parallel links stay closed in both phases while the pump runs, so
 * they cost no drive power.
