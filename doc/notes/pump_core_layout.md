@@ -25,7 +25,7 @@ Every NMOS and PMOS group starts and ends with a tap, and a tap is inserted at m
 | VIN, CLK, EN, OV, STOP, SER1, SER2, SER3, SNS, PH1, PH2, VBUF, VSS | met2 | left end of the net's track in the channel |
 | REP, SGATE | met3 | straps on the right side of the sense array |
 
-The area that signoff reports (pump_core.area_um2) is 428,540 um² (0.429 mm²), 7% above the 0.40 mm² budget. The MIM units alone take 0.382 mm². The rest is mainly the 31 um channel, which gives each net its own track, and the sense array column, which is 17 um wider than a MIM unit.
+The area that signoff reports (pump_core.area_um2) is 428,540 um² (0.429 mm²), 7% above the 0.40 mm² budget. The MIM arrays alone, at their unit pitch, take 0.378 mm². The rest is mainly the 31 um channel, which gives each net its own track, and the sense array column, which is 17 um wider than a MIM unit.
 
 ## Sense array
 
