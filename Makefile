@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings
+.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings
 
 all: tracking
 
@@ -14,6 +14,19 @@ rtl: build/mppt.vvp
 build/mppt.vvp: rtl/mppt.sv tb/mppt_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# draw pump_core
+layout:
+	python3 layout/pump_core.py build/gds/pump_core.gds
+
+# extract it and merge its parallel units for simulation
+extract: layout
+	signoff extract signoff/pump_core.toml pump_core -D merged=""
+	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f
+
+# picture of the layout for the notes
+plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/pump_core.gds doc/pump_core_layout.png
 
 # main job: the whole circuit at tt and Voc 2.0 V
 tracking: rtl
@@ -26,7 +39,8 @@ test: pytest signoff
 pytest: rtl
 	python3 -m pytest -v tests
 
-signoff: rtl
+signoff: rtl extract
+	signoff run signoff/pump_core.toml
 	signoff run $(CONFIG)
 
 # gm/ID tables on the kit
