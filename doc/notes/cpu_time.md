@@ -14,6 +14,8 @@ tests, the whole `signoff run` with its mismatch samples, and both planted fault
 | The same with TSTEP 100 ns | 90 | 68 s on two threads | 0.75 s |
 | `signoff run`, tracking deck at tt, ss_cold and ff_hot, TSTEP 1 us, wall time of one run | 432 | 550 to 583 s | 1.3 s |
 | pump_eff alone (pump_core with its first sense section, 133 MOSFETs), during the block's design | 42 | 4.6 s | 0.11 s |
+| `signoff sim` tracking at tt, Voc 2.0 V, schematic pump_core, on a loaded machine | 432 | 1147 s | 2.65 s |
+| The same with the extracted pump_core | 432 | 1333 s | 3.09 s |
 
 ## Where the time goes
 

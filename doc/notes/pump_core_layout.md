@@ -77,7 +77,16 @@ Magic writes each drawn unit as its own device: 412 MIM units, 593 lvt PMOS unit
 | Merged with m | 131 | 1,061 | 18.1 and 20.1 s | 0.43 to 0.48 s | 92.19 |
 | Merged, couplings under 1 fF to VSS (used) | 131 | 296 | 9.5 and 11.6 s | 0.23 to 0.28 s | 92.21 |
 
-Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --corner tt` wrote (with `--schematic` for the first row), run directly with ngspice. The machine was shared with other jobs (load 6 to 12 on 8 cores), so where two runs were made both are given. The extracted core takes 1.7 times the schematic's accepted time points and costs about 1.5 times its CPU per cycle. The whole-circuit cycle cost with the extracted core has not been measured yet.
+Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --corner tt` wrote (with `--schematic` for the first row), run directly with ngspice. The machine was shared with other jobs (load 6 to 12 on 8 cores), so where two runs were made both are given. The extracted core takes 1.7 times the schematic's accepted time points and costs about 1.5 times its CPU per cycle. Moving every coupling capacitor to VSS, or dropping the top-to-bottom plate ones, did not reduce the time points, so they come from the extra capacitance on the nets and not from the couplings.
+
+In the whole circuit the extracted core adds less, because the other blocks dominate. The tracking deck at tt, vdd 1.8 V and Voc 2.0 V (432 cycles, one run at a time on one thread, the same afternoon) gave:
+
+| Run | Source of pump_core | CPU | Per cycle | power_pct | p_hold_uw |
+|---|---|---|---|---|---|
+| `signoff sim signoff/foyerpump.toml tracking --corner tt --at vdd=1.8 --at voc=2.0 --schematic -j 1` | schematic | 1147 s | 2.65 s | 100.08 | 9.17 |
+| `signoff sim signoff/foyerpump.toml tracking --corner tt --at vdd=1.8 --at voc=2.0 -j 2` | extracted | 1333 s | 3.09 s | 100.20 | 8.64 |
+
+Both settled at M = 1 with no unknown logic output. The per-cycle figures are about twice the 1.3 s in the note on simulation time, which was measured on a less loaded machine, so compare the two rows with each other only.
 
 ## Failures met
 
