@@ -79,7 +79,7 @@ Magic writes each drawn unit as its own device: 412 MIM units, 593 lvt PMOS unit
 
 Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --corner tt` wrote (with `--schematic` for the first row), run directly with ngspice. The machine was shared with other jobs (load 6 to 12 on 8 cores), so where two runs were made both are given. The extracted core takes 1.7 times the schematic's accepted time points and costs about 1.5 times its CPU per cycle. Moving every coupling capacitor to VSS, or dropping the top-to-bottom plate ones, did not reduce the time points, so they come from the extra capacitance on the nets and not from the couplings.
 
-In the whole circuit the extracted core adds less, because the other blocks dominate. The tracking deck at tt, vdd 1.8 V and Voc 2.0 V (432 cycles, one run at a time on one thread, the same afternoon) gave:
+In the whole circuit the extracted core adds less, because the other blocks dominate. The tracking deck at tt, vdd 1.8 V and Voc 2.0 V (432 cycles, the two runs one after the other, each on one thread) gave:
 
 | Run | Source of pump_core | CPU | Per cycle | power_pct | p_hold_uw |
 |---|---|---|---|---|---|
