@@ -45,7 +45,7 @@ The 400 sense units, the four replica units and 172 dummy units (all pfet_01v8_l
 
 The two replica pairs (rows 13 and 22, pairs 3 and 4) are point-symmetric about the centre of the array, so the four replica units have the same centroid as the 400 sense units and a linear gradient in any direction cancels in the copy ratio. The two inner dummy pairs (rows 1 and 34) fill the two places that 200 sense pairs leave in a 34 by 6 inner block, and they are also point-symmetric. The outer ring of dummies gives every active unit a neighbour on each side.
 
-Dummy drains and sources are on T4 and their gates on VBUF, so they carry no current and draw no gate charge. Because netgen drops only devices whose terminals are all shorted, the schematic lists them as `xsense_dummy` (m = 172).
+Dummy drains and sources are on T4 and their gates on VBUF, so they carry no current and draw no gate charge from T4. Because netgen drops only devices whose terminals are all shorted, the schematic lists them as `xsense_dummy` (m = 172).
 
 Between rows, a channel holds five met2 tracks (T4, sense_drain, REP, SGATE, VBUF) and an n-tap stripe tied through li to the tap columns on both sides, so every unit is within 5 um of a well tap. T4 and sense_drain leave on met3 straps on the left, REP and SGATE on the right.
 
