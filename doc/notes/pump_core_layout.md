@@ -45,7 +45,7 @@ The 400 sense units, the four replica units and 172 dummy units (all pfet_01v8_l
 
 The two replica pairs (rows 13 and 22, pairs 3 and 4) are point-symmetric about the centre of the array, so the four replica units have the same centroid as the 400 sense units and a linear gradient in any direction cancels in the copy ratio. The two inner dummy pairs (rows 1 and 34) fill the two places that 200 sense pairs leave in a 34 by 6 inner block, and they are also point-symmetric. The outer ring of dummies gives every active unit a neighbour on each side.
 
-Dummy drains and sources are on T4 and their gates on VBUF, so they carry no current and draw no gate charge. Because netgen drops only devices whose terminals are all shorted, the schematic lists them as `xsense_dummy` (m = 172).
+Dummy drains and sources are on T4 and their gates on VBUF, so they carry no current and draw no gate charge from T4. Because netgen drops only devices whose terminals are all shorted, the schematic lists them as `xsense_dummy` (m = 172).
 
 Between rows, a channel holds five met2 tracks (T4, sense_drain, REP, SGATE, VBUF) and an n-tap stripe tied through li to the tap columns on both sides, so every unit is within 5 um of a well tap. T4 and sense_drain leave on met3 straps on the left, REP and SGATE on the right.
 
@@ -77,7 +77,16 @@ Magic writes each drawn unit as its own device: 412 MIM units, 593 lvt PMOS unit
 | Merged with m | 131 | 1,061 | 18.1 and 20.1 s | 0.43 to 0.48 s | 92.19 |
 | Merged, couplings under 1 fF to VSS (used) | 131 | 296 | 9.5 and 11.6 s | 0.23 to 0.28 s | 92.21 |
 
-Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --corner tt` wrote (with `--schematic` for the first row), run directly with ngspice. The machine was shared with other jobs (load 6 to 12 on 8 cores), so where two runs were made both are given. The extracted core takes 1.7 times the schematic's accepted time points and costs about 1.5 times its CPU per cycle. The whole-circuit cycle cost with the extracted core has not been measured yet.
+Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --corner tt` wrote (with `--schematic` for the first row), run directly with ngspice. The machine was shared with other jobs (load 6 to 12 on 8 cores), so where two runs were made both are given. The extracted core takes 1.7 times the schematic's accepted time points and costs about 1.5 times its CPU per cycle. Moving every coupling capacitor to VSS, or dropping the top-to-bottom plate ones, did not reduce the time points, so they come from the extra capacitance on the nets and not from the couplings.
+
+In the whole circuit the extracted core adds less, because the other blocks dominate. The tracking deck at tt, vdd 1.8 V and Voc 2.0 V (432 cycles, the two runs one after the other, each on one thread) gave:
+
+| Run | Source of pump_core | CPU | Per cycle | power_pct | p_hold_uw |
+|---|---|---|---|---|---|
+| `signoff sim signoff/foyerpump.toml tracking --corner tt --at vdd=1.8 --at voc=2.0 --schematic -j 1` | schematic | 1147 s | 2.65 s | 100.08 | 9.17 |
+| `signoff sim signoff/foyerpump.toml tracking --corner tt --at vdd=1.8 --at voc=2.0 -j 2` | extracted | 1333 s | 3.09 s | 100.20 | 8.64 |
+
+Both settled at M = 1 with no unknown logic output. The per-cycle figures are about twice the 1.3 s in the note on simulation time, which was measured on a less loaded machine, so compare the two rows with each other only.
 
 ## Failures met
 
