@@ -24,9 +24,16 @@ xr_13 TAP_RUN_B STRING_8 VSS sky130_fd_pr__res_high_po_0p35 l=3900.0
 xr_14 STRING_8 DIODE VSS sky130_fd_pr__res_high_po_0p35 l=3900.0
 xmn_string DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* speed-up capacitor on the upper EN tap, 2 pF
+* Without it the upper tap lags its lower partner on a fast ramp and EN trips late. It stays below
+* full compensation of the tap, so a step on the buffer never lifts the tap past its DC value.
+xc_en_speedup TAP_EN_A VBUF sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 * tails and second-stage loads, about 1/19 of the string
-xmn_tail_en TAIL_EN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_tail_run TAIL_RUN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The EN tail runs at about four times that (l=1) and the RUN tail at twice (l=2), so that each first
+* stage can pull its mirror down and slew while an empty cell charges at up to 2 V/ms.
+xmn_tail_en TAIL_EN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_tail_run TAIL_RUN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_tail_ov TAIL_OV DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable comparator
@@ -35,12 +42,14 @@ xmn_tail_ov TAIL_OV DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12
 * The 8x wider lvt side adds n Vt ln(8), a PTAT term that cancels the drift of the diode at the foot.
 xmn_en_a SENSE_EN TAP_EN_A TAIL_EN VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_en_b MIRROR_EN TAP_EN_B TAIL_EN VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* hysteresis, EN falls near 0.58 V
+* hysteresis, EN falls near 0.61 V
 xmn_en_hyst HYST_EN TAP_EN_A TAIL_EN VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmn_en_switch SENSE_EN EN HYST_EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* lvt mirror load, large for matching
-xmp_en_diode MIRROR_EN MIRROR_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp_en_mirror SENSE_EN MIRROR_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt mirror load
+* Kept small (8 um2 a gate): its gates ride up with an empty buffer, and only the tail can pull them
+* down, so a larger pair leaves the mirror off on a fast ramp and EN trips early.
+xmp_en_diode MIRROR_EN MIRROR_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_en_mirror SENSE_EN MIRROR_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * current-limited second stage
 xmp_en_gain OUT_EN SENSE_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_en_load OUT_EN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
