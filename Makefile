@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc
+.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-frame startup-low-voc tracking-low-voc
 
 all: tracking
 
@@ -46,7 +46,7 @@ logic-reset:
 	vvp -n build/mppt_reset.vvp
 
 # longer runs kept out of CI; each leaves its figures in build/sweeps
-sweeps: tracking-low-buffer startup-low-voc tracking-low-voc
+sweeps: tracking-low-buffer startup-frame startup-low-voc tracking-low-voc
 
 tracking-low-buffer: rtl
 	@mkdir -p build/sweeps
@@ -54,10 +54,18 @@ tracking-low-buffer: rtl
 	  signoff sim $(CONFIG) tracking --corner $$corner --at vdd=1.6 -j 2; \
 	done 2>&1 | tee build/sweeps/tracking_low_buffer.log
 
+# start-up over a whole 17 ms frame after RUN, at tt
+startup-frame: rtl
+	@mkdir -p build/sweeps
+	signoff sim $(CONFIG) startup --corner tt --at t_stop=22e-3 --out build/sweeps/startup_frame 2>&1 | tee build/sweeps/startup_frame.log
+
+# The low-Voc runs get the whole 22 ms, because the cell charges slower there. Where OV never
+# cycles, the run ends void and its figures stay in the log.
 startup-low-voc: rtl
 	@mkdir -p build/sweeps
 	for voc in 1.2 1.4 1.6; do \
-	  signoff sim $(CONFIG) startup --corner tt --at voc=$$voc; \
+	  signoff sim $(CONFIG) startup --corner tt --at voc=$$voc --at t_stop=22e-3 --out build/sweeps/startup_voc_$$voc \
+	    || echo "startup at voc=$$voc did not pass"; \
 	done 2>&1 | tee build/sweeps/startup_low_voc.log
 
 tracking-low-voc: rtl

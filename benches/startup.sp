@@ -3,7 +3,9 @@ foyerpump start-up
 
 .param voc=2.0
 .param period={1/60k}
-.param t_stop={22m}
+* RUN rises by about 2.4 ms and a search takes at most 192 cycles (3.2 ms), so 6.5 ms covers the
+* first search and the first OV cycles at every corner
+.param t_stop={6.5m}
 
 * empty 10 nF storage cell
 cstore vbuf 0 10n ic=0
@@ -33,7 +35,7 @@ bhalf half 0 v = v(vbuf)/2
 
 xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 
-.save v(vbuf) v(half) v(xtop.en) v(xtop.xcontrol.run)
+.save v(vbuf) v(half) v(xtop.en) v(xtop.xcontrol.run) v(xtop.ov) v(xtop.xcontrol.xlogic.raw_sns)
 .tran 1u {t_stop} uic
 
 .csparam t_stop={t_stop}
@@ -45,7 +47,22 @@ meas tran t_alive when v(vbuf)=0.5 rise=1
 meas tran enable_v find v(vbuf) when v(xtop.en)=v(half) rise=1 td=$&t_alive
 meas tran release_v find v(vbuf) when v(xtop.xcontrol.run)=v(half) rise=1 td=$&t_alive
 
-* buffer at the end and its peak over the whole run, which spans a frame after RUN
+* find the end of the first search and the second OV fall after RUN
+* Both feed end_margin_ms, so a run too short to reach them fails instead of printing stale figures.
+meas tran t_run when v(xtop.xcontrol.run)=v(half) rise=1 td=$&t_alive
+meas tran t_search when v(xtop.xcontrol.xlogic.raw_sns)=0.7 fall=1 td=$&t_run
+meas tran t_ov_fall when v(xtop.ov)=v(half) fall=2 td=$&t_run
+let run_ms = 1e3*t_run
+let search_end_ms = 1e3*t_search
+let ov_second_fall_ms = 1e3*t_ov_fall
+let t_last = (t_search + t_ov_fall + abs(t_search - t_ov_fall))/2
+let end_margin_ms = 1e3*(t_stop - t_last)
+echo "run_ms = $&run_ms"
+echo "search_end_ms = $&search_end_ms"
+echo "ov_second_fall_ms = $&ov_second_fall_ms"
+echo "end_margin_ms = $&end_margin_ms"
+
+* buffer at the end and its peak over the whole run
 let t_end = t_stop - 1u
 meas tran final_v find v(vbuf) at=$&t_end
 meas tran peak_v max v(vbuf)
