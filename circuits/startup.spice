@@ -42,8 +42,8 @@ xmn_tail_ov TAIL_OV DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12
 * The 8x wider lvt side adds n Vt ln(8), a PTAT term that cancels the drift of the diode at the foot.
 xmn_en_a SENSE_EN TAP_EN_A TAIL_EN VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_en_b MIRROR_EN TAP_EN_B TAIL_EN VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* hysteresis, EN falls near 0.61 V
-xmn_en_hyst HYST_EN TAP_EN_A TAIL_EN VSS sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* hysteresis, EN falls near 0.59 V; sized so that EN falls below 0.7 V over mismatch at ss_cold
+xmn_en_hyst HYST_EN TAP_EN_A TAIL_EN VSS sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmn_en_switch SENSE_EN EN HYST_EN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt mirror load
 * Kept small (8 um2 a gate): its gates ride up with an empty buffer, and only the tail can pull them
@@ -63,7 +63,7 @@ xmn_en_out EN EN_LOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as
 * Same scheme with a 12x lvt side and larger devices for a narrower trip window.
 xmn_run_a SENSE_RUN TAP_RUN_A TAIL_RUN VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn_run_b MIRROR_RUN TAP_RUN_B TAIL_RUN VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-* hysteresis, about 100 mV
+* hysteresis, about 70 mV
 xmn_run_hyst HYST_RUN TAP_RUN_A TAIL_RUN VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn_run_switch SENSE_RUN RUN HYST_RUN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * lvt mirror load, large for matching
