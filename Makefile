@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc
+.PHONY: all rtl tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc tracking-bottom-voc
 
 all: tracking
 
@@ -46,7 +46,7 @@ logic-reset:
 	vvp -n build/mppt_reset.vvp
 
 # longer runs kept out of CI; each leaves its figures in build/sweeps
-sweeps: tracking-low-buffer startup-low-voc tracking-low-voc
+sweeps: tracking-low-buffer startup-low-voc tracking-low-voc tracking-bottom-voc
 
 tracking-low-buffer: rtl
 	@mkdir -p build/sweeps
@@ -63,3 +63,8 @@ startup-low-voc: rtl
 tracking-low-voc: rtl
 	@mkdir -p build/sweeps
 	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=0.5 2>&1 | tee build/sweeps/tracking_low_voc.log
+
+tracking-bottom-voc: rtl
+	@mkdir -p build/sweeps
+	signoff sim $(CONFIG) tracking --corner ss_cold,ff_hot --at vdd=1.8 --at voc=1.0 -j 2 --out build/sweeps/tracking_bottom_voc \
+	  2>&1 | tee build/sweeps/tracking_bottom_voc.log

@@ -43,10 +43,10 @@ vtester tester 0 0.9
 rtester tester ipad 1k
 
 * blocks under test, sensor and bias on a measured branch of the buffer
-xpump vin rep vbuf clock en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
+xpump vin rep sgate clock en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
 vaux vbuf aux 0
 xbias vbn vbp aux 0 bias
-xsensor rep ph1 ph2 sns rst tst vint ipad vbn vbp aux 0 sensor
+xsensor rep sgate ph1 ph2 sns rst tst vint ipad vbn vbp aux 0 sensor
 
 * driver current of the pump
 * A second pump_core with VIN at VBUF/(M+1) lifts T4 to VBUF in phase 2 and passes no

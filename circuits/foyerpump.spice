@@ -2,12 +2,12 @@
 .include mppt.spice
 
 .subckt foyerpump VIN VBUF VSS VREF CLK TEST TSENSE MSEL1 MSEL0 IPAD
-xpump VIN REP VBUF CLK EN OV STOP SER1 SER2 SER3 SNS PH1 PH2 VBUF VSS pump_core
-xcontrol VIN REP PH1 PH2 EN OV STOP SER1 SER2 SER3 SNS VBUF VSS VREF CLK TEST TSENSE MSEL1 MSEL0 IPAD foyerpump_control
+xpump VIN REP SGATE CLK EN OV STOP SER1 SER2 SER3 SNS PH1 PH2 VBUF VSS pump_core
+xcontrol VIN REP SGATE PH1 PH2 EN OV STOP SER1 SER2 SER3 SNS VBUF VSS VREF CLK TEST TSENSE MSEL1 MSEL0 IPAD foyerpump_control
 .ends
 
 * Everything but the pump
-.subckt foyerpump_control VIN REP PH1 PH2 EN OV STOP SER1 SER2 SER3 SNS VBUF VSS VREF CLK TEST TSENSE MSEL1 MSEL0 IPAD
+.subckt foyerpump_control VIN REP SGATE PH1 PH2 EN OV STOP SER1 SER2 SER3 SNS VBUF VSS VREF CLK TEST TSENSE MSEL1 MSEL0 IPAD
 
 * references and supplies
 xbias VBN VBP VBUF VSS bias
@@ -27,6 +27,6 @@ xshift_tst tst_log RUN VSS TST VLOG VBUF VSS lvlshift
 xshift_stop stop_log RUN VSS STOP VLOG VBUF VSS lvlshift
 
 * sense path
-xsensor REP PH1 PH2 SNS RST TST VINT IPAD VBN VBP VBUF VSS sensor
+xsensor REP SGATE PH1 PH2 SNS RST TST VINT IPAD VBN VBP VBUF VSS sensor
 xcomparator VINT VREF CMP VBN VBP VBUF VSS comparator
 .ends

@@ -115,10 +115,12 @@ xrep_gate_pb grep SNS VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 
 xout_main t4 gmain VBUF VBUF sky130_fd_pr__pfet_01v8 w=14 l=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 480 Ohm, ss_cold
 
 * sense array and replica
-* While SNS is high the output flows through 400 diode-connected lvt units (gate at VBUF),
-* whose drains reach VBUF only in phase 2. The replica is four more units with the same gate
-* and source, so it carries 1/101 of the output while the sensor holds REP near VBUF. Both
-* are saturated, so REP's error moves the copy only through DIBL.
+* While SNS is high the output flows through 400 lvt units into VBUF, whose drains reach VBUF
+* only in phase 2. The sensor holds their gate SGATE one unit's VSG at a small reference current
+* below VBUF, so they drop about 0.1 V at the lowest trial current, and parks SGATE at VBUF while
+* SNS is low. The replica is four more units with the same gate and source, so it carries 1/101
+* of the output while the sensor holds REP near VBUF. Both are saturated, so REP's error moves
+* the copy only through DIBL.
 * Units of one width, because the kit bins lvt devices by width. The array is 20 instances of
 * m = 20, since m shares one mismatch draw and one instance would overstate its spread.
 xsense_array0 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

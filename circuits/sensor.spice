@@ -1,5 +1,5 @@
 * Output current sensor
-.subckt sensor REP PH1 PH2 SNS RST TST VINT IPAD VBN VBP VBUF VSS
+.subckt sensor REP SGATE PH1 PH2 SNS RST TST VINT IPAD VBN VBP VBUF VSS
 
 * mode and phase gates
 xtst_n TSTB TST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -50,7 +50,22 @@ xcascode COPY G REP VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=2
 xsteer_int VINT INTB COPY VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsteer_pad IPAD PADB COPY VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* integrator, 4.5 pF
-xcint VINT VSS sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+* sense array gate
+* While SNS is high SGATE sits one array unit's VSG at 0.25 nA below VBUF, so the array and the
+* replica drop n Vt ln(I_unit / 0.25 nA), about 0.1 V at the lowest trial current, instead of a
+* whole VSG. At ff_hot a unit leaks 0.5 nA at VSG = 0, so SGATE then stays near VBUF.
+xgate_ref GATE_REF GATE_REF VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; array unit, 10 nA over 40 gives 0.25 nA each
+xgate_shift GATE_LOW GATE_LOW GATE_REF VBUF sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches one follower unit at 10 nA
+xgate_sink GATE_LOW VBN GATE_ON VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one bias unit, 10 nA
+xgate_on GATE_ON SNS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS follower: it sinks hard when phase 2 lifts SGATE through the array's gate capacitance.
+xgate_follow VSS GATE_LOW SGATE VBUF sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three units at 30 nA, so SGATE sits at GATE_REF
+xgate_load SGATE VBP VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three bias units, 30 nA
+* park SGATE and the follower at VBUF while SNS is low, so the array and replica stay off
+xgate_park SGATE SNS VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts the 404 unit gates to VBUF within a cycle, pA while off
+xgate_park_low GATE_LOW SNS VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* integrator, 3.0 pF
+xcint VINT VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 ; 23 counts at the lowest trial (0.965 uA), 4.5 at M = 1 and Voc 2.0 V
 xreset VINT RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -27,9 +27,9 @@ Every PMOS body is tied to VBUF and every NMOS body to VSS. An lvt PMOS leaks ab
 | bottom_gnd1..4 | B_i to VSS | phase 1 | nfet 4/0.15 | 0 | 220 Ohm |
 | bottom_in | B1 to VIN | phase 2 | nfet lvt 12/0.15 and pfet lvt 50/0.35 | 0.82-0.93 / 0.94-1.29 / 0.96-1.62 / 1.04-1.77 (M = 1 at 1.6 V: 0.70-0.87, Voc 1.2 V down to 0.65) | 440 Ohm at 0.70-0.87 V, 390 Ohm at 0.89-1.76 V |
 | out_main | T4 to VBUF | phase 2, SNS low | pfet 14/0.25 | VBUF | 480 Ohm |
-| sense_array | T4 to sense_drain | SNS high (diode-connected, gate at VBUF) | 400 units of pfet lvt 2/2 | VBUF plus the diode drop | a diode, not a switch |
+| sense_array | T4 to sense_drain | SNS high (gate at SGATE, 0.15 V below VBUF at tt) | 400 units of pfet lvt 2/2 | VBUF plus 0.1 to 0.18 V | a biased device, not a switch |
 | sense_connect | sense_drain to VBUF | phase 2, SNS high | pfet 10/0.25 | VBUF | about 0.3 kOhm |
-| replica | T4 to REP | SNS high (diode-connected like the array) | 4 units of pfet lvt 2/2 | REP near VBUF | a diode, not a switch |
+| replica | T4 to REP | SNS high (gate at SGATE like the array) | 4 units of pfet lvt 2/2 | REP near VBUF | a biased device, not a switch |
 | series1..3 | T_i to B_i+1 | phase 2, SER_i high | nfet lvt 8/0.15 and pfet 30/0.25 | series2 at M = 2: 1.37-1.54. At M = 3: series1 1.23-1.62, series3 1.51-1.77. At M = 4: series1 1.22-1.76 (0.93 at Voc 1.2 V), series2 1.40-1.76, series3 1.59-1.78 | 730 Ohm at 1.24-1.43 V, 1.8 kOhm at 1.14-1.63 V |
 | top_link1..3 | T_i to T_i+1 | SER_i low, both phases | pfet 20/0.25 | phase 2: VBUF at M = 1, 1.37-1.54 (link 1, M = 2), 1.51-1.77 (link 2, M = 3) | 340 Ohm at VBUF, 1.1 kOhm at 1.24-1.43 V |
 | bottom_link1..3 | B_i to B_i+1 | SER_i low, both phases | nfet lvt 10/0.15 and pfet lvt 40/0.35 | phase 1: 0. Phase 2: 0.82-0.93 at M = 1, 0.95-1.28 and 1.37-1.53 at M = 2, 1.22-1.62 at M = 3 | 100 Ohm at 0 V, 550 Ohm at 0.70-0.87 V |
@@ -44,25 +44,35 @@ Known weak spot: series1 at M = 4 with Voc near 1.2 V sees about 0.93 V at VBUF 
 
 While SNS is low, out_main carries the output in phase 2 and the sense array is cut off at its drain.
 While SNS is high, out_main is off and sense_connect closes in phase 2, so the output flows from T4
-through 400 diode-connected lvt units (w = 2, l = 2, gate at VBUF) into the buffer. The replica is four
-more units with the same gate and source, and its drain is REP, which the sensor's regulated cascode
-holds near VBUF. Both are saturated, so the replica carries 1/101 of the current leaving T4 whatever
-the loop's residual offset. A drain error moves the copy only through DIBL. The units are all of one
-width, because the kit bins lvt devices by width (a plain operating-point run at tt gave 8.1 uA for 100
-units of w = 1 and 2.8 uA for one w = 100 device at the same bias). The array is 20 instances of m = 20,
+through 400 lvt units (w = 2, l = 2) into the buffer. Their gate is the port SGATE, which the sensor
+holds one unit's VSG at 0.25 nA below VBUF while SNS is high and parks at VBUF while SNS is low. The
+replica is four more units with the same gate and source, and its drain is REP, which the sensor's
+regulated cascode holds near VBUF. The array and the replica see the same VSD, so the replica carries
+1/101 of the current leaving T4 whatever the loop's residual offset. The units are all of one width,
+because the kit bins lvt devices by width (a plain operating-point run at tt gave 8.1 uA for 100 units
+of w = 1 and 2.8 uA for one w = 100 device at the same bias). The array is 20 instances of m = 20,
 because m shares one mismatch draw. The first array, 100 units of w = 1 and l = 1 against a one-unit
 replica, failed tester_copy_mismatch (see the note on replica mismatch).
 
 The array is cut off at its drain outside phase 2, so its leakage cannot flow from VBUF into T4 in
-phase 1. The replica's gate stays at VBUF, so it is off in phase 1 and takes no charge from REP.
+phase 1.
 
-The diode drop during a trial raises the voltage that the ladder drives, so each trial delivers less
-than the hold state at the same M. With the 400-unit array the tester bench at tt (signoff sim,
-schematic) read 4.39 uA into the cell at M = 1 and Voc 2.0 V during a trial, against 5.27 uA in
-pump_eff. The search still picks the best M at Voc 1.2 and 2.0 V (tracking bench). An estimate from the
-plan's pump table, not a simulation, puts the crossover between M = 1 and M = 2 near Voc 1.34 V in hold
-and near 1.57 V for a trial that sees about 0.3 V more, so between those two Voc the search may keep
-M = 2 where M = 1 delivers up to about 15% more. The model is to record where.
+The array's drop during a trial raises the voltage that the ladder drives, so each trial delivers a
+little less than the hold state at the same M, and more so at low M. With SGATE at VBUF the drop was
+about 0.3 V and the search kept M = 2 at Voc 1.5 V where M = 1 delivers 14% more (see the note on the
+trial bias). With SGATE biased, the tester bench at tt (`signoff sim signoff/foyerpump.toml tester
+--corner tt --at voc=1.0,2.0 --samples 0`, schematic, with a private copy of its deck that also
+saved the node voltages) reads these drops from T4 to VBUF late in phase 2:
+
+| Case | T4 current during the trial | T4 - VBUF | VBUF - SGATE |
+|---|---|---|---|
+| Voc 1.0 V, M = 2 | 0.965 uA | 0.11 to 0.12 V | 0.15 V |
+| Voc 1.0 V, M = 3 | 0.935 uA | 0.10 to 0.12 V | 0.15 V |
+| Voc 2.0 V, M = 1 | 4.86 uA | 0.17 to 0.18 V | 0.14 to 0.15 V |
+| Voc 2.0 V, M = 2 | 3.95 uA | 0.16 to 0.17 V | 0.14 to 0.15 V |
+
+Phase 2 lifts SGATE by up to 25 mV through the gate capacitance of the units, and the sensor's follower
+returns it within about 2 us.
 
 This scheme replaced a first one with ten resistive units, whose drop at Voc 1.2 V and M = 4 was only
 11 mV. That would have needed a sensor offset below 0.55 mV (3 sigma).
