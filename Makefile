@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame
+.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc
 
 all: tracking
 
@@ -60,7 +60,7 @@ logic-reset:
 	vvp -n build/mppt_reset.vvp
 
 # longer runs kept out of CI; each leaves its figures in build/sweeps
-sweeps: tracking-low-buffer startup-frame startup-low-voc tracking-low-voc
+sweeps: tracking-low-buffer startup-frame startup-low-voc tracking-low-voc tracking-bottom-voc
 
 tracking-low-buffer: rtl
 	@mkdir -p build/sweeps
@@ -85,6 +85,11 @@ startup-low-voc: rtl
 tracking-low-voc: rtl
 	@mkdir -p build/sweeps
 	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=0.5 2>&1 | tee build/sweeps/tracking_low_voc.log
+
+tracking-bottom-voc: rtl
+	@mkdir -p build/sweeps
+	signoff sim $(CONFIG) tracking --corner ss_cold,ff_hot --at vdd=1.8 --at voc=1.0 -j 2 --out build/sweeps/tracking_bottom_voc \
+	  2>&1 | tee build/sweeps/tracking_bottom_voc.log
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := pump_eff enable_trip bias_start regulation sensor_loop comparator_trip lvlshift_levels
