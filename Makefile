@@ -65,7 +65,7 @@ sweeps: tracking-low-buffer startup-frame startup-low-voc tracking-low-voc track
 tracking-low-buffer: rtl
 	@mkdir -p build/sweeps
 	for corner in ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) tracking --corner $$corner --at vdd=1.6 -j 2; \
+	  signoff sim $(CONFIG) tracking --corner $$corner --at vdd=1.6 -j 2 --out build/sweeps/tracking_low_buffer_$$corner; \
 	done 2>&1 | tee build/sweeps/tracking_low_buffer.log
 
 # start-up over a whole 17 ms frame after RUN, at tt
@@ -84,7 +84,8 @@ startup-low-voc: rtl
 
 tracking-low-voc: rtl
 	@mkdir -p build/sweeps
-	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=0.5 2>&1 | tee build/sweeps/tracking_low_voc.log
+	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=0.5 --out build/sweeps/tracking_low_voc 2>&1 \
+	  | tee build/sweeps/tracking_low_voc.log
 
 tracking-bottom-voc: rtl
 	@mkdir -p build/sweeps
@@ -103,7 +104,8 @@ crossings: rtl
 	  for entry in $(CROSSING_CORNERS); do \
 	    corner=$${entry%%:*}; supply=$${entry##*:}; \
 	    echo "== $$bench at $$corner, buffer $$supply V" | tee -a build/crossings/crossings.log; \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner --at vdd=$$supply 2>&1 \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --at vdd=$$supply \
+	      --out build/crossings/$$bench.$$corner 2>&1 \
 	      | tee -a build/crossings/crossings.log || failed=1; \
 	  done; \
 	done; \
