@@ -192,3 +192,9 @@ leakage (0.5 nA at VSG = 0) already made the replica conduct backwards in phase 
 
 At Voc 2.0 V the ff_hot trial currents are 4.97 uA (M = 1) and 4.01 uA (M = 2), so at the low MIM
 corner of ff_hot the two counts are 3.91 and 4.84, 0.93 apart.
+
+Over 10 fixed-seed mismatch samples at tt (same run), the worst copy error per sample is 3.2 to 11.1%
+at Voc 1.2 V and 1.6 to 9.4% at Voc 2.0 V, within the 15% row. At Voc 2.0 V and M = 1 the copy spreads
+from 6.0% low to 9.4% high. Taken at the sense window's Voc 1.0 V end, the lowest sample (7.6% low at
+M = 2 and Voc 2.0 V) with the 3.5% already low and the high MIM gives 25.6 / 0.89 = 28.8 cycles, a count
+of 31, inside the cap.
