@@ -177,7 +177,10 @@ flows. `benches/copy_error.py` forms the errors and the worst.
 
 **Tester copy.** Copy error of the pad against the T4 current over 101, with M forced to 1 to 4
 (`signoff sim signoff/foyerpump.toml tester --corner tt,ss_cold,ff_hot --at voc=1.2,2.0 -j 2`,
-schematic; ss_cold runs at its own 1.6 V buffer):
+schematic; ss_cold runs at its own 1.6 V buffer). That run also went on to mismatch samples at ss_cold
+and ff_hot, which the rows do not ask for, so it was stopped once the nominal runs and the 10 samples
+at tt were done, and the figures here were formed by benches/copy_error.py from each run's
+averages.dat:
 
 | Corner | Voc 1.2 V, M = 1 / 2 / 3 / 4 | Worst | Voc 2.0 V, M = 1 / 2 / 3 / 4 | Worst |
 |---|---|---|---|---|
