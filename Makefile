@@ -39,9 +39,14 @@ test: pytest signoff
 pytest: rtl
 	python3 -m pytest -v tests
 
+# Run the drawn core's configuration beside the whole circuit's, since it is short and the whole
+# circuit's run sets CI's time; its log is printed once both have finished.
 signoff: rtl extract
-	signoff run signoff/pump_core.toml
-	signoff run $(CONFIG)
+	signoff run signoff/pump_core.toml > build/pump_core_signoff.log 2>&1 & core=$$!; \
+	whole=0; signoff run $(CONFIG) || whole=$$?; \
+	drawn=0; wait $$core || drawn=$$?; \
+	cat build/pump_core_signoff.log; \
+	test $$whole -eq 0 -a $$drawn -eq 0
 
 # gm/ID tables on the kit
 gmid:
@@ -65,7 +70,7 @@ sweeps: tracking-low-buffer startup-frame startup-low-voc tracking-low-voc track
 tracking-low-buffer: rtl
 	@mkdir -p build/sweeps
 	for corner in ss_cold ff_hot; do \
-	  signoff sim $(CONFIG) tracking --corner $$corner --at vdd=1.6 -j 2 --out build/sweeps/tracking_low_buffer_$$corner; \
+	  signoff sim $(CONFIG) tracking --corner $$corner --at vdd=1.6 --at voc=1.2,2.0 -j 2 --out build/sweeps/tracking_low_buffer_$$corner; \
 	done 2>&1 | tee build/sweeps/tracking_low_buffer.log
 
 # start-up over a whole 17 ms frame after RUN, at tt
@@ -94,17 +99,16 @@ tracking-bottom-voc: rtl
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := pump_eff enable_trip bias_start regulation sensor_loop comparator_trip lvlshift_levels
-CROSSING_CORNERS := ss_cold_low_rc:1.6 ff_hot_low_vdd:1.6 ff_hot_high_rc:1.8
+CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc
 
 crossings: rtl
 	@mkdir -p build/crossings
 	@rm -f build/crossings/crossings.log
 	@failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
-	  for entry in $(CROSSING_CORNERS); do \
-	    corner=$${entry%%:*}; supply=$${entry##*:}; \
-	    echo "== $$bench at $$corner, buffer $$supply V" | tee -a build/crossings/crossings.log; \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner --at vdd=$$supply \
+	  for corner in $(CROSSING_CORNERS); do \
+	    echo "== $$bench at $$corner" | tee -a build/crossings/crossings.log; \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner \
 	      --out build/crossings/$$bench.$$corner 2>&1 \
 	      | tee -a build/crossings/crossings.log || failed=1; \
 	  done; \
