@@ -28,6 +28,11 @@ averages of currents of a few uA.
 ## What follows
 
 The tracking deck runs one transient of 432 cycles (ramp, search, hold and four forced-M windows)
-instead of the plan's six transients of about 1,600 cycles. The start-up deck must cover a whole
-frame after RUN (about 1,300 cycles) and the controller deck a whole frame (about 1,100 cycles), so
-they are the longest runs, and the configuration gives them 90 minutes each.
+instead of the plan's six transients of about 1,600 cycles. The controller deck covers a whole frame
+(about 1,100 cycles), so it is the longest run, and the configuration gives it 90 minutes.
+
+The start-up deck stops at 6.5 ms (390 cycles), after RUN, the first search and two OV cycles, instead
+of a whole frame after RUN (22 ms, about 1,300 cycles). At tt it took 13 min 29 s of CPU
+(`time signoff sim signoff/foyerpump.toml startup --corner tt`, schematic), about 2.1 s a cycle with
+the quiet part before EN included, on a machine that other simulations shared. The 22 ms run is kept
+as `make startup-frame`, outside CI.

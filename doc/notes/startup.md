@@ -2,34 +2,63 @@
 
 ## Design
 
-A diode-connected lvt PMOS (`xmp_charge`, w=10 l=0.5) charges the empty buffer from VIN. Its n-well sits on VBUF, so when VBUF is above VIN in operation the VIN junction is reverse-biased and the channel is off (VGS = 0). With Voc at 2.0 V behind 100 kOhm it alone brings a 10 nF buffer to 1.72 V (ss_cold) to 1.88 V (ff_hot) in 20 ms.
+A diode-connected lvt PMOS (`xmp_charge`, w=10 l=0.5) charges the empty buffer from VIN. Its n-well sits on VBUF, so when VBUF is above VIN in operation the VIN junction is reverse-biased and the channel is off (VGS = 0). With Voc at 2.0 V behind 100 kOhm it charges an empty 10 nF cell at about 1 V/ms near the EN trip, and never faster than 2 V/ms.
 
-The detector needs neither VREF nor the bias block. A 50 MOhm string of res_high_po_0p35 runs from VBUF to an lvt diode (`xmn_string`), whose current is copied into every tail and second-stage load at about 1/19. Each threshold comparator takes two taps on a pair of one standard and one lvt NMOS. The pair balances when the tap difference equals their threshold difference, which is 0.107 V at every corner, so the trip point is set by a resistor ratio and that difference rather than by an absolute threshold. The lvt side is made wider (8x for EN, 12x for RUN) to add a PTAT term, n Vt ln(K), that cancels the drift of the diode voltage at the foot of the string. Each comparator drives a PMOS second stage whose current is limited by its load, and then a pair of inverters.
+The detector needs neither VREF nor the bias block. A 50 MOhm string of res_high_po_0p35 runs from VBUF to an lvt diode (`xmn_string`), whose current is copied into every tail and second-stage load. Each threshold comparator takes two taps on a pair of one standard and one lvt NMOS. The pair balances when the tap difference equals their threshold difference, which is 0.107 V at every corner, so the trip point is set by a resistor ratio and that difference rather than by an absolute threshold. The lvt side is made wider (8x for EN, 12x for RUN) to add a PTAT term, n Vt ln(K), that cancels the drift of the diode voltage at the foot of the string. Each comparator drives a PMOS second stage whose current is limited by its load, and then a pair of inverters.
 
-| Signal | Rises at | Falls at | Hysteresis by |
+| Signal | Rises at (tt) | Falls at (tt) | Hysteresis by |
 |---|---|---|---|
-| EN | 0.89 V | 0.58 V | extra standard input device switched in by EN |
-| RUN | 1.50 V | 1.40 V | extra standard input device switched in by RUN |
+| EN | 0.89 V | 0.59 V | extra standard input device switched in by EN |
+| RUN | 1.51 V | 1.44 V | extra standard input device switched in by RUN |
 | OV | 1.85 V | 1.82 V | extra tap-side device switched in by the raw OV |
 
-The OV comparator is an lvt pair that compares a tap with VREF. OV is gated with RUN through a NOR gate, so it stays low while RUN is low. VREF may still be at 0 V while the buffer charges, and an ungated OV would then stop the pump before RUN. All figures are at tt.
+The OV comparator is an lvt pair that compares a tap with VREF. OV is gated with RUN through a NOR gate, so it stays low while RUN is low. VREF may still be at 0 V while the buffer charges, and an ungated OV would then stop the pump before RUN.
 
-The detector draws 38 nA at tt and 1.8 V (the string takes 29 nA), against a budget of 60 nA. At ff_hot it draws 121 nA, and about 70 nA of that is leakage of the charge diode back into VIN held at 0 V by the testbench.
+### Start-up from an empty cell
+
+Every node of the detector starts at 0 V, and the comparators must be valid while the buffer rises at up to 2 V/ms with tail currents of a fraction of a nA. Three sizes follow from that.
+
+| Device | Size | Reason |
+|---|---|---|
+| `xmp_en_diode`, `xmp_en_mirror` | lvt, w=2 l=4 | 8 um² of gate each, so that the EN tail can pull MIRROR_EN down to its diode voltage while the buffer rises. A w=4 l=8 pair stayed off and let EN trip at 0.69 V at ss_cold. |
+| `xmn_tail_en` | lvt, w=0.42 l=1 | About 4/19 of the string current, so the first stage slews with the ramp. |
+| `xmn_tail_run` | lvt, w=0.42 l=2 | About 2/19 of the string current, which keeps RUN low at the EN trip on a fast ramp. l=1 moved the RUN window up by about 30 mV. |
+| `xc_en_speedup` | MIM, 32 x 32 um, 2 pF | From VBUF to TAP_EN_A, offsets the lag of the upper EN tap behind the lower one. It stays below full compensation, so a step on the buffer never lifts the tap past its DC value. |
+| `xmn_en_hyst` | standard, w=32 l=4 | Sets the EN fall, which must stay at or below 0.7 V over mismatch at ss_cold. |
+
+The RUN and OV mirrors stay w=4 l=8 for matching, because the RUN window (1.4 to 1.58 V) is narrow.
+
+The detector draws 42.5 nA at tt and 1.8 V (the string takes 29 nA), against a budget of 60 nA. At ff_hot it draws 128 nA, and about 70 nA of that is leakage of the charge diode back into VIN held at 0 V by the testbench.
 
 ## Verification
 
-The testbench `benches/enable_trip.sp` ramps the storage cell from 0 to 2.0 V over 10 ms through 10 Ohm and back down, with VIN held at 0 V through 100 kOhm and VREF at 1.2 V through 1 kOhm. A trip is read where the output crosses VBUF/2, skipping the first 0.3 V, where every output only follows the buffer. The outputs carry estimated gate loads of 20 to 40 fF.
+The testbench `benches/enable_trip.sp` holds two detectors. The first sees the storage cell ramp from 0 to 2.0 V over 10 ms (0.2 V/ms) through 10 Ohm and back down. The second sees a ramp from 0 to 2.0 V in 1 ms (2 V/ms), the fastest that Voc 2.0 V can charge an empty 10 nF cell through 100 kOhm. In both, VIN is held at 0 V through 100 kOhm, VREF is 1.2 V through 1 kOhm, and the outputs carry estimated gate loads of 20 to 40 fF. A trip is read where the output crosses VBUF/2, skipping the first 0.3 V, where every output only follows the buffer.
 
-| Corner | enable_v | enable_fall_v | release_v | release_fall_v | ov_v | ov_fall_v | detector_na |
+| Corner | enable_v | enable_fall_v | enable_fast_v | release_v | release_fall_v | ov_v | ov_fall_v | detector_na |
+|---|---|---|---|---|---|---|---|---|
+| tt, nominal | 0.893 | 0.587 | 0.898 | 1.509 | 1.438 | 1.847 | 1.820 | 42.5 |
+| tt, 10 samples | 0.864 to 0.912 | 0.552 to 0.624 | 0.863 to 0.928 | 1.483 to 1.538 | 1.407 to 1.471 | 1.838 to 1.854 | 1.812 to 1.828 | 40.9 to 44.4 |
+| ss_cold, nominal | 0.926 | 0.649 | 0.948 | 1.521 | 1.448 | 1.819 | 1.789 | 52.8 |
+| ss_cold, 10 samples | 0.898 to 0.945 | 0.616 to 0.684 | 0.918 to 0.968 | 1.496 to 1.547 | 1.416 to 1.482 | 1.810 to 1.826 | 1.781 to 1.797 | 33.7 to 41.9 |
+| ff_hot, nominal | 0.850 | 0.518 | 0.844 | 1.497 | 1.425 | 1.885 | 1.860 | 128 |
+| ff_hot, 10 samples | 0.818 to 0.869 | 0.481 to 0.553 | 0.818 to 0.880 | 1.469 to 1.526 | 1.395 to 1.456 | 1.876 to 1.893 | 1.852 to 1.868 | 115 to 139 |
+
+Every figure in this table is from `signoff sim signoff/foyerpump.toml enable_trip --corner C` on the schematic, with its ten fixed-seed mismatch samples. EN stays within 0.75 to 1.05 V on both ramps, RUN within 1.4 to 1.58 V, and EN falls below 0.7 V in every run. Note that `detector_na` averages the supply from 8.9 to 9.1 ms, where the slow ramp passes 1.78 to 1.82 V. At ss_cold the OV trip falls in that window, so the nominal figure there (52.8 nA) includes the OV stage switching. The budget is judged at tt.
+
+The whole-circuit testbench `benches/startup.sp` charges an empty 10 nF cell from Voc 2.0 V through 100 kOhm and the charge diode, with every block on transistors. It stops at 6.5 ms, after the first search and two OV cycles, and prints when RUN rose (`run_ms`), when the first search ended (`search_end_ms`), when OV fell the second time (`ov_second_fall_ms`) and how long the run went on after the later of the two (`end_margin_ms`). A run too short to reach them fails, because each of those measures feeds a later line. `make startup-frame` runs the same bench over 22 ms, a whole frame after RUN.
+
+| Run | enable_v | release_v | run_ms | search_end_ms | ov_second_fall_ms | final_v | peak_v |
 |---|---|---|---|---|---|---|---|
-| tt, nominal | 0.887 | 0.581 | 1.499 | 1.400 | 1.849 | 1.816 | 38.1 |
-| tt, 10 samples | 0.878 to 0.903 | 0.559 to 0.599 | 1.476 to 1.526 | 1.370 to 1.433 | 1.842 to 1.852 | | |
-| ss_cold, nominal | 0.931 | 0.649 | 1.517 | 1.409 | 1.822 | 1.785 | 31.9 |
-| ss_cold, 10 samples | 0.922 to 0.948 | 0.627 to 0.671 | 1.496 to 1.542 | 1.377 to 1.444 | 1.814 to 1.825 | | |
-| ff_hot, nominal | 0.845 | 0.536 | 1.486 | 1.394 | 1.888 | 1.858 | 121 |
-| ff_hot, 10 samples | 0.834 to 0.868 | 0.524 to 0.565 | 1.465 to 1.510 | 1.370 to 1.421 | 1.879 to 1.891 | | |
+| tt | 0.896 | 1.515 | 2.26 | 3.96 | 4.38 | 1.838 | 1.849 |
+| ss_cold | 0.933 | 1.529 | 2.37 | 4.96 | 4.42 | 1.816 | 1.826 |
+| ff_hot | 0.850 | 1.498 | 2.19 | 3.94 | 4.68 | 1.863 | 1.885 |
+| tt, 22 ms (`make startup-frame`) | 0.896 | 1.514 | 2.25 | 3.94 | 4.35 | 1.847 | 1.851 |
 
-All figures are from `signoff sim` on the schematic, with its fixed-seed mismatch samples. EN stays within 0.75 to 1.05 V, RUN within 1.4 to 1.58 V and EN falls below 0.7 V in every run.
+The first three rows come from `signoff sim signoff/foyerpump.toml startup --corner C` on the schematic
+with the circuit as committed. EN trips within 0.75 to 1.05 V and the buffer passes 1.5 V at every
+corner. The 22 ms run was made once, before the EN hysteresis device went from w=24 to w=32. That
+device is switched out while the buffer rises, and on the detector alone it moved the rising trip by
+at most 3 mV.
 
 ## Design failures met
 
@@ -37,3 +66,6 @@ All figures are from `signoff sim` on the schematic, with its fixed-seed mismatc
 - With a strong second stage, every output started high at ff_hot and the hysteresis then held it. The gain PMOS was reduced to w=0.42 l=4, so its tail-derived load wins while the buffer is below 0.3 V.
 - With equal pair widths RUN spread from 1.48 V (ff_hot) to 1.56 V (ss_cold), because the diode at the foot of the string moves by 0.1 V over the corners. The wider lvt side removed most of that spread.
 - OV still moves from 1.82 V (ss_cold) to 1.89 V (ff_hot) with the same diode, because its comparison is against VREF and has no PTAT term. OV has no limit of its own and stays above the 1.8 V buffer everywhere.
+- EN tripped at 0.689 V at ss_cold in the whole start-up run, because the enable mirror stayed off while the cell charged at about 1 V/ms. The note "Enable trips early at ss_cold during start-up" gives the cause and the fix.
+- With the enable comparator fixed, RUN pulsed high for about 40 us at the EN trip on the 2 V/ms ramp in two ss_cold samples. The note "RUN pulses at the EN trip on a fast ramp" gives the cause and the fix.
+- The larger EN tail narrowed the EN hysteresis, and one ss_cold sample fell at 0.698 V. The hysteresis device went from w=24 to w=32.
