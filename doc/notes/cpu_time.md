@@ -35,4 +35,4 @@ The start-up deck stops at 6.5 ms (390 cycles), after RUN, the first search and 
 of a whole frame after RUN (22 ms, about 1,300 cycles). At tt it took 13 min 29 s of CPU
 (`time signoff sim signoff/foyerpump.toml startup --corner tt`, schematic), about 2.1 s a cycle with
 the quiet part before EN included, on a machine that other simulations shared. The 22 ms run is kept
-as `make startup-frame`, outside CI.
+as `make startup-frame`, outside CI, and took 36 minutes of wall time at tt on the same machine.

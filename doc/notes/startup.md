@@ -16,13 +16,13 @@ The OV comparator is an lvt pair that compares a tap with VREF. OV is gated with
 
 ### Start-up from an empty cell
 
-Every node of the detector starts at 0 V, and the comparators must be valid while the buffer rises at up to 2 V/ms with tail currents of a fraction of a nA. Three sizes follow from that.
+Every node of the detector starts at 0 V, and the comparators must be valid while the buffer rises at up to 2 V/ms with tail currents of a fraction of a nA. The sizes below follow from that.
 
 | Device | Size | Reason |
 |---|---|---|
 | `xmp_en_diode`, `xmp_en_mirror` | lvt, w=2 l=4 | 8 um² of gate each, so that the EN tail can pull MIRROR_EN down to its diode voltage while the buffer rises. A w=4 l=8 pair stayed off and let EN trip at 0.69 V at ss_cold. |
-| `xmn_tail_en` | lvt, w=0.42 l=1 | About 4/19 of the string current, so the first stage slews with the ramp. |
-| `xmn_tail_run` | lvt, w=0.42 l=2 | About 2/19 of the string current, which keeps RUN low at the EN trip on a fast ramp. l=1 moved the RUN window up by about 30 mV. |
+| `xmn_tail_en` | lvt, w=0.42 l=1 | Roughly 4/19 of the string current, so the first stage slews with the ramp. |
+| `xmn_tail_run` | lvt, w=0.42 l=2 | Roughly 2/19 of the string current, which keeps RUN low at the EN trip on a fast ramp. l=1 moved the RUN window up by about 30 mV. |
 | `xc_en_speedup` | MIM, 32 x 32 um, 2 pF | From VBUF to TAP_EN_A, offsets the lag of the upper EN tap behind the lower one. It stays below full compensation, so a step on the buffer never lifts the tap past its DC value. |
 | `xmn_en_hyst` | standard, w=32 l=4 | Sets the EN fall, which must stay at or below 0.7 V over mismatch at ss_cold. |
 
