@@ -29,7 +29,7 @@ plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/pump_core.gds doc/pump_core_layout.png
 
 # main job: the whole circuit at tt and Voc 2.0 V
-tracking: rtl
+tracking: rtl extract
 	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=2.0 | tee build/tracking.log
 	@grep -E "m_settled|p_hold_uw|p_uw_m|power_pct" build/tracking.log
 
@@ -67,32 +67,30 @@ logic-reset:
 # longer runs kept out of CI; each leaves its figures in build/sweeps
 sweeps: tracking-low-buffer startup-frame startup-low-voc tracking-low-voc tracking-bottom-voc
 
-tracking-low-buffer: rtl
+tracking-low-buffer: rtl extract
 	@mkdir -p build/sweeps
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) tracking --corner $$corner --at vdd=1.6 --at voc=1.2,2.0 -j 2 --out build/sweeps/tracking_low_buffer_$$corner; \
 	done 2>&1 | tee build/sweeps/tracking_low_buffer.log
 
 # start-up over a whole 17 ms frame after RUN, at tt
-startup-frame: rtl
+startup-frame: rtl extract
 	@mkdir -p build/sweeps
 	signoff sim $(CONFIG) startup --corner tt --at t_stop=22e-3 --out build/sweeps/startup_frame 2>&1 | tee build/sweeps/startup_frame.log
 
 # The low-Voc runs get the whole 22 ms, because the cell charges slower there. Where OV never
 # cycles, the run ends void and its figures stay in the log.
-startup-low-voc: rtl
+startup-low-voc: rtl extract
 	@mkdir -p build/sweeps
-	for voc in 1.2 1.4 1.6; do \
-	  signoff sim $(CONFIG) startup --corner tt --at voc=$$voc --at t_stop=22e-3 --out build/sweeps/startup_voc_$$voc \
-	    || echo "startup at voc=$$voc did not pass"; \
-	done 2>&1 | tee build/sweeps/startup_low_voc.log
+	signoff sim $(CONFIG) startup --corner tt --at voc=1.2,1.4,1.6 --at t_stop=22e-3 -j 3 --out build/sweeps/startup_low_voc \
+	  2>&1 | tee build/sweeps/startup_low_voc.log
 
-tracking-low-voc: rtl
+tracking-low-voc: rtl extract
 	@mkdir -p build/sweeps
 	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=0.5 --out build/sweeps/tracking_low_voc 2>&1 \
 	  | tee build/sweeps/tracking_low_voc.log
 
-tracking-bottom-voc: rtl
+tracking-bottom-voc: rtl extract
 	@mkdir -p build/sweeps
 	signoff sim $(CONFIG) tracking --corner ss_cold,ff_hot --at vdd=1.8 --at voc=1.0 -j 2 --out build/sweeps/tracking_bottom_voc \
 	  2>&1 | tee build/sweeps/tracking_bottom_voc.log
@@ -101,7 +99,7 @@ tracking-bottom-voc: rtl
 CROSSING_BENCHES := pump_eff enable_trip bias_start regulation sensor_loop comparator_trip lvlshift_levels
 CROSSING_CORNERS := ss_cold_low_rc ff_hot_low_vdd ff_hot_high_rc
 
-crossings: rtl
+crossings: rtl extract
 	@mkdir -p build/crossings
 	@rm -f build/crossings/crossings.log
 	@failed=0; \
