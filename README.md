@@ -72,6 +72,11 @@ the search logic from reset. EN falls again near 0.6 V, so a running pump keeps 
 An overvoltage comparator against VREF raises OV at 1.85 V and stops the pump. OV is held low while
 RUN is low, so a reference that is not up yet cannot stall start-up.
 
+**Pump.** Phase 1 puts the four 175 pF capacitors between VIN and VSS. Phase 2 stacks them on VIN
+in the series-parallel pattern that SER[3:1] selects and joins the top to the buffer, so the output is
+M + 1 times VIN. A 21 pF input reservoir on VIN takes the bottom plates' charge at each phase-2 start,
+which would otherwise pull the TEG pin below ground.
+
 **Search.** Each frame is 1024 clock cycles and starts with a search. For each M from 1 to 4 the logic
 sets M, raises SNS and holds the integrator in reset for 16 cycles, then releases it on a clock edge and
 counts cycles until the synchronised comparator output rises, up to 32 cycles including the
@@ -80,11 +85,14 @@ the output is too small to measure, so the logic raises STOP, which stops the pu
 search, and keeps M. For the rest of the frame the pump runs at the chosen M with the sensor off.
 
 **Sensing.** While SNS is high, the wide output switch is off, and the output flows from the top of the
-ladder through 100 diode-connected lvt units into the buffer. A replica unit with the same gate and
-source carries 1/101 of the output into REP, where a regulated cascode in the sensor holds it near
-VBUF. Both units are saturated, so the copy does not rest on any amplifier's offset. The copy charges
-a 4.5 pF MIM capacitor, and the count is C_int VREF 101 / (I_out T), about 7 cycles at Voc 2.0 V and
-M = 1. The diode drop costs some output during a trial only.
+ladder through 400 diode-connected lvt units into the buffer. Four replica units with the same gate and
+source, placed in a common-centroid pattern inside the drawn array, carry 1/101 of the output into REP,
+where a regulated cascode in the sensor holds it near VBUF. The units are saturated, so the copy does
+not rest on any amplifier's offset. The sensor holds the units' gate (SGATE) one unit's VSG at 0.25 nA
+below VBUF, so a trial drops about 0.1 V across the array instead of a whole VSG, and a trial ranks M
+as the hold state does. The copy charges a 3.0 pF MIM capacitor, and the count is
+C_int VREF 101 / (I_out T), about 4.5 cycles at Voc 2.0 V and M = 1 and about 23 at the best M of
+Voc 1.0 V, the bottom of the window.
 
 **Test mode.** TEST forces M = MSEL + 1 and holds the integrator in reset. With TSENSE high the
 sensor is on and its copy flows out of IPAD into the tester. With TSENSE low the pump runs at the
