@@ -54,9 +54,12 @@ xmp_en_mirror SENSE_EN MIRROR_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=4 a
 xmp_en_gain OUT_EN SENSE_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_en_load OUT_EN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffer
+* The output PMOS is a standard-Vt device, so EN stays low while the buffer is too low to bias the
+* detector. An lvt PMOS leaks about 0.6 nA at VGS = 0 at ff_hot, more than the lvt NMOS carries
+* below a 0.2 V buffer, and EN then followed the buffer up and held itself through the hysteresis.
 xmp_en_low EN_LOW OUT_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_en_low EN_LOW OUT_EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_en_out EN EN_LOW VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_en_out EN EN_LOW VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_en_out EN EN_LOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * release comparator
@@ -72,10 +75,10 @@ xmp_run_mirror SENSE_RUN MIRROR_RUN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=
 * current-limited second stage
 xmp_run_gain OUT_RUN SENSE_RUN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_run_load OUT_RUN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output buffer
+* output buffer, standard-Vt output PMOS as for EN
 xmp_run_low RUN_LOW OUT_RUN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_run_low RUN_LOW OUT_RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_run_out RUN RUN_LOW VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_run_out RUN RUN_LOW VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_run_out RUN RUN_LOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * overvoltage comparator against VREF
@@ -97,9 +100,10 @@ xmp_ov_high OV_HIGH OV_LOW VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0
 xmn_ov_high OV_HIGH OV_LOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gate OV with RUN
-* VREF may still be at 0 V while the buffer charges, so OV is held low until RUN.
-xmp_ov_nor1 OV_NOR OV_LOW VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_ov_nor2 OV RUN_LOW OV_NOR VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VREF may still be at 0 V while the buffer charges, so OV is held low until RUN. The NOR has
+* standard-Vt PMOS for the same reason as the EN output.
+xmp_ov_nor1 OV_NOR OV_LOW VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_ov_nor2 OV RUN_LOW OV_NOR VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_ov_nor1 OV OV_LOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_ov_nor2 OV RUN_LOW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
