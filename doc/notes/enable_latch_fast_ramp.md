@@ -27,7 +27,7 @@ The runs below are from `signoff sim ... enable_trip --corner C -j 2` on the sch
 | ff_hot_low_vdd | 0.808 to 0.859 | 0.798 to 0.838 | 0.471 to 0.544 | 1.463 to 1.513 | 1.885 to 1.893 |
 | ff_hot_high_rc | 0.799 to 0.850 | 0.788 to 0.828 | 0.463 to 0.538 | 1.452 to 1.501 | 1.889 to 1.897 |
 
-The samples of the first three corners come from `signoff/foyerpump.toml`, the crossings from `crossings/crossings.toml`. Sample 9 of ff_hot_high_rc now trips at 0.828 V on the fast ramp. Changing a device model keeps the number of mismatch draws, so that sample has the same random values as the failing run.
+The samples of the first three corners come from `signoff/foyerpump.toml`, the crossings from `crossings/crossings.toml`. Sample 9 of ff_hot_high_rc now trips at 0.828 V on the fast ramp. The standard and lvt models each take one mismatch draw per device, so the other devices keep their random values, and the slow-ramp EN trip of every sample is unchanged to the millivolt. release_v of single samples moved by up to 17 mV either way (ff_hot_high_rc 1.443 to 1.500 V before, 1.452 to 1.501 V after), while the nominal runs moved by less than 1 mV. The new output PMOS carries its own mismatch, and the RUN edge is slow enough on the 0.2 V/ms ramp for the threshold of its output inverter to show, but this was not isolated.
 
 To check the start-up range itself, the enable_trip deck of ff_hot_high_rc was rerun with plain ngspice (schematic, seeds 1 to 10) at 0.5, 1 and 2 V/ms, and the highest buffer at which each output stood above half the buffer before its trip was recorded. Before the change this was 0.32 to 0.41 V for EN (sample 9 never fell), 0.31 to 0.45 V for RUN and 0.31 to 0.36 V for OV on the 2 V/ms ramp, and up to 0.29 V on the 0.2 V/ms ramp. After it no output passed half the buffer before its trip on any ramp. On the 2 V/ms ramp EN stayed below 18 mV, RUN below 12 mV and OV below 5 mV until their trips, and at 0.5 and 1 V/ms every output stayed below 5 mV. The same check at tt, ss_cold, ff_hot, ss_cold_low_rc and ff_hot_low_vdd (seeds 1 to 10, 2 V/ms and 0.2 V/ms) gave the same result.
 
