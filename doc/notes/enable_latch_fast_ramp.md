@@ -34,3 +34,7 @@ To check the start-up range itself, the enable_trip deck of ff_hot_high_rc was r
 ## Side effect on the current figure
 
 detector_na averages the cell current from 8.9 to 9.1 ms, which is a 1.78 to 1.82 V buffer. At ss_cold OV trips inside that window (1.813 to 1.821 V), and its switching current is part of the average. After the change the nominal ss_cold run reads 71.0 nA and the samples 33.6 to 66.7 nA, against 52.8 nA and 33.7 to 41.9 nA before. In a plain ngspice rerun of ss_cold sample 1 the average from 8.5 to 8.9 ms (33.0 and 33.3 nA) and from 9.1 to 9.5 ms (37.3 nA both) did not change, so the static current is the same. The tt figure (42.5 nA, budget 60 nA) did not move.
+
+## Whole circuit
+
+The start-up testbench was run once at tt and once at ss_cold with `signoff sim signoff/foyerpump.toml startup --corner C`, nominal only, with every block from its schematic except pump_core, which comes from its extracted layout. From the empty 10 nF cell at Voc 2.0 V, EN rose at 0.897 V (tt) and 0.933 V (ss_cold), RUN at 1.516 V and 1.529 V, and the buffer reached 1.830 V and 1.808 V. Both startup_enable and startup_reach are met. The ff_hot run was not made.
