@@ -22,7 +22,8 @@ that buffer. The first pass also ran pump_eff at the crossing's own 1.6 V buffer
 | pump_core, pump_eff | vin_min_v to vin_max_v | 0.69 to 0.93 V | 0.69 to 0.91 V | 0.78 to 0.99 V | |
 | startup, enable_trip | enable_v, 10 samples | 0.914 to 0.960 V | 0.807 to 0.859 V | 0.798 to 0.850 V | 0.75 to 1.05 V |
 | startup, enable_trip | enable_fast_v, nominal | 0.953 V | 0.829 V | 0.816 V | 0.75 to 1.05 V |
-| startup, enable_trip | enable_fast_v, 10 samples | 0.938 to 0.988 V | 0.798 to 0.859 V | ENABLE_FAST_HIGH_RC | 0.75 to 1.05 V |
+| startup, enable_trip | enable_fast_v, 10 samples (first pass) | 0.938 to 0.988 V | 0.798 to 0.859 V | no trip in sample 9 | 0.75 to 1.05 V |
+| startup, enable_trip | enable_fast_v, 10 samples, standard-Vt output PMOS | 0.928 to 0.968 V | 0.798 to 0.838 V | 0.788 to 0.828 V | 0.75 to 1.05 V |
 | startup, enable_trip | release_v, 10 samples | 1.516 to 1.568 V | 1.455 to 1.512 V | 1.443 to 1.500 V | 1.4 to 1.58 V |
 | startup, enable_trip | enable_fall_v, 10 samples | 0.632 to 0.698 V | 0.471 to 0.544 V | 0.460 to 0.537 V | at or below 0.7 V |
 | startup, enable_trip | ov_v, nominal | 1.811 V | 1.890 V | 1.895 V | |
@@ -41,10 +42,19 @@ have no row, because no limit of the specification applies to those blocks alone
 offset is a few mV against the 1.2 V reference and its delay about a tenth of a clock cycle, and the
 level shifter reaches both rails from the lowest logic supply, so both keep working at every crossing.
 
-CROSSING_FINDINGS
+One block stopped working at a crossing. At ff_hot_high_rc, mismatch sample 9 of the start-up
+detector never showed an EN trip on the 2 V/ms ramp: EN followed the buffer from 0 V and its
+hysteresis held it high, so the pump would have started far below the specification's 0.75 V. The
+detector's lvt output PMOS leaked more at ff_hot than their lvt NMOS could sink below a 0.2 V supply.
+They are now standard-Vt devices (see the note on the enable latch on a fast ramp), and every sample
+at every corner and crossing trips on both ramps. The case is kept as a crossing of `make
+crossings`, not as a row of CI, because the sign-off corners pair fast process with low resistance.
 
 ## Runs
 
 All figures come from one pass of `make crossings` on the schematic of every block but pump_core,
-which is its merged extraction. The enable_trip runs were repeated after the bench list was fixed,
-because the first pass also set the buffer of a bench that does not use it and signoff refused it.
+which is its merged extraction. That first pass set the buffer of every bench to the crossing's own,
+which signoff refused for enable_trip (its deck ramps its own cell), and ran pump_eff at 1.6 V where
+the row asks for 1.8 V. The enable_trip runs were then repeated without it, once before and once
+after the detector's output stages changed (`signoff sim crossings/crossings.toml enable_trip
+--corner X`, 10 fixed-seed samples each). The other blocks did not change after the first pass.
