@@ -47,8 +47,9 @@ detector never showed an EN trip on the 2 V/ms ramp: EN followed the buffer from
 hysteresis held it high, so the pump would have started far below the specification's 0.75 V. The
 detector's lvt output PMOS leaked more at ff_hot than their lvt NMOS could sink below a 0.2 V supply.
 They are now standard-Vt devices (see the note on the enable latch on a fast ramp), and every sample
-at every corner and crossing trips on both ramps. The case is kept as a crossing of `make
-crossings`, not as a row of CI, because the sign-off corners pair fast process with low resistance.
+at every corner and crossing trips on both ramps. The case is kept as the row
+enable_fast_ramp_crossing of the crossing configuration (EN on the fast ramp over 10 samples at
+ff_hot_high_rc), which `make crossings` judges, and which reads 0.788 to 0.828 V now.
 
 ## Runs
 
