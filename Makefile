@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc
+.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame
 
 all: tracking
 
@@ -65,13 +65,19 @@ logic-reset:
 	vvp -n build/mppt_reset.vvp
 
 # longer runs kept out of CI; each leaves its figures in build/sweeps
-sweeps: tracking-low-buffer startup-frame startup-low-voc tracking-low-voc tracking-bottom-voc
+sweeps: tracking-low-buffer controller-frame startup-frame startup-low-voc tracking-low-voc tracking-bottom-voc
 
 tracking-low-buffer: rtl extract
 	@mkdir -p build/sweeps
 	for corner in ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) tracking --corner $$corner --at vdd=1.6 --at voc=1.2,2.0 -j 2 --out build/sweeps/tracking_low_buffer_$$corner; \
 	done 2>&1 | tee build/sweeps/tracking_low_buffer.log
+
+# controller current over the whole first frame, beside the sums that CI's shorter run makes
+controller-frame: rtl extract
+	@mkdir -p build/sweeps
+	signoff sim $(CONFIG) controller --corner tt --at t_run=18.3e-3 --out build/sweeps/controller_frame 2>&1 \
+	  | tee build/sweeps/controller_frame.log
 
 # start-up over a whole 17 ms frame after RUN, at tt
 startup-frame: rtl extract

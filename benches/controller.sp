@@ -4,9 +4,11 @@ foyerpump controller current
 .param voc=2.0
 .param period={1/60k}
 .param t_ramp={1m}
-* one whole frame from the first search
+* The run spans the first search and 64 cycles of the hold that follows, and the frame's sum
+* takes the rest of the hold from them; make controller-frame runs the whole frame instead.
 .param t_frame={1024*period}
 .param t_from={t_ramp+0.1m}
+.param t_run={t_from+256*period}
 
 * storage cell ramped from empty; the pump's own supply is kept apart
 vcell cell 0 pwl(0 0 {t_ramp} {vdd})
@@ -34,20 +36,12 @@ rpad ipad 0 1meg
 xpump vin rep sgate clk en ov stop ser1 ser2 ser3 sns ph1 ph2 pump_supply 0 pump_core
 xcontrol vin rep sgate ph1 ph2 en ov stop ser1 ser2 ser3 sns vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump_control
 
-.save i(vcell) v(xcontrol.run)
-.tran 1u {t_from+t_frame}
+.save i(vcell) v(xcontrol.run) v(sns)
+.tran 1u {t_run}
 
+.csparam vdd={vdd}
+.csparam period={period}
 .csparam t_from={t_from}
 .csparam t_frame={t_frame}
-.control
-run
-
-* average over a whole frame that starts with the search
-let t_to = t_from + t_frame
-meas tran i_control avg i(vcell) from=$&t_from to=$&t_to
-let current = -1e6*i_control
-echo "current_ua = $&current"
-echo "note: the logic share is an estimate, 1.4 pF switched on VLOG each cycle, until the post-route power report"
-.endc
-.endc
+.include controller_measure.inc
 .end
