@@ -25,7 +25,7 @@ also on the pending list (``signoff/pending``).
      - The fix changed. While SNS is high the output flows through 400 diode-connected units and a
        four-unit replica matched to them, so the copy rests on matching and not on the loop's offset.
      - tester_copy at every corner, Voc 1.2 and 2.0 V, and tester_copy_mismatch over 10 samples.
-     - STATUS_DR1
+     - Met on the schematic sensor with the extracted core. The replica's reverse conduction in phase 1 now reads the copy low at small currents (5 to 9% at Voc 1.2 V at tt and ff_hot, see the sensor note), within the 15% row.
    * - DR2
      - high
      - In phase 1 the replica carries no current and the holding loop rails, losing copied charge at each
@@ -33,7 +33,7 @@ also on the pending list (``signoff/pending``).
      - The loop works in phase 2 only and holds its gate on a capacitor through phase 1. The sensor is
        powered only while SNS is high.
      - tester rows for each M, sensor_phase_margin at the phase-2 point.
-     - STATUS_DR2
+     - Met at every corner. The loop holds its gate through phase 1, and sensor_phase_margin is 88 to 93 deg with the drawn replica.
    * - DR3
      - high
      - A tracking reference taken with the replica diverting current reads every ratio 10% high, so a wrong
@@ -41,14 +41,14 @@ also on the pending list (``signoff/pending``).
      - TSENSE pin. The reference runs force M with the sensor off, like the hold state.
      - tracking and tracking_typical, and the planted fault ``search_keeps_slowest``, which
        tracking_typical must catch.
-     - STATUS_DR3
+     - Met at every corner, and the planted fault is caught by tracking_typical.
    * - DR4
      - high
      - A high-gain single-stage OTA puts its pole near the pass device's, giving 5 to 40 degrees of margin.
      - OTA gain of about 6 to 10, dominant output pole with 111 pF, feed-forward capacitor across the
        divider's upper leg.
      - regulation_phase_margin over loads of 0, 120 and 240 nA, both buffer voltages, every corner.
-     - STATUS_DR4
+     - Met at every corner and both buffers, and at the three crossings (73.8 deg at the lowest).
    * - DR5
      - high
      - When Voc falls to 1.0 V no trial trips, M = 1 is kept, and below Voc = VBUF/(M+1) the pump drains
@@ -56,80 +56,80 @@ also on the pending list (``signoff/pending``).
      - A search with no trip raises STOP until the next search.
      - Directed logic test (no-trip case), the whole circuit at Voc 0.5 V (``make tracking-low-voc``),
        the model's Voc sweep.
-     - STATUS_DR5
+     - Partly covered. The no-trip case passes in the directed logic test, and at Voc 0.5 V the whole circuit raised STOP and kept M = 2, so the cell lost only the controller's 0.30 uA (note on Voc 0.5 V). The model's sweep is not built.
    * - DR6
      - high
      - Nothing limits VBUF from above, so the buffer heads past 1.8 V after start-up.
      - OV trip against VREF at 1.85 V with 30 mV of hysteresis stops the pump.
      - The startup bench prints peak_v over a run with two OV actions, enable_trip prints ov_v.
-     - STATUS_DR6
+     - Covered. peak_v stays at or below 1.89 V at every corner with two OV cycles in the run. No row bounds it.
    * - DR7
      - medium
      - Benches that start at 1.8 V never reset the logic, so its outputs stay unknown.
      - The storage cell ramps from 0 V, and a bench fails when a logic output is unknown at the first
        trial.
      - tracking_reset (unknown_outputs in the whole circuit), logic_reset (Icarus).
-     - STATUS_DR7
+     - Met. tracking_reset counts no unknown output, logic_reset none in Icarus.
    * - DR8
      - medium
      - After a sag below the EN fall, the diode alone cannot restart the harvester at low Voc.
      - EN falls at or below 0.7 V. The minimum start-up Voc is measured and stated.
      - ``make startup-low-voc`` (Voc 1.2, 1.4 and 1.6 V), recorded.
-     - STATUS_DR8
+     - STATUS_DR8_TEXT
    * - DR9
      - medium
      - At VIN near 0.96 V a standard switch keeps almost no overdrive, negative at ss_cold 1.6 V.
      - On-resistance targets at ss_cold 1.6 V for every switch, lvt devices or transmission gates at VIN
        and mid-stack.
      - Switch table in the pump_core note, pump_efficiency and pump_efficiency_extracted at ss_cold.
-     - STATUS_DR9
+     - Met. The switch table is in the pump_core note, and pump_efficiency_extracted is 92.2% at ss_cold.
    * - DR10
      - medium
      - The pump table assumed a stiff VIN, which the circuit does not have.
      - Reservoir-less steady-state currents, switches chosen from the real node swings. The input
        reservoir added for DR20 now stiffens VIN.
      - model_agreement at Voc 2.0 V for M = 1 to 4.
-     - STATUS_DR10
+     - Open. The model is not built, so model_agreement is pending.
    * - DR11
      - medium
      - The logic's charge at each clock edge droops VLOG beyond its window on a small capacitor.
      - C_out of 111 pF and at most 2 pC a cycle. The benches load VLOG with the logic's pulsed charge.
      - regulation_vout and regulation_mismatch with the pulsed load, tracking at every corner.
-     - STATUS_DR11
+     - Met at every corner, over mismatch and at the three crossings (VLOG 1.356 to 1.424 V).
    * - DR12
      - medium
      - The search costs about 5% of the harvest, not the 1% budgeted.
      - The loss budget states up to 5% for the search.
      - The model's net power with and without the search.
-     - STATUS_DR12
+     - Open. The model is not built.
    * - DR13
      - medium
      - The periphery outside the core takes more area than budgeted.
      - About 0.1 mm² for the periphery and 0.5 mm² for the whole IP.
      - The datasheet's area table from the layout and the flow.
-     - STATUS_DR13
+     - Partly covered. signoff gives the drawn core 0.429 mm², 7% over the plan's 0.40 mm² budget (pending). The datasheet's area table is not built.
    * - DR14
      - high
      - At Voc 1.0 V no trial trips, STOP halts the pump and the cell loses 0.51 uW, where a fixed M = 2
        gives 1.27 uW (power_pct -40%).
-     - FIX_DR14
+     - C_int is 3.0 pF, and the sense array's trial drop is smaller (DR16), so the best trial at Voc 1.0 V trips within the cap.
      - tracking_low_voc_typical (Voc 1.0 V, tt) in CI, ``make tracking-low-voc-corners`` at ss_cold and
        ff_hot, recorded.
-     - STATUS_DR14
+     - Partly fixed. tracking_bottom_voc is met at tt, and the make target gave M = 2 and 100.0% at ss_cold and ff_hot (schematic core). With the cap corner and mismatch counted, M = 1 and M = 2 at Voc 2.0 V stay only 0.92 counts apart at the low MIM corner. Both ends need a second C_int range, an architecture change that is not made (pending, sense_window).
    * - DR15
      - high
      - startup_enable read 0.689 V at ss_cold, while the slow-ramp bench gave 0.931 V.
-     - FIX_DR15
+     - The enable mirror is smaller (w = 2, l = 4) and its tail faster, and a 2 pF capacitor makes up for the upper tap's lag, so the trip no longer moves with the ramp rate.
      - startup_enable at every corner, and enable_fast_ramp on the enable_trip bench at about 2 V/ms at
        every corner.
-     - STATUS_DR15
+     - Fixed. startup_enable holds at every corner and enable_fast_ramp on every corner. A crossing then showed EN latching high from 0 V in one sample, which standard-Vt output PMOS fixed (row of the crossing configuration).
    * - DR16
      - medium
      - The sense array's 0.3 V drop during a trial favours higher M. At Voc 1.5 V the search kept M = 2
        at 3.91 uW where M = 1 gave 4.45 uW (87.9%).
-     - FIX_DR16
+     - The sensor holds the array's gate (SGATE) one unit's VSG at 0.25 nA below VBUF while SNS is high, so a trial drops about 0.1 V instead of 0.3 V.
      - tracking_mid_voc_typical (Voc 1.5 V, tt) in CI.
-     - STATUS_DR16
+     - Fixed. tracking_mid_voc is met at tt (M = 1 kept, 100.2%).
    * - DR17
      - medium
      - The sensor_loop bench drove one w = 1 l = 1 replica from a controlled source, unlike pump_core's
@@ -137,15 +137,16 @@ also on the pending list (``signoff/pending``).
      - The bench holds the replica as pump_core has it, at copy currents from the lowest trial to M = 1
        at Voc 2.0 V.
      - sensor_phase_margin at every corner.
-     - STATUS_DR17
+     - Fixed. sensor_phase_margin is met at every corner with the drawn array and replica at 0.965 to 9.72 uA.
    * - DR18
      - medium
      - A whole-circuit cycle cost 1.3 s of CPU, so CI took 40 minutes before the extracted core added its
        devices.
      - Decks no longer than what they show needs (the start-up deck ends after the first search and two
        OV actions), merged parallel units in the extracted core, the cost measured again.
-     - The CPU note, and the whole CI run on 8 cores.
-     - STATUS_DR18
+     - The CPU note, and the whole CI run on 8 cores. The controller deck now runs the search and 64
+       hold cycles and sums the frame from them, with the whole frame kept as ``make controller-frame``.
+     - STATUS_DR18_TEXT
    * - DR19
      - low
      - This table showed DR1's status in the rows DR10 to DR13, and the notes described a 100-unit array.
@@ -159,24 +160,24 @@ also on the pending list (``signoff/pending``).
      - A 21 pF input reservoir in pump_core takes the bottom plates' charge at each phase-2 start. No
        switch order avoids the step, because that charge must come from VIN or from the cell.
      - vin_min_v and vin_max_v printed by pump_eff and tracking, and the table in the note on the TEG pin.
-     - STATUS_DR20
+     - Fixed in hold and trials. VIN stays between 0.05 V and Voc in every tracking run recorded, and rises 0.11 V above Voc only at Voc 0.5 V, where the pump runs backwards during the trials.
    * - R1
      - high
      - A RUN trip above a 1.6 V buffer keeps the logic in reset, M stays at 2, and no row sees it.
      - Rows that hold the RUN trip between 1.4 and 1.58 V at every corner and over mismatch, and a tracking
        row at a 1.6 V buffer.
      - release_window, release_mismatch, tracking_low_buffer, ``make tracking-low-buffer``.
-     - STATUS_R1
+     - Met. release_window and release_mismatch hold at every corner, and tracking at a 1.6 V buffer is met at tt in CI and at ss_cold and ff_hot in the recorded make target (100.0 to 100.3%).
    * - R2
      - high
      - With the patch's bandgap still at 0 V, OV sets as soon as EN rises and start-up hangs on the diode.
      - OV is held low while RUN is low.
      - The startup bench holds VREF at 0 V until the buffer reaches 1.4 V.
-     - STATUS_R2
+     - Met. The startup bench holds VREF at 0 V until the buffer reaches 1.4 V.
    * - R3
      - high
      - At M = 4 and Voc 1.2 V the bottom plates push charge backwards through the output switch at the
        start of phase 2, which a one-way mirror cannot subtract, so the copy reads high.
      - The sense path is a matched pair of diode-connected devices, which conduct one way only.
      - tester_copy at Voc 1.2 V for each M.
-     - STATUS_R3
+     - Met. tester_copy at Voc 1.2 V, every M.
