@@ -1,17 +1,21 @@
 # Start-up at low Voc
 
-The minimum Voc at which the harvester starts from an empty cell is not known yet. `make startup-low-voc`
-runs the start-up bench at tt for 22 ms at Voc 1.2, 1.4 and 1.6 V, so that you can see whether EN
-and RUN rise and where the buffer ends. The pump starts only at the EN trip, so until then the diode
-alone must bring the cell to about 0.9 V. The diode stalls at Voc minus 0.45 to 0.6 V (review finding
-DR8), so below a Voc of about 1.4 to 1.5 V EN may never rise.
+The pump starts only at the EN trip, so the charge diode alone must first bring the empty cell to
+about 0.9 V. The diode stalls at Voc minus 0.45 to 0.6 V (review finding DR8), which sets the
+lowest Voc from which the harvester starts. `make startup-low-voc` runs the whole-circuit start-up
+bench (empty 10 nF cell, every block on transistors, pump_core as its merged extraction) at tt for
+22 ms at Voc 1.2, 1.4 and 1.6 V.
 
-| Voc | Status | Run |
-|---|---|---|
-| 1.2 V | not finished: stopped after 36 min of CPU | `signoff sim signoff/foyerpump.toml startup --corner tt --at voc=1.2 --at t_stop=22e-3` |
-| 1.4 V | not finished: stopped after 26 min of CPU | `signoff sim signoff/foyerpump.toml startup --corner tt --at voc=1.4 --at t_stop=22e-3` |
-| 1.6 V | not run | |
+| Voc | EN rises at | RUN rises at | RUN at | First search ends | Second OV fall | Buffer at 22 ms | Peak |
+|---|---|---|---|---|---|---|---|
+| 1.2 V | 0.891 V | 1.507 V | 7.35 ms | 9.73 ms | 12.16 ms | 1.842 V | 1.845 V |
+| 1.4 V | 0.893 V | 1.511 V | 4.51 ms | 6.61 ms | 8.33 ms | 1.829 V | 1.847 V |
+| 1.6 V | 0.894 V | 1.510 V | 3.40 ms | 5.59 ms | 6.36 ms | 1.842 V | 1.849 V |
 
-Both runs used the schematic with the circuit as committed, and ran two at a time on a shared
-machine. The 22 ms run at Voc 2.0 V (`make startup-frame`) took 36 minutes of wall time there, so
-these runs at low Voc are slower than that one. No figure from them exists yet, and the pending list keeps the item open.
+The harvester starts from an empty cell at every Voc tried, down to 1.2 V, and then regulates the
+cell between the OV trips. Lower Voc was not run, so the minimum start-up Voc is 1.2 V or less at tt.
+The other corners were not run.
+
+The runs were `signoff sim signoff/foyerpump.toml startup --corner tt --at voc=1.2,1.4,1.6 --at
+t_stop=22e-3`, with the start-up detector as it was before its output PMOS became standard-Vt
+devices. On the detector alone that change moved the rising EN trip by under 1 mV at tt.
