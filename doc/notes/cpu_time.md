@@ -16,6 +16,12 @@ tests, the whole `signoff run` with its mismatch samples, and both planted fault
 | pump_eff alone (pump_core with its first sense section, 133 MOSFETs), during the block's design | 42 | 4.6 s | 0.11 s |
 | `signoff sim` tracking at tt, Voc 2.0 V, schematic pump_core, on a loaded machine | 432 | 1147 s | 2.65 s |
 | The same with the extracted pump_core | 432 | 1333 s | 3.09 s |
+| Plain ngspice, first 1.5 ms of the tracking deck at tt, three designs side by side (before the sense bias, with and without the input reservoir, and as built) on a machine with a load of about 11 | 90 | 494 to 562 s of analysis time, each process getting about half a core | about 2.8 s of CPU |
+
+The three designs in that side-by-side run cost the same within 14%, so neither the input
+reservoir nor the sense bias explains why a cycle costs two to three times what it did in the first
+CI run. The machine's load does: the same decks run at about half a core each once more than eight
+simulations share the eight cores, and CI itself keeps eight running.
 
 ## Where the time goes
 
@@ -30,8 +36,20 @@ averages of currents of a few uA.
 ## What follows
 
 The tracking deck runs one transient of 432 cycles (ramp, search, hold and four forced-M windows)
-instead of the plan's six transients of about 1,600 cycles. The controller deck covers a whole frame
-(about 1,100 cycles), so it is the longest run, and the configuration gives it 90 minutes.
+instead of the plan's six transients of about 1,600 cycles.
+
+The controller deck used to cover a whole frame (about 1,100 cycles) and was the longest run. It now
+stops 256 cycles after the start of its averaging window, past the whole search and 64 cycles into
+the hold, and sums the frame from three parts: the charge over that run, the hold current of its last
+48 cycles for the rest of the hold, and the current of the first trial's settling for the next
+search's first cycles, which fall inside the frame. The hold is periodic with the clock, so the sum
+equals the frame average as long as the search ends before the hold window starts, which the deck
+checks. `tests/test_controller_measure.py` checks the sums on known currents. At tt it gave 0.2995 uA
+(search 0.89 to 2.59 ms, hold 0.287 uA; `signoff sim signoff/foyerpump.toml controller --corner tt`,
+extracted pump_core) and took 33 minutes of wall time on a machine shared with a whole CI run. The
+whole-frame run is kept as `make controller-frame`, which prints the direct average
+(current_frame_ua) beside the sum. It was started once and stopped unfinished after 33 minutes,
+because CI needed the cores, so the two have not been compared yet.
 
 The start-up deck stops at 6.5 ms (390 cycles), after RUN, the first search and two OV cycles, instead
 of a whole frame after RUN (22 ms, about 1,300 cycles). At tt it took 13 min 29 s of CPU
