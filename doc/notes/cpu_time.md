@@ -20,8 +20,8 @@ tests, the whole `signoff run` with its mismatch samples, and both planted fault
 
 The three designs in that side-by-side run cost the same within 14%, so neither the input
 reservoir nor the sense bias explains why a cycle costs two to three times what it did in the first
-CI run. The machine's load does: the same decks run at about half a core each once more than eight
-simulations share the eight cores, and CI itself keeps eight running.
+CI run. The machine's load most likely does: the decks got about half a core each while more than
+eight simulations shared the eight cores. The same deck was not timed again on an idle machine.
 
 ## Where the time goes
 
