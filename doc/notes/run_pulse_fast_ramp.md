@@ -14,7 +14,7 @@ the 1.4 V that the release window allows.
 The RUN comparator has the same structure as the enable comparator, and on a fast ramp its mirror
 is as starved: at a 0.95 V buffer SENSE_RUN sat near 0.55 V, so its second stage already had about
 0.4 V of VSG and only its tail-derived load held RUN low. When EN trips, SENSE_EN and TAIL_EN swing
-fast and couple into DIODE, which biases every tail and load, and the brief dip of RUN's load current
+fast and couple into DIODE, which biases every tail and load, and the short dip of RUN's load current
 let RUN through.
 
 ## Fix
