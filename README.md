@@ -24,41 +24,62 @@ buffer, 1.6 to 1.8 V) and takes a 60 kHz clock and a 1.2 V bandgap reference fro
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/foyerpump.toml` that CI made on a clean
-clone before pump_core was drawn, so every block is the schematic there. Where a row runs at several
-corners, the table gives the typical figure and then the worst over the corners. The last column is the
-specification's limit.
+The figures below come from the whole `signoff run` of both configurations that `.ci/run` made on a
+clean clone with an empty HOME, on the commit before the last two pending rows and these documents.
+pump_core is its merged C-only extraction in every bench, and every other block is its schematic. Each row gives the worst figure over its corners,
+buffer voltages, Voc values and mismatch samples, where it occurs, and the range of all its runs.
+The limits are the specification's, except for the rows of the project's own (tracking_reset,
+release_window, release_mismatch, enable_fast_ramp, tracking_low_buffer, tracking_bottom_voc and
+tracking_mid_voc), which come from the design review.
 
-| Row | Figure | tt | Worst over tt, ss_cold, ff_hot | Limit |
+| Row | Limit | Worst | All runs | Status |
 |---|---|---|---|---|
-| tracking_typical, tracking | power_pct, Voc 1.2 / 2.0 V, buffer 1.8 V | 100.1 / 100.1% (M = 2 / 1) | 100.1% (ss_cold, Voc 2.0 V) | at least 85% |
-| tracking_low_buffer (own row) | power_pct, buffer 1.6 V | 100.0 / 100.0% | tt only | at least 85% |
-| tracking_reset (own row) | logic outputs unknown at the first trial | 0 | tt only | 0 |
-| pump_efficiency | efficiency at M = 1, Voc 2.0 V | 95.96% | 95.78% (ff_hot) | at least 55% |
-| startup_enable | buffer at the EN trip, empty 10 nF cell | 0.920 V | 0.689 V (ss_cold), missed | 0.75 to 1.05 V |
-| startup_reach | buffer reached after EN | 1.844 V | 1.800 V (ss_cold) | at least 1.5 V |
-| enable_mismatch | EN trip, 10 samples at tt | 0.878 to 0.903 V | | 0.75 to 1.05 V |
-| release_window, release_mismatch (own rows) | RUN trip | 1.499 V | 1.517 V (ss_cold); 1.476 to 1.526 V over 10 samples | 1.4 to 1.58 V |
-| controller_current | controller current over a frame, logic share estimated | 0.293 uA | tt only | at most 0.8 uA |
-| regulation_vout | VLOG under the logic load, buffer 1.6 / 1.8 V | 1.377 / 1.383 V | 1.371 V (ss_cold, 1.6 V) | 1.33 to 1.47 V |
-| regulation_mismatch | VLOG, 10 samples at each buffer | 1.357 to 1.419 V | | 1.33 to 1.47 V |
-| regulation_phase_margin | loop margin, loads 0 to 240 nA | 67.2 deg | 67.2 deg (tt, 1.8 V) | at least 50 deg |
-| sensor_phase_margin | sensor loop margin | 86.7 deg | 86.7 deg (tt) | at least 50 deg |
-| tester_copy | pad against output / 101, worst of M = 1 to 4, Voc 1.2 / 2.0 V | 0.25 / 0.56% | 10.5% (ff_hot, Voc 1.2 V) | at most 15% |
-| tester_copy_mismatch | the same over 10 samples at tt | 3.5 to 13.0% | | at most 15% |
-| bias_startup | reference after a slow ramp | 100% | 100% | at least 90% |
-| logic_reset | unknown outputs after reset, Icarus | 0 | | 0 |
+| tracking_typical | at least 85 % | 100.1 % (tt vdd=1.8 voc=2.0) | 100.1 to 100.16 | met |
+| tracking | at least 85 % | voided at ss_cold, Voc 2.0 V (co-simulation error; that run printed 100.03 %) | 100.03 to 100.31 over the six runs | not measured, pending |
+| pump_efficiency | at least 55 % | 92.011 % (ff_hot vdd=1.8 voc=2.0) | 92.011 to 92.213 | met |
+| startup_enable | at least 0.75, at most 1.05 V | 0.85024 V (ff_hot voc=2.0) | 0.85024 to 0.9334 | met |
+| startup_reach | at least 1.5 V | 1.8078 V (ss_cold voc=2.0) | 1.8078 to 1.8771 | met |
+| enable_mismatch | at least 0.75, at most 1.05 V | 0.86301 V (tt sample 3) | 0.86301 to 0.912 | met |
+| controller_current | at most 0.8 uA | 0.29946 uA (tt) | 0.29946 | met |
+| regulation_vout | at least 1.33, at most 1.47 V | 1.3708 V (ss_cold vdd=1.6) | 1.3708 to 1.423 | met |
+| regulation_mismatch | at least 1.33, at most 1.47 V | 1.3567 V (tt vdd=1.6 sample 3) | 1.3567 to 1.4193 | met |
+| regulation_phase_margin | at least 50 deg | 67.17 deg (tt vdd=1.8) | 67.17 to 80.73 | met |
+| sensor_phase_margin | at least 50 deg | 88.46 deg (ss_cold) | 88.46 to 92.47 | met |
+| tester_copy | at most 15 % | 7.163 % (ff_hot voc=1.2) | 0.274 to 7.163 | met |
+| tester_copy_mismatch | at most 15 % | 16.683 % (tt voc=2.0 sample 6) | 0.346 to 16.683 | missed, pending |
+| bias_startup | at least 90 % | 100 % (tt) | 100 | met |
+| model_agreement | at most 10 % | | | not built, pending |
+| model_net_power | at least 40 % | | | not built, pending (stretch) |
+| logic_bench | at most 0 | | | not built, pending |
+| logic_reset | at most 0 | 0 (tt) | 0 | met |
+| flow_routing | at most 0 | | | not built, pending |
+| flow_slack_slow | at least 0 ns | | | not built, pending |
+| flow_slack_fast | at least 0 ns | | | not built, pending |
+| tracking_reset | at most 0 | 0 (tt vdd=1.8 voc=1.2) | 0 | met |
+| release_window | at least 1.4, at most 1.58 V | 1.5214 V (ss_cold) | 1.4964 to 1.5214 | met |
+| release_mismatch | at least 1.4, at most 1.58 V | 1.5404 V (tt sample 6) | 1.4914 to 1.5404 | met |
+| enable_fast_ramp | at least 0.75, at most 1.05 V | 0.84779 V (ff_hot) | 0.84779 to 0.94783 | met |
+| tracking_low_buffer | at least 85 % | 100.16 % (tt vdd=1.6 voc=2.0) | 100.16 to 100.18 | met |
+| tracking_bottom_voc | at least 85 % | 100.25 % (tt vdd=1.8 voc=1.0) | 100.25 | met |
+| tracking_mid_voc | at least 85 % | 100.25 % (tt vdd=1.8 voc=1.5) | 100.25 | met |
 
-pump_core is now drawn (`layout/pump_core.py`, 0.429 mm²), and the whole-circuit benches simulate its
-extraction. Its own `signoff run signoff/pump_core.toml` passes DRC and LVS, and pump_efficiency_extracted
-is 92.21% at tt, 92.18% at ss_cold and 92.01% at ff_hot (at least 55%). The extracted bottom plates and
-gate wiring cost 5.4 points against the schematic, which no longer carries bottom-plate estimates (97.57%). The whole foyerpump run has not been repeated with
-the extracted core yet.
+The drawn core passes its own configuration (`signoff run signoff/pump_core.toml`): zero DRC errors
+in the kit's KLayout deck and Magic's full rules, an LVS match, and pump_efficiency_extracted of
+92.21% at tt, 92.18% at ss_cold and 92.01% at ff_hot (at least 55%). It covers 0.429 mm². The
+schematic, which no longer carries estimated bottom plates, gives 97.6% at tt, so the extracted
+bottom plates and gate wiring cost about 5.4 points.
 
-The two planted faults (the search keeping the slowest M, and the output switch on the wrong phase)
-are each caught by the row they guard, and a planted layout fault (a replica pair wired to the array's
-drain) is caught by LVS. The model, the logic's bench around it and the OpenROAD flow
-are not built yet, so their rows are open.
+The three planted faults are each caught: the search keeping the slowest M by tracking_typical, the
+output switch on the wrong phase by pump_efficiency, and a replica pair wired to the array's drain in
+the layout script by LVS. The model, the logic's bench around it and the OpenROAD flow are not built
+yet, so their rows are open.
+
+Longer runs, made once outside CI and recorded in `doc/notes/`: tracking at a 1.6 V buffer at ss_cold
+and ff_hot (100.0 to 100.3%), tracking at Voc 1.0 V at ss_cold and ff_hot (100.0 and 100.3%, on the
+schematic core), the whole circuit at Voc 0.5 V (STOP raised, the cell loses only the controller's
+0.30 uA), start-up from an empty cell at Voc 1.2, 1.4 and 1.6 V (EN at 0.89 V in each, so the
+harvester starts at Voc 1.2 V or less) and each block's shortest bench at three crossings of the
+operating ranges.
 
 `signoff/pending` lists every row that is not met yet, every part of the specification that is not
 built yet, and the reason for each. CI prints it.
@@ -131,8 +152,9 @@ run that covers each finding are in `doc/design_review.rst`.
 
 ## Using the project
 
-You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3 with NumPy, pytest and gdstk, the
-SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a
+You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic and netgen, Python 3 with NumPy,
+pytest and gdstk, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff` command, the project's
+sign-off tool. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -149,4 +171,7 @@ Run the project's own tests and the whole sign-off run:
 merged netlist that the benches simulate, and `make plot` redraws `doc/pump_core_layout.png`. `make test`
 does the first two before the sign-off runs.
 
-`make gmid` prints the gm/ID tables that the blocks were sized from.
+`make gmid` prints the gm/ID tables that the blocks were sized from. `make sweeps` runs the longer
+cases kept out of CI (tracking at a 1.6 V buffer and at Voc 1.0 V at ss_cold and ff_hot, the whole
+circuit at Voc 0.5 V, start-up at low Voc and over a whole frame, and the controller over a whole
+frame), and `make crossings` runs each block's shortest bench at the crossings of the operating ranges.
