@@ -56,3 +56,14 @@ of a whole frame after RUN (22 ms, about 1,300 cycles). At tt it took 13 min 29 
 (`time signoff sim signoff/foyerpump.toml startup --corner tt`, schematic), about 2.1 s a cycle with
 the quiet part before EN included, on a machine that other simulations shared. The 22 ms run is kept
 as `make startup-frame`, outside CI, and took 36 minutes of wall time at tt on the same machine.
+
+## The clean-clone CI run with the extracted core
+
+The whole of `.ci/run` on a clean clone with an empty HOME took about 100 minutes on 8 cores, against
+the 60-minute limit and the 30-minute aim, and the item stays on the pending list. The specification's
+runs took 76 minutes and the planted faults the rest. The six tracking runs at every corner took 38
+to 40 minutes each while other simulations shared the machine, the four tracking runs of the
+project's own rows 24 minutes each with four running, and the controller deck 29 minutes. Fourteen
+tracking runs of 432 cycles (twelve for rows, two for the wrong-M fault) set the time. Shorter
+forced-M windows in the tracking deck, or test-mode runs that share one transient for several rows,
+are the next things to try.
