@@ -25,7 +25,7 @@ also on the pending list (``signoff/pending``).
      - The fix changed. While SNS is high the output flows through 400 diode-connected units and a
        four-unit replica matched to them, so the copy rests on matching and not on the loop's offset.
      - tester_copy at every corner, Voc 1.2 and 2.0 V, and tester_copy_mismatch over 10 samples.
-     - Met on the schematic sensor with the extracted core. The replica's reverse conduction in phase 1 now reads the copy low at small currents (5 to 9% at Voc 1.2 V at tt and ff_hot, see the sensor note), within the 15% row.
+     - tester_copy is met at every corner (7.2% at worst). tester_copy_mismatch is missed with the extracted core, 16.7% in one of 10 samples against 15% (pending). The replica's reverse conduction in phase 1, which reads the copy low at small currents, is the likely cause and is not isolated yet.
    * - DR2
      - high
      - In phase 1 the replica carries no current and the holding loop rails, losing copied charge at each
@@ -41,7 +41,7 @@ also on the pending list (``signoff/pending``).
      - TSENSE pin. The reference runs force M with the sensor off, like the hold state.
      - tracking and tracking_typical, and the planted fault ``search_keeps_slowest``, which
        tracking_typical must catch.
-     - Met at every corner, and the planted fault is caught by tracking_typical.
+     - tracking_typical is met. In the tracking row the two ss_cold runs printed 100.16 and 100.03% but were voided by a co-simulation error at the forced-M edges (pending). The planted fault is caught by tracking_typical.
    * - DR4
      - high
      - A high-gain single-stage OTA puts its pole near the pass device's, giving 5 to 40 degrees of margin.

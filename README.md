@@ -35,7 +35,7 @@ tracking_mid_voc), which come from the design review.
 | Row | Limit | Worst | All runs | Status |
 |---|---|---|---|---|
 | tracking_typical | at least 85 % | 100.1 % (tt vdd=1.8 voc=2.0) | 100.1 to 100.16 | met |
-| tracking | at least 85 % | voided at ss_cold, Voc 2.0 V (co-simulation error; that run printed 100.03 %) | 100.03 to 100.31 over the six runs | not measured, pending |
+| tracking | at least 85 % | both ss_cold runs voided by a co-simulation error (they printed 100.16 and 100.03 %) | 100.03 to 100.31 over the six runs | not measured, pending |
 | pump_efficiency | at least 55 % | 92.011 % (ff_hot vdd=1.8 voc=2.0) | 92.011 to 92.213 | met |
 | startup_enable | at least 0.75, at most 1.05 V | 0.85024 V (ff_hot voc=2.0) | 0.85024 to 0.9334 | met |
 | startup_reach | at least 1.5 V | 1.8078 V (ss_cold voc=2.0) | 1.8078 to 1.8771 | met |
