@@ -69,9 +69,11 @@ in the kit's KLayout deck and Magic's full rules, an LVS match, and pump_efficie
 schematic, which no longer carries estimated bottom plates, gives 97.6% at tt, so the extracted
 bottom plates and gate wiring cost about 5.4 points.
 
-The three planted faults are each caught: the search keeping the slowest M by tracking_typical, the
-output switch on the wrong phase by pump_efficiency, and a replica pair wired to the array's drain in
-the layout script by LVS. The model, the logic's bench around it and the OpenROAD flow are not built
+There are three planted faults. A replica pair wired to the array's drain in the layout script is
+caught by LVS in the drawn core's run. The search keeping the slowest M (for tracking_typical) and the
+output switch on the wrong phase (for pump_efficiency, now patched into the layout script too) had not
+finished in the clean-clone run when these documents were written. In a patched copy, `signoff sim`
+gave -229.6% for pump_eff with the output-switch fault. The model, the logic's bench around it and the OpenROAD flow are not built
 yet, so their rows are open.
 
 Longer runs, made once outside CI and recorded in `doc/notes/`: tracking at a 1.6 V buffer at ss_cold
