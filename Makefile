@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame
+.PHONY: all rtl layout extract plot datasheet-plots tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame
 
 all: tracking
 
@@ -27,6 +27,16 @@ extract: layout
 # picture of the layout for the notes
 plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/pump_core.gds doc/pump_core_layout.png
+
+# datasheet plots: pump efficiency on both netlists over Voc and corners, and the start-up
+# waveforms that the last `signoff run` left
+STARTUP_RUNS ?= build/signoff/foyerpump/spec/startup
+datasheet-plots: rtl extract
+	@mkdir -p build/plots
+	signoff sim $(CONFIG) pump_eff --corner tt,ss_cold,ff_hot --at vdd=1.8 --at voc=1.2,1.4,1.6,1.8,2.0 -j 2 --out build/plots/pump_eff_extracted
+	signoff sim $(CONFIG) pump_eff --corner tt,ss_cold,ff_hot --at vdd=1.8 --at voc=1.2,1.4,1.6,1.8,2.0 -j 2 --schematic --out build/plots/pump_eff_schematic
+	python3 tools/plot_pump_eff.py build/plots/pump_eff_extracted build/plots/pump_eff_schematic doc/pump_eff.png
+	python3 tools/plot_startup.py $(STARTUP_RUNS) doc/startup.png
 
 # main job: the whole circuit at tt and Voc 2.0 V
 tracking: rtl extract

@@ -66,5 +66,10 @@ echo "end_margin_ms = $&end_margin_ms"
 let t_end = t_stop - 1u
 meas tran final_v find v(vbuf) at=$&t_end
 meas tran peak_v max v(vbuf)
+
+* keep the buffer, EN and RUN on the 1 us step for the datasheet plot
+linearize v(vbuf) v(xtop.en) v(xtop.xcontrol.run)
+set wr_singlescale
+wrdata startup_wave.dat v(vbuf) v(xtop.en) v(xtop.xcontrol.run)
 .endc
 .end

@@ -4,8 +4,10 @@ foyerpump tracking
 .param voc=2.0
 .param period={1/60k}
 * test-mode windows after the search and its hold
-.param t_test={4.8m}
-.param t_step={0.6m}
+* The test pins change a quarter cycle after a clock edge, because an input edge on a clock
+* edge stops the co-simulation with a time reversal.
+.param t_test={288.25*period}
+.param t_step={24*period}
 
 * storage cell ramped from empty, so EN and RUN reset the logic
 vcell cell 0 pwl(0 0 1m {vdd})

@@ -30,7 +30,7 @@ meas tran vin_min_v min v(vin) from=$&t_trial to=$&t_test
 meas tran vin_max_v max v(vin) from=$&t_trial to=$&t_test
 
 * average the power into the cell over whole clock cycles
-let window = 24*period
+let window = 12*period
 meas tran i_hold avg i(vcell) from=$&t_hold to=$&t_test
 let p_hold = vdd*i_hold
 let best = -1

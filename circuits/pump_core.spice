@@ -4,14 +4,14 @@
 
 * Flying capacitors, top plate first, as 100 drawn units each. The unit is 29.45 um
 * rather than 29.6 because the perimeter term of 100 units adds 1.3 %.
-xcap1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=100 ; 175.7 pF
-xcap2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=100 ; 175.7 pF
-xcap3 t3 b3 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=100 ; 175.7 pF
-xcap4 t4 b4 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 m=100 ; 175.7 pF
+xcap1 t1 b1 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 mult=100 m=100 ; 175.7 pF
+xcap2 t2 b2 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 mult=100 m=100 ; 175.7 pF
+xcap3 t3 b3 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 mult=100 m=100 ; 175.7 pF
+xcap4 t4 b4 sky130_fd_pr__cap_mim_m3_1 w=29.45 l=29.45 mult=100 m=100 ; 175.7 pF
 
 * input reservoir, 12 units of 29.6 um (21 pF)
 * It carries the bottom plates' charge at each phase-2 start, which otherwise pulls VIN below ground.
-xcap_in VIN VSS sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 m=12
+xcap_in VIN VSS sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 mult=12 m=12
 
 * Logic PMOS use L = 0.25 because L = 0.15 leaks about 20 nA/um at ff_hot.
 
@@ -82,18 +82,18 @@ xdone2_out_p done2 done2_x VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.121
 * phase 1 switches
 * Phase 1 holds VIN below 1 V, so the top switches are lvt NMOS alone. An lvt
 * PMOS here would leak 0.15 uA/um from the tops at ff_hot in phase 2.
-xtop_in1 t1 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
-xtop_in2 t2 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
-xtop_in3 t3 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
-xtop_in4 t4 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xtop_in1 t1 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xtop_in2 t2 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xtop_in3 t3 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xtop_in4 t4 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
 xbottom_gnd1 b1 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
 xbottom_gnd2 b2 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
 xbottom_gnd3 b3 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
 xbottom_gnd4 b4 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
 
 * phase 2 input switch
-xbottom_in_n b1 g2n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 440 Ohm at 0.7 to 0.9 V, ss_cold
-xbottom_in_p b1 g2p VIN VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbottom_in_n b1 g2n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 mult=2 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 440 Ohm at 0.7 to 0.9 V, ss_cold
+xbottom_in_p b1 g2p VIN VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Output switch. The main device is off while SNS is high.
 xsns_inv_n sns_b SNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -106,7 +106,7 @@ xrep_gate_na grep PH2 rep_gate_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xrep_gate_nb rep_gate_mid SNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrep_gate_pa grep PH2 VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrep_gate_pb grep SNS VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xout_main t4 gmain VBUF VBUF sky130_fd_pr__pfet_01v8 w=7 l=0.25 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 480 Ohm, ss_cold
+xout_main t4 gmain VBUF VBUF sky130_fd_pr__pfet_01v8 w=7 l=0.25 mult=2 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 480 Ohm, ss_cold
 
 * sense array and replica
 * While SNS is high the output flows through 400 lvt units into VBUF, whose drains reach VBUF
@@ -117,26 +117,26 @@ xout_main t4 gmain VBUF VBUF sky130_fd_pr__pfet_01v8 w=7 l=0.25 m=2 ad=2.03 as=2
 * the copy only through DIBL.
 * Units of one width, because the kit bins lvt devices by width. The array is 20 instances of
 * m = 20, since m shares one mismatch draw and one instance would overstate its spread.
-xsense_array0 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array1 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array2 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array3 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array4 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array5 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array6 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array7 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array8 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array9 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array10 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array11 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array12 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array13 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array14 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array15 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array16 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array17 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array18 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_array19 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array0 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array1 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array2 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array3 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array4 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array5 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array6 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array7 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array8 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array9 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array10 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array11 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array12 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array13 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array14 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array15 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array16 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array17 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array18 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_array19 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_connect VBUF grep sense_drain VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; closed in phase 2 while sensing
 * four replica units, 3.5% sigma against 14% for one w=1 l=1 unit (tt_mm)
 xreplica0 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -145,7 +145,7 @@ xreplica2 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 xreplica3 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Dummy units around and inside the array keep every active unit's neighbourhood alike. Their
 * gates sit at VBUF, so they draw no gate charge from T4 (tied to T4, they cost 0.8 % of efficiency).
-xsense_dummy t4 VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=172 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the array's unit, so its edge units see the same neighbours
+xsense_dummy t4 VBUF t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=172 m=172 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the array's unit, so its edge units see the same neighbours
 
 * Parallel links stay closed in both phases while the pump runs, so
 * they cost no drive power.
@@ -157,16 +157,16 @@ xseries1_gate_pb s1p SER1 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 a
 xseries1_inv_n s1n s1p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xseries1_inv_p s1n s1p VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xseries1_n t1 s1n b2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, leaks 60 pA/um off
-xseries1_p t1 s1p b2 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
+xseries1_p t1 s1p b2 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
 xlink1_gate_na l1n halt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink1_gate_nb l1n SER1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink1_gate_pa link1_gate_mid halt VBUF VBUF sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlink1_gate_pb l1n SER1 link1_gate_mid VBUF sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlink1_inv_n l1p l1n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink1_inv_p l1p l1n VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtop_link1 t1 l1p t2 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 340 Ohm at VBUF, ss_cold
+xtop_link1 t1 l1p t2 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 340 Ohm at VBUF, ss_cold
 xbottom_link1_n b1 l1n b2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 550 Ohm at VIN, ss_cold
-xbottom_link1_p b1 l1p b2 VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbottom_link1_p b1 l1p b2 VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * stage link 2
 xseries2_gate_na s2p PH2 series2_gate_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 7.5 um2
@@ -176,16 +176,16 @@ xseries2_gate_pb s2p SER2 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 a
 xseries2_inv_n s2n s2p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xseries2_inv_p s2n s2p VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xseries2_n t2 s2n b3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, leaks 60 pA/um off
-xseries2_p t2 s2p b3 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
+xseries2_p t2 s2p b3 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
 xlink2_gate_na l2n halt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink2_gate_nb l2n SER2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink2_gate_pa link2_gate_mid halt VBUF VBUF sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlink2_gate_pb l2n SER2 link2_gate_mid VBUF sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlink2_inv_n l2p l2n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink2_inv_p l2p l2n VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtop_link2 t2 l2p t3 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 340 Ohm at VBUF, ss_cold
+xtop_link2 t2 l2p t3 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 340 Ohm at VBUF, ss_cold
 xbottom_link2_n b2 l2n b3 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 550 Ohm at VIN, ss_cold
-xbottom_link2_p b2 l2p b3 VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbottom_link2_p b2 l2p b3 VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * stage link 3
 xseries3_gate_na s3p PH2 series3_gate_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives 7.5 um2
@@ -195,15 +195,15 @@ xseries3_gate_pb s3p SER3 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 a
 xseries3_inv_n s3n s3p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xseries3_inv_p s3n s3p VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xseries3_n t3 s3n b4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, leaks 60 pA/um off
-xseries3_p t3 s3p b4 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
+xseries3_p t3 s3p b4 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
 xlink3_gate_na l3n halt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink3_gate_nb l3n SER3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink3_gate_pa link3_gate_mid halt VBUF VBUF sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlink3_gate_pb l3n SER3 link3_gate_mid VBUF sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xlink3_inv_n l3p l3n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink3_inv_p l3p l3n VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtop_link3 t3 l3p t4 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 340 Ohm at VBUF, ss_cold
+xtop_link3 t3 l3p t4 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 340 Ohm at VBUF, ss_cold
 xbottom_link3_n b3 l3n b4 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 550 Ohm at VIN, ss_cold
-xbottom_link3_p b3 l3p b4 VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbottom_link3_p b3 l3p b4 VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .ends pump_core

@@ -54,13 +54,13 @@ xsteer_pad IPAD PADB COPY VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 * While SNS is high SGATE sits one array unit's VSG at 0.25 nA below VBUF, so the array and the
 * replica drop n Vt ln(I_unit / 0.25 nA), about 0.1 V at the lowest trial current, instead of a
 * whole VSG. At ff_hot a unit leaks 0.5 nA at VSG = 0, so SGATE then stays near VBUF.
-xgate_ref GATE_REF GATE_REF VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; array unit, 10 nA over 40 gives 0.25 nA each
+xgate_ref GATE_REF GATE_REF VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=40 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; array unit, 10 nA over 40 gives 0.25 nA each
 xgate_shift GATE_LOW GATE_LOW GATE_REF VBUF sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches one follower unit at 10 nA
 xgate_sink GATE_LOW VBN GATE_ON VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one bias unit, 10 nA
 xgate_on GATE_ON SNS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS follower: it sinks hard when phase 2 lifts SGATE through the array's gate capacitance.
-xgate_follow VSS GATE_LOW SGATE VBUF sky130_fd_pr__pfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three units at 30 nA, so SGATE sits at GATE_REF
-xgate_load SGATE VBP VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three bias units, 30 nA
+xgate_follow VSS GATE_LOW SGATE VBUF sky130_fd_pr__pfet_01v8 w=1 l=1 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three units at 30 nA, so SGATE sits at GATE_REF
+xgate_load SGATE VBP VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=4 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three bias units, 30 nA
 * park SGATE and the follower at VBUF while SNS is low, so the array and replica stay off
 xgate_park SGATE SNS VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lifts the 404 unit gates to VBUF within a cycle, pA while off
 xgate_park_low GATE_LOW SNS VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

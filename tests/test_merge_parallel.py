@@ -44,6 +44,22 @@ def test_equal_parallel_units_become_one_with_m(tmp_path):
     assert not any(f and f[0] == "X1" for f in lines)
 
 
+def test_merged_units_keep_their_own_mismatch_spread(tmp_path):
+    _, params = device(run(tmp_path), "X0")
+    assert params["mult"] == "2"
+    _, single = device(run(tmp_path), "X2")
+    assert "mult" not in single
+
+
+def test_device_already_multiplied_is_left_alone(tmp_path):
+    source = tmp_path / "cell.spice"
+    target = tmp_path / "merged.spice"
+    source.write_text(NETLIST.replace("w=1 l=2", "w=1 l=2 mult=3 m=3"))
+    subprocess.run([sys.executable, str(SCRIPT), str(source), str(target)], check=True)
+    _, params = device([line.split() for line in target.read_text().splitlines()], "X2")
+    assert params["mult"] == "3" and params["m"] == "3"
+
+
 def test_swapped_unit_keeps_its_areas_on_the_right_side(tmp_path):
     _, params = device(run(tmp_path), "X0")
     assert float(params["ad"]) == pytest.approx((0.58 + 0.2) / 2)
@@ -57,7 +73,7 @@ def test_other_size_stays_apart(tmp_path):
 
 def test_mim_units_merge(tmp_path):
     _, params = device(run(tmp_path), "X3")
-    assert params["m"] == "2"
+    assert params["m"] == "2" and params["mult"] == "2"
 
 
 def test_small_coupling_goes_to_ground(tmp_path):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Merge parallel devices of an extracted netlist
-"""Write each group of equal parallel devices of an extracted netlist once, with m."""
+"""Write each group of equal parallel devices of an extracted netlist once, with m and mult."""
 
 import argparse
 import re
@@ -28,7 +28,10 @@ def join_continuations(lines):
 
 
 def merge(lines, ground_net=None, ground_below=0.0):
-    """Return the netlist with each group of equal parallel kit devices written once with m.
+    """Return the netlist with each group of equal parallel kit devices written once with m and mult.
+
+    The kit scales a device's mismatch draw by 1/sqrt(w l mult), and copies made with m alone share
+    one draw, so a merged group carries mult too and keeps the spread of its separate units.
 
     With ground_net, coupling capacitors under ground_below go to that net instead, and each
     net's capacitors to it are summed into one."""
@@ -59,7 +62,7 @@ def merge(lines, ground_net=None, ground_below=0.0):
         params = dict(f.split("=", 1) for f in fields if "=" in f)
         positional = [f for f in fields[1:] if "=" not in f]
         nodes, model = positional[:-1], positional[-1]
-        if "m" in params or len(nodes) not in (2, 4):
+        if "m" in params or "mult" in params or len(nodes) not in (2, 4):
             out.append(line)
             continue
         areas = {k: parse_value(params.pop(k)) for k in AREA_KEYS if k in params}
@@ -90,7 +93,7 @@ def merge(lines, ground_net=None, ground_below=0.0):
             words += [f"{k}={v}" for k, v in params]
             words += [f"{k}={group['areas'][k] / group['count']:.6g}" for k in AREA_KEYS if k in group["areas"]]
             if group["count"] > 1:
-                words.append(f"m={group['count']}")
+                words += [f"mult={group['count']}", f"m={group['count']}"]
             text.append(" ".join(words))
         else:
             text.append(item)

@@ -4,8 +4,8 @@ tracking measurement on known signals
 
 .param vdd=1.8
 .param period={1/60k}
-.param t_test={4.8m}
-.param t_step={0.6m}
+.param t_test={288.25*period}
+.param t_step={24*period}
 .csparam vdd={vdd}
 .csparam t_test={t_test}
 .csparam t_step={t_step}
@@ -34,8 +34,9 @@ xtop known_top
 
 * cell current: hold, then M = 1 to 4 in turn
 vcell cell 0 0
-icell 0 cell pwl(0 @IHOLD@ 4.8m @IHOLD@ 4.81m @I1@ 5.4m @I1@ 5.41m @I2@ 6.0m @I2@ 6.01m @I3@ 6.6m @I3@ 6.61m @I4@ 7.2m @I4@)
+icell 0 cell pwl(0 @IHOLD@ {t_test} @IHOLD@ {t_test+10u} @I1@ {t_test+t_step} @I1@ {t_test+t_step+10u} @I2@
++ {t_test+2*t_step} @I2@ {t_test+2*t_step+10u} @I3@ {t_test+3*t_step} @I3@ {t_test+3*t_step+10u} @I4@ {t_test+4*t_step} @I4@)
 
-.tran 10u 7.2m
+.tran 10u {t_test+4*t_step}
 .include @MEASURE@
 .end
