@@ -25,7 +25,7 @@ also on the pending list (``signoff/pending``).
      - The fix changed. While SNS is high the output flows through 400 diode-connected units and a
        four-unit replica matched to them, so the copy rests on matching and not on the loop's offset.
      - tester_copy at every corner, Voc 1.2 and 2.0 V, and tester_copy_mismatch over 10 samples.
-     - tester_copy is met at every corner (7.2% at worst). tester_copy_mismatch is missed with the extracted core, 16.7% in one of 10 samples against 15% (pending). The replica's reverse conduction in phase 1, which reads the copy low at small currents, is the likely cause and is not isolated yet.
+     - tester_copy is met at every corner (7.2% at worst). tester_copy_mismatch reads 0.9 to 5.5% over 10 samples at Voc 1.2 and 2.0 V with the extracted core, once merged units carry their own mismatch spread (note on merged mismatch; the 16.7% seen before came from the merge sharing one draw among 400 units).
    * - DR2
      - high
      - In phase 1 the replica carries no current and the holding loop rails, losing copied charge at each
