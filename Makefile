@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame
+.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame
 
 all: tracking
 
@@ -33,15 +33,19 @@ tracking: rtl extract
 	signoff sim $(CONFIG) tracking --corner tt --at vdd=1.8 --at voc=2.0 | tee build/tracking.log
 	@grep -E "m_settled|p_hold_uw|p_uw_m|power_pct" build/tracking.log
 
+# the search logic through the stock OpenROAD flow, with its slack and power reports in build/flow
+flow:
+	flow/run.sh
+
 # project tests, then the whole sign-off run
-test: pytest signoff
+test: flow pytest signoff
 
 pytest: rtl
 	python3 -m pytest -v tests
 
 # Run the drawn core's configuration beside the whole circuit's, since it is short and the whole
 # circuit's run sets CI's time; its log is printed once both have finished.
-signoff: rtl extract
+signoff: rtl extract flow
 	signoff run signoff/pump_core.toml > build/pump_core_signoff.log 2>&1 & core=$$!; \
 	whole=0; signoff run $(CONFIG) || whole=$$?; \
 	drawn=0; wait $$core || drawn=$$?; \
@@ -74,7 +78,7 @@ tracking-low-buffer: rtl extract
 	done 2>&1 | tee build/sweeps/tracking_low_buffer.log
 
 # controller current over the whole first frame, beside the sums that CI's shorter run makes
-controller-frame: rtl extract
+controller-frame: rtl extract flow
 	@mkdir -p build/sweeps
 	signoff sim $(CONFIG) controller --corner tt --at t_run=18.3e-3 --out build/sweeps/controller_frame 2>&1 \
 	  | tee build/sweeps/controller_frame.log

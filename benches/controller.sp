@@ -36,7 +36,7 @@ rpad ipad 0 1meg
 xpump vin rep sgate clk en ov stop ser1 ser2 ser3 sns ph1 ph2 pump_supply 0 pump_core
 xcontrol vin rep sgate ph1 ph2 en ov stop ser1 ser2 ser3 sns vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump_control
 
-.save i(vcell) v(xcontrol.run) v(sns)
+.save i(vcell) v.xcontrol.xlogic.vload_probe#branch v(xcontrol.run) v(sns)
 .tran 1u {t_run}
 
 .csparam vdd={vdd}

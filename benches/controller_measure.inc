@@ -1,4 +1,4 @@
-* Controller current over a frame
+* Controller's analog current over a frame
 .control
 run
 
@@ -26,18 +26,28 @@ else
   meas tran i_hold avg i(vcell) from=$&t_hold to=$&t_end
   meas tran i_settle avg i(vcell) from=$&t_from to=$&t_settle
   let q_frame = q_run + i_hold*(t_search + t_frame - t_end) + i_settle*(t_from - t_search)
-  let current = -1e6*q_frame/t_frame
-  let hold_ua = -1e6*i_hold
-  echo "current_ua = $&current"
-  echo "hold_ua = $&hold_ua"
+
+  * the same sums for the estimated logic load, which the cell feeds through the regulator
+  meas tran q_load_run integ i(v.xcontrol.xlogic.vload_probe) from=$&t_from to=$&t_end
+  meas tran i_load_hold avg i(v.xcontrol.xlogic.vload_probe) from=$&t_hold to=$&t_end
+  meas tran i_load_settle avg i(v.xcontrol.xlogic.vload_probe) from=$&t_from to=$&t_settle
+  let q_load_frame = q_load_run + i_load_hold*(t_search + t_frame - t_end) + i_load_settle*(t_from - t_search)
+
+  * print the total less the estimated load
+  let analog = -1e6*(q_frame + q_load_frame)/t_frame
+  let load = 1e6*q_load_frame/t_frame
+  let analog_hold = -1e6*(i_hold + i_load_hold)
+  echo "analog_ua = $&analog"
+  echo "estimated_load_ua = $&load"
+  echo "analog_hold_ua = $&analog_hold"
 end
 
 * the direct average, where the run spans the whole frame
 let t_to = t_from + t_frame
 if t_last ge t_to
   meas tran i_frame avg i(vcell) from=$&t_from to=$&t_to
-  let frame = -1e6*i_frame
-  echo "current_frame_ua = $&frame"
+  meas tran i_load_frame avg i(v.xcontrol.xlogic.vload_probe) from=$&t_from to=$&t_to
+  let frame = -1e6*(i_frame + i_load_frame)
+  echo "analog_frame_ua = $&frame"
 end
-echo "note: the logic share is an estimate, 1.4 pF switched on VLOG each cycle, until the post-route power report"
 .endc

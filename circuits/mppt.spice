@@ -25,7 +25,10 @@ xbuf_tst raw_tst TST VLOG VSS logic_buffer
 xbuf_stop raw_stop STOP VLOG VSS logic_buffer
 
 * draw the logic's charge from VLOG at each clock edge
-xload_p load CLK VLOG VLOG sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The controller bench measures this load's current through vload_probe and leaves it out of
+* its total, because the logic's own share comes from the post-route power report.
+vload_probe VLOG load_supply 0
+xload_p load CLK load_supply load_supply sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_n load CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated switched capacitance of about 150 cells, 2 pC a cycle at 1.4 V
 cload load VSS 1.4p
