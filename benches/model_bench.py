@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Model bench: block runs for the parameters, the model in Icarus, pump_core at each forced M"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_measure as measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCES = [ROOT / "model" / "model_parameters.sv", ROOT / "rtl" / "mppt.sv",
+                 ROOT / "model" / "foyerpump_model.sv", ROOT / "model" / "model_run.sv"]
+R_TEG = 100e3
+VREF = 1.2
+WINDOW = [1.0, 1.2, 1.5, 2.0]
+
+
+def progress(text):
+    print(f"model: {text}", flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set; the bench runs under signoff sim or signoff run")
+    return value
+
+
+class Bench:
+    def __init__(self):
+        self.folder = pathlib.Path(environment("SIGNOFF_DIR"))
+        self.header = pathlib.Path(environment("SIGNOFF_HEADER")).read_text()
+        self.netlist = pathlib.Path(environment("SIGNOFF_NETLIST"))
+        self.corner = environment("SIGNOFF_CORNER")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.voc = float(environment("SIGNOFF_VOC"))
+        self.core = measure.subcircuit(self.netlist.read_text(), "pump_core")
+        (self.folder / "pump_core_probe.spice").write_text(measure.probe_netlist(self.core))
+
+    # write a deck from the header, the cells and a body, run it and check its log
+    def run_deck(self, name, body, probe=False, outputs=()):
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        lines = [self.header, f".include {self.netlist}"]
+        if probe:
+            lines.append(".include pump_core_probe.spice")
+        lines += [body, ".end", ""]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines))
+        progress(f"running {deck.name}")
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                    text=True, timeout=1800)
+        except subprocess.TimeoutExpired:
+            raise measure.MeasureError(f"{deck.name} timed out")
+        log = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        # ngspice steps gmin, then the sources, on its way to an operating point and warns at each
+        # step that fails; only a run that ends without one is an error
+        trouble = [line for line in log.splitlines()
+                   if re.search(r"\berror\b|\bfailed\b|fatal|aborted|singular|timestep too small", line, re.IGNORECASE)
+                   and not re.match(r"Warning: (Dynamic gmin|True gmin|gmin|source) stepping failed", line)]
+        if result.returncode != 0 or trouble:
+            raise measure.MeasureError(f"{deck.name} failed: " + "; ".join(trouble[:5] or ["exit code"]))
+        for output in outputs:
+            if not (self.folder / output).exists():
+                raise measure.MeasureError(f"{deck.name} wrote no {output}")
+
+    # capacitors and plate strays
+    def strays(self):
+        flying = measure.flying_capacitors(self.core)
+        sensor = measure.subcircuit(self.netlist.read_text(), "sensor")
+        integrator = measure.mim_devices(sensor, "VINT", "VSS")
+        if len(integrator) != 1:
+            raise measure.MeasureError("the sensor has more than one integrator capacitor")
+        lines = []
+        for index in range(1, 5):
+            for unit, size in enumerate(flying[index]):
+                lines.append(f"xfly{index}_{unit} fly{index} 0 {measure.MIM} w={size['w']} l={size['l']} m={size['m']:g}")
+            lines.append(f"vfly{index} fly{index} 0 dc 0 ac 1")
+        body = (DECKS / "strays.sp").read_text().replace("@flying@", "\n".join(lines))
+        for key in ("w", "l", "m"):
+            body = body.replace(f"@int_{key}@", f"{integrator[0][key]:g}")
+        self.run_deck("strays", body, probe=True, outputs=["strays.dat"])
+        values = measure.read_named(self.folder / "strays.dat")
+        coupling = measure.plate_couplings(self.core)
+        nodes = ["vin"] + measure.PLATES + [f"fly{i}" for i in range(1, 5)] + ["int"]
+        found = dict(zip(nodes, measure.need(values, [f"c_{node}" for node in nodes], "strays.dat")))
+        if any(found[node] <= 0 for node in nodes):
+            raise measure.MeasureError("a capacitance from strays.dat is not positive")
+        parameters = {"c_fly": sum(found[f"fly{i}"] + coupling[i] for i in range(1, 5)) / 4, "c_in": found["vin"],
+                      "c_int": found["int"]}
+        for i in range(1, 5):
+            parameters[f"c_top{i}"] = found[f"t{i}"]
+            parameters[f"c_bottom{i}"] = found[f"b{i}"]
+        return parameters
+
+    # switch paths with a phase held
+    def switches(self):
+        cases = []
+        links = {1: (0, 0, 0), 2: (0, 1, 0), 3: (1, 0, 1), 4: (1, 1, 1)}
+        for stages in (1, 2, 3, 4):
+            level = self.vdd / (stages + 1)
+            for phase, clock in ((1, self.vdd), (2, 0.0)):
+                cases.append(f"* phase {phase} at M = {stages}")
+                cases.append(f"alter vclk dc={clock}")
+                for link, value in enumerate(links[stages], 1):
+                    cases.append(f"alter vser{link} dc={value * self.vdd}")
+                for cap in range(1, 5):
+                    cases.append(f"alter vfly{cap} dc={level}")
+                cases.append("dc iforce 2u 10u 2u")
+                cases.append(f"wrdata phase{phase}_m{stages}.dat v(vin)")
+        body = (DECKS / "switches.sp").read_text().replace("@cases@", "\n".join(cases))
+        outputs = [f"phase{phase}_m{stages}.dat" for stages in (1, 2, 3, 4) for phase in (1, 2)]
+        self.run_deck("switches", body, probe=True, outputs=outputs)
+        parameters = {}
+        for stages in (1, 2, 3, 4):
+            # four equal paths share the current in phase 1, the whole stack carries it in phase 2
+            table = measure.read_table(self.folder / f"phase1_m{stages}.dat", 2)
+            parameters[f"r_phase1_m{stages}"] = 4 * measure.slope(table[:, 0], table[:, 1])
+            table = measure.read_table(self.folder / f"phase2_m{stages}.dat", 2)
+            parameters[f"r_phase2_m{stages}"] = measure.slope(table[:, 0], table[:, 1])
+        if any(value <= 0 for value in parameters.values()):
+            raise measure.MeasureError("a switch path reads a resistance that is not positive")
+        return parameters
+
+    # sense array drop and copy ratio
+    def trial(self):
+        self.run_deck("trial", (DECKS / "trial.sp").read_text(), probe=True, outputs=["trial.dat"])
+        parameters, (lowest, highest) = measure.trial_parameters(
+            measure.read_table(self.folder / "trial.dat", 5))
+        progress(f"copy ratio from {lowest:.5f} to {highest:.5f} over the forced currents")
+        return parameters
+
+    # drivers' charge per cycle
+    def drivers(self):
+        self.run_deck("drivers", (DECKS / "drivers.sp").read_text(), outputs=["drivers.dat"])
+        values = measure.read_named(self.folder / "drivers.dat")
+        names = [f"q_drive_m{stages}" for stages in (1, 2, 3, 4)]
+        parameters = dict(zip(names, measure.need(values, names, "drivers.dat")))
+        if any(value <= 0 for value in parameters.values()):
+            raise measure.MeasureError("a driver charge is not positive")
+        return parameters
+
+    # controller currents and the comparator's delay
+    def controller(self):
+        self.run_deck("controller", (DECKS / "controller.sp").read_text(), outputs=["controller.dat"])
+        values = measure.read_named(self.folder / "controller.dat")
+        parameters = measure.controller_parameters(values)
+        for block in measure.CONTROLLER_BLOCKS:
+            progress(f"{block[2:]} draws {values[block] * 1e9:.1f} nA")
+        return parameters
+
+    # pump_core itself at each forced M
+    def transistors(self):
+        body = f".param voc_pump = {self.voc}\n" + (DECKS / "pump_power.sp").read_text()
+        self.run_deck("pump_power", body, outputs=["pump_power.dat"])
+        values = measure.read_named(self.folder / "pump_power.dat")
+        currents = measure.need(values, [f"iout_m{stages}" for stages in (1, 2, 3, 4)], "pump_power.dat")
+        return {stages: self.vdd * current for stages, current in zip((1, 2, 3, 4), currents)}
+
+    # the model in Icarus
+    def model(self, parameters, voc):
+        image = self.folder / "model.vvp"
+        if not image.exists():
+            progress("compiling the model")
+            result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in MODEL_SOURCES],
+                                    capture_output=True, text=True)
+            if result.returncode != 0:
+                raise measure.MeasureError("the model does not compile: " + result.stderr.strip())
+        progress(f"model at Voc {voc:g} V")
+        result = subprocess.run(["vvp", "-n", str(image), f"+model_params={parameters}", f"+voc={voc}"],
+                                capture_output=True, text=True, timeout=600)
+        (self.folder / f"model_voc_{voc:g}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "FATAL" in result.stdout or "$finish" not in result.stdout:
+            raise measure.MeasureError(f"the model run at Voc {voc:g} V failed: " + result.stdout[-400:])
+        figures = measure.model_figures(result.stdout)
+        names = [f"forced_iout_m{stages}" for stages in (1, 2, 3, 4)] + [
+            "search_m", "search_stop", "frame_iout", "frame_control", "hold_iout"]
+        measure.need(figures, names, "the model run")
+        return figures
+
+
+def write_parameters(path, parameters, corner):
+    lines = [f"# generated by benches/model_bench.py (make model, or signoff sim of the model bench) at {corner}",
+             "# model parameters from block simulations, SI units"]
+    lines += [f"{name} {value:.6e}" for name, value in parameters.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    bench = Bench()
+    progress(f"corner {bench.corner}, VBUF {bench.vdd:g} V, Voc {bench.voc:g} V")
+
+    # parameters from the blocks
+    parameters = {"vbuf": bench.vdd, "r_teg": R_TEG, "vref": VREF}
+    parameters.update(bench.strays())
+    parameters.update(bench.switches())
+    parameters.update(bench.trial())
+    parameters.update(bench.drivers())
+    parameters.update(bench.controller())
+    path = bench.folder / "model_params.txt"
+    write_parameters(path, parameters, bench.corner)
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+
+    # model and transistors at the bench's Voc
+    figures = bench.model(path, bench.voc)
+    model_power = {stages: bench.vdd * figures[f"forced_iout_m{stages}"] for stages in (1, 2, 3, 4)}
+    transistor_power = bench.transistors()
+    for stages in (1, 2, 3, 4):
+        print(f"p_model_uw_m{stages} = {1e6 * model_power[stages]:.4f}")
+        print(f"p_transistor_uw_m{stages} = {1e6 * transistor_power[stages]:.4f}")
+    error, where = measure.power_error(model_power, transistor_power)
+    progress(f"worst power error at M = {where}")
+    print(f"power_error_pct = {error:.3f}")
+
+    # search and net power on the model
+    output_power = bench.vdd * figures["frame_iout"]
+    controller_power = bench.vdd * figures["frame_control"]
+    print(f"search_m = {figures['search_m']:.0f}")
+    print(f"search_stop = {figures['search_stop']:.0f}")
+    print(f"net_power_pct = {measure.net_power_pct(output_power, controller_power, bench.voc, R_TEG):.3f}")
+
+    # tracking over the sense window on the model
+    worst = None
+    for voc in WINDOW:
+        window = figures if voc == bench.voc else bench.model(path, voc)
+        best = max(window[f"forced_iout_m{stages}"] for stages in (1, 2, 3, 4))
+        share = 100 * window["hold_iout"] / best
+        progress(f"Voc {voc:g} V settles at M = {window['search_m']:.0f}, {share:.1f} % of the best fixed M")
+        worst = share if worst is None else min(worst, share)
+    print(f"window_tracking_pct = {worst:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        print(f"model bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,123 @@
+// Model runs at one Voc
+`timescale 1ns / 1ps
+
+module model_run;
+  localparam real PERIOD = 1e9 / 60e3;
+  localparam int FRAME = 1024;
+
+  logic clk = 0, run = 0, test = 0, tsense = 0;
+  logic [1:0] msel = 0;
+  real voc = 2.0;
+  logic [3:1] ser;
+  logic sns, rst_int, tst, stop, cmp;
+  real vin, iout, ipad;
+
+  int settle = 200;
+  int average = 12;
+
+  foyerpump_model model (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // stage count from the ladder's links
+  function automatic int stages(input logic [3:1] links);
+    stages = 1 + links[1] + links[2] + links[3];
+  endfunction
+
+  // sums over whole cycles, taken just after each rising edge publishes the last cycle
+  real sum_iout, sum_vin, sum_control;
+  int cycles;
+  task automatic clear;
+    sum_iout = 0;
+    sum_vin = 0;
+    sum_control = 0;
+    cycles = 0;
+  endtask
+  task automatic add_cycles(input int count);
+    repeat (count) begin
+      @(posedge clk);
+      #1;
+      sum_iout += iout;
+      sum_vin += vin;
+      sum_control += model.control_current;
+      cycles++;
+    end
+  endtask
+
+  initial begin
+    int sensing_cycles, hold_cycles, frame_stages, frame_stop;
+    real frame_iout, frame_control, hold_iout, hold_control;
+
+    if ($value$plusargs("voc=%f", voc)) $display("model_run: Voc %.3f V", voc);
+    else $fatal(1, "model_run: give +voc=V");
+    void'($value$plusargs("settle=%d", settle));
+    void'($value$plusargs("average=%d", average));
+
+    // leave reset after a few cycles, then force each M with the sensor off
+    repeat (4) @(posedge clk);
+    run = 1;
+    test = 1;
+    for (int m = 1; m <= 4; m++) begin
+      msel = 2'(m - 1);
+      $display("model_run: M = %0d forced", m);
+      repeat (settle) @(posedge clk);
+      #1;
+      if (stages(ser) != m) $fatal(1, "model_run: forced M = %0d but the links give %0d", m, stages(ser));
+      clear();
+      add_cycles(average);
+      $display("forced_iout_m%0d = %.6e", m, sum_iout / cycles);
+      $display("forced_vin_m%0d = %.6e", m, sum_vin / cycles);
+      $display("forced_control_m%0d = %.6e", m, sum_control / cycles);
+    end
+
+    // release the search, skip the first frame, then average one whole frame from a search start
+    $display("model_run: search");
+    test = 0;
+    @(posedge sns);
+    @(negedge sns);
+    @(posedge sns);
+    #1;
+    frame_iout = 0;
+    frame_control = 0;
+    hold_iout = 0;
+    hold_control = 0;
+    sensing_cycles = 0;
+    hold_cycles = 0;
+    for (int n = 0; n < FRAME; n++) begin
+      @(posedge clk);
+      #1;
+      frame_iout += iout;
+      frame_control += model.control_current;
+
+      // the hold, once the held M has run for 16 cycles
+      if (sns) sensing_cycles++;
+      else if (n >= sensing_cycles + 16) begin
+        hold_iout += iout;
+        hold_control += model.control_current;
+        hold_cycles++;
+      end
+      if (n == FRAME - 2) begin
+        frame_stages = stages(ser);
+        frame_stop = stop;
+      end
+    end
+    if (hold_cycles == 0) $fatal(1, "model_run: the search left no hold in the frame");
+    $display("search_m = %0d", frame_stages);
+    $display("search_stop = %0d", frame_stop);
+    $display("search_cycles = %0d", sensing_cycles);
+    $display("frame_iout = %.6e", frame_iout / FRAME);
+    $display("frame_control = %.6e", frame_control / FRAME);
+    $display("hold_iout = %.6e", hold_iout / hold_cycles);
+    $display("hold_control = %.6e", hold_control / hold_cycles);
+    $display("vbuf = %.6e", model.vbuf);
+    $finish;
+  end
+
+  // a run that stalls is an error, never a result
+  initial begin
+    #10;
+    #(PERIOD * (4 + 4 * (settle + average + 10) + 4 * FRAME));
+    $fatal(1, "model_run: time-out");
+  end
+
+endmodule

@@ -1,0 +1,238 @@
+"""Tests of the model bench's measurements on known inputs"""
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model_measure as measure  # noqa: E402
+
+CORE = """* cells
+.subckt pump_core VIN REP SGATE CLK EN OV STOP SER1 SER2 SER3 SNS PH1 PH2 VBUF
++ VSS
+X0 t3 b3 sky130_fd_pr__cap_mim_m3_1 l=29.45 w=29.45 m=100
+X1 t1 b1 sky130_fd_pr__cap_mim_m3_1 l=29.45
++ w=29.45 m=100
+X2 t2 b2 sky130_fd_pr__cap_mim_m3_1 l=29.45 w=29.45 m=100
+X10 t4 b4 sky130_fd_pr__cap_mim_m3_1 l=29.45 w=29.45 m=100
+X329 VIN VSS sky130_fd_pr__cap_mim_m3_1 l=29.6 w=29.6 m=12
+X3 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt l=2 w=2 m=400
+C0 b1 t1 8.4e-13
+C1 t1 b1 0.1e-13
+C2 b2 VSS 1.2e-12
+C3 t4 b4 8.5e-13
+.ends pump_core
+.subckt sensor REP VINT VSS
+xcint VINT VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+.ends
+"""
+
+
+def core_lines():
+    return measure.subcircuit(CORE, "pump_core")
+
+
+def test_subcircuit_joins_continuations():
+    lines = core_lines()
+    assert lines[0].split()[-1] == "VSS"
+    assert lines[-1].startswith(".ends")
+    assert any("w=29.45 m=100" in line and line.startswith("X1") for line in lines)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.subcircuit(CORE, "ldo")
+
+
+def test_flying_capacitors_by_plate():
+    found = measure.flying_capacitors(core_lines())
+    assert sorted(found) == [1, 2, 3, 4]
+    assert found[1] == [{"w": 29.45, "l": 29.45, "m": 100.0}]
+
+
+def test_missing_flying_capacitor_fails():
+    lines = [line for line in core_lines() if not line.startswith("X2 ")]
+    with pytest.raises(measure.MeasureError):
+        measure.flying_capacitors(lines)
+
+
+def test_integrator_found():
+    assert measure.mim_devices(measure.subcircuit(CORE, "sensor"), "VINT", "VSS") == [{"w": 38.7, "l": 38.7, "m": 1.0}]
+    with pytest.raises(measure.MeasureError):
+        measure.mim_devices(measure.subcircuit(CORE, "sensor"), "VSS", "VINT")
+
+
+def test_plate_couplings_sum_both_orders():
+    coupling = measure.plate_couplings(core_lines())
+    assert coupling[1] == pytest.approx(8.5e-13)
+    assert coupling[2] == 0
+    assert coupling[4] == pytest.approx(8.5e-13)
+
+
+def test_probe_netlist_brings_out_the_plates():
+    text = measure.probe_netlist(core_lines())
+    assert text.splitlines()[0].endswith("VSS t1 t2 t3 t4 b1 b2 b3 b4")
+    assert "X0 " not in text and "X10 " not in text
+    assert "X329 VIN VSS" in text
+    assert text.rstrip().endswith(".ends pump_core_probe")
+
+
+def test_read_named(tmp_path):
+    path = tmp_path / "values.dat"
+    path.write_text("c_vin 2.1E-11\n\nc_t1 1.8e-13\n")
+    assert measure.read_named(path) == {"c_vin": 2.1e-11, "c_t1": 1.8e-13}
+
+
+@pytest.mark.parametrize("text", ["c_vin\n", "c_vin 2e-11 x\n", "c_vin abc\n", "c_vin nan\n"])
+def test_garbled_named_fails(tmp_path, text):
+    path = tmp_path / "values.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_named(path)
+
+
+def test_missing_named_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_named(tmp_path / "absent.dat")
+
+
+def test_need_reports_missing_names():
+    with pytest.raises(measure.MeasureError):
+        measure.need({"a": 1.0}, ["a", "b"], "test")
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "table.dat"
+    path.write_text(" 2e-06 0.9005\n 4e-06 0.9010\n")
+    assert measure.read_table(path, 2).shape == (2, 2)
+    path.write_text(" 2e-06 0.9005\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 2)
+    path.write_text(" 2e-06 0.9005\n 4e-06 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 2)
+
+
+def test_slope_known_resistance():
+    currents = [2e-6, 4e-6, 6e-6, 8e-6]
+    assert measure.slope(currents, [0.9 + 250 * i for i in currents]) == pytest.approx(250)
+    assert measure.slope(currents, [0.9 - 250 * i for i in currents]) == pytest.approx(-250)
+
+
+def test_slope_needs_two_currents():
+    with pytest.raises(measure.MeasureError):
+        measure.slope([2e-6, 2e-6], [0.9, 0.91])
+
+
+def test_log_fit_known_law():
+    currents = [0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6]
+    offset, gradient = measure.log_fit(currents, [0.08 + 0.034 * math.log(i / 1e-6) for i in currents])
+    assert offset == pytest.approx(0.08)
+    assert gradient == pytest.approx(0.034)
+
+
+def test_log_fit_rejects_zero_current():
+    with pytest.raises(measure.MeasureError):
+        measure.log_fit([0, 1e-6], [0.05, 0.08])
+
+
+def test_power_error_known_value():
+    transistor = {1: 9.0e-6, 2: 7.0e-6, 3: 5.0e-6, 4: 4.0e-6}
+    model = {1: 9.9e-6, 2: 7.0e-6, 3: 5.0e-6, 4: 4.0e-6}
+    assert measure.power_error(model, transistor) == (pytest.approx(10.0), 1)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_power_error_takes_the_worst_in_either_order(low_first):
+    transistor = {1: 9.0e-6, 2: 7.0e-6, 3: 5.0e-6, 4: 4.0e-6}
+    model = dict(transistor)
+    model[2] = 7.0e-6 * (0.95 if low_first else 1.03)
+    model[4] = 4.0e-6 * (1.03 if low_first else 0.95)
+    error, where = measure.power_error(model, transistor)
+    assert error == pytest.approx(5.0)
+    assert where == (2 if low_first else 4)
+
+
+def test_power_error_needs_every_m():
+    with pytest.raises(measure.MeasureError):
+        measure.power_error({1: 1e-6, 2: 1e-6, 3: 1e-6}, {1: 1e-6, 2: 1e-6, 3: 1e-6, 4: 1e-6})
+    with pytest.raises(measure.MeasureError):
+        measure.power_error({1: 1e-6, 2: 1e-6, 3: 1e-6, 4: 1e-6}, {1: 1e-6, 2: 0.0, 3: 1e-6, 4: 1e-6})
+
+
+def test_net_power_known_value():
+    assert measure.available_power(2.0, 100e3) == pytest.approx(10e-6)
+    assert measure.net_power_pct(5e-6, 0.5e-6, 2.0, 100e3) == pytest.approx(45.0)
+
+
+def test_model_figures():
+    text = "model_run: Voc 2.000 V\nforced_iout_m1 = 5.07e-06\nsearch_m = 1\n"
+    assert measure.model_figures(text) == {"forced_iout_m1": 5.07e-6, "search_m": 1.0}
+    with pytest.raises(measure.MeasureError):
+        measure.model_figures("forced_iout_m1 = 5.07e-06x\n")
+
+
+def test_bench_fails_outside_signoff(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py")], capture_output=True, text=True,
+                            env=environment, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def trial_rows(copy=0.0099, offset=0.08, gradient=0.034):
+    return [[current, 0.9 + offset + gradient * math.log(current / 1e-6), 0.9, copy * current, -150e-9]
+            for current in (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6)]
+
+
+def test_trial_known_answer():
+    parameters, spread = measure.trial_parameters(trial_rows())
+    assert parameters["drop_1ua"] == pytest.approx(0.08)
+    assert parameters["drop_slope"] == pytest.approx(0.034)
+    assert parameters["copy_ratio"] == pytest.approx(0.0099)
+    assert parameters["i_sensor_on"] == pytest.approx(150e-9)
+    assert spread == (pytest.approx(0.0099), pytest.approx(0.0099))
+
+
+def test_trial_reversed_copy_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trial_parameters(trial_rows(copy=-0.0099))
+
+
+def test_trial_short_table_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trial_parameters(trial_rows()[:1])
+
+
+def controller_values(**changes):
+    values = {"i_bias": 27e-9, "i_ldo": 190e-9, "i_comparator": 25e-9, "i_startup": 42e-9, "i_shift": 1e-10,
+              "i_sensor": 3e-11, "t_comparator": 1.3e-6, "vlog": 1.41}
+    values.update(changes)
+    return values
+
+
+def test_controller_known_answer():
+    parameters = measure.controller_parameters(controller_values())
+    assert parameters["i_controller"] == pytest.approx(284.1e-9)
+    assert parameters["i_sensor_idle"] == pytest.approx(3e-11)
+
+
+def test_controller_accepts_a_small_negative_delay():
+    assert measure.controller_parameters(controller_values(t_comparator=-6e-9))["t_comparator"] == -6e-9
+
+
+@pytest.mark.parametrize("changes", [{"i_ldo": -1e-9}, {"vlog": 0.9}, {"t_comparator": 20e-6}])
+def test_controller_rejects_a_run_not_as_in_operation(changes):
+    with pytest.raises(measure.MeasureError):
+        measure.controller_parameters(controller_values(**changes))
+
+
+def test_controller_missing_value_fails():
+    values = controller_values()
+    del values["i_startup"]
+    with pytest.raises(measure.MeasureError):
+        measure.controller_parameters(values)
