@@ -1,0 +1,176 @@
+# Real-number model
+
+The model is a cycle-by-cycle charge model of pump_core, the sensor and the comparator, written in
+SystemVerilog for Icarus (`model/foyerpump_model.sv`). It instantiates the search logic
+`rtl/mppt.sv` unchanged and clocks it with the same clock, so the model and the logic can never
+differ. Every parameter comes from a short block simulation at the corner, made by the model bench
+(`benches/model_bench.py`), and the same bench compares the model with pump_core on transistors at
+each forced M.
+
+## Interface
+
+`foyerpump_model` reads its parameters at time 0 from the file named by `+model_params=PATH`, one
+`name value` a line in SI units with `#` comments. `+vbuf=V` overrides the buffer voltage. A missing
+file, a missing, repeated or garbled parameter, or a value that is not a finite number stops the run
+with `$fatal`.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| clk, run, test, tsense, msel[1:0] | in | logic | as on the logic's pins |
+| voc | in | real | TEG open-circuit voltage, V |
+| ser[3:1], sns, rst_int, tst, stop | out | logic | the search logic's outputs |
+| cmp | out | logic | comparator output |
+| vin | out | real | mean of VIN over the last clock cycle, V |
+| iout | out | real | mean current into VBUF over the last clock cycle, drivers' charge taken off, A |
+| ipad | out | real | mean copy current into the pad over the last cycle while TST is high, else 0, A |
+
+`vin`, `iout` and `ipad` change at the rising clock edge that ends the cycle, so a testbench should
+sample them a little after that edge. The model works out each phase at its start with the length
+that the same phase had in the last cycle, so it does nothing until it has seen one whole clock
+period. The variable `control_current` (not a port) holds the controller's current over the last
+cycle.
+
+## Pump
+
+CLK high is phase 1. Capacitor i sits in group 1 + (number of series links below it), and the
+capacitors of a group are in parallel in phase 2, which gives the ladders of the pump_core note
+(M = 1: one group of four, M = 2: two of two, M = 3: 1, 2, 1, M = 4: four of one). Each phase
+settles fully, because the switch time constants (tens of ns) are far below the 8.3 us phase, so the
+model follows the slow-switching limit exactly and adds the switches as the drop of the current
+that still flows at the end of each phase.
+
+**Phase 1.** Every top plate is on VIN and every bottom plate on VSS. The reservoir C_in, the four
+flying capacitors and the top plates' strays first share their charge, which gives V0, and the TEG
+then charges the node C1 = C_in + sum(C_fly + C_top,i) for the phase length t:
+
+    V_end = Voc - (Voc - V0) exp(-t / (R_teg C1))
+    v_i = V_end - (Voc - V_end) / R_teg * (C_fly / C1) * R_phase1(M)
+
+The bottom plates' strays are discharged to VSS, and that charge is lost.
+
+**Phase 2.** The groups are stacked on VIN and the top drives VBUF. For a trial value x of VIN at
+the end of the phase, the TEG has delivered q_TEG = C2 (Voc - x)(exp(t / (R_teg C2)) - 1) into VIN,
+with C2 = C_in + C_string + (strays of the first group's bottom plates) and
+C_string = 1 / sum_k 1/(n_k C_fly). The charge through group k is what enters it from below, less what
+the strays of each node between groups take (a top plate from its phase-1 voltage, a bottom plate
+from 0 V), and each group's voltage falls by that charge over n_k C_fly. The top of the stack must
+then meet
+
+    x + sum_k v_k,end - i_end R_phase2(M) = VBUF + (SNS ? drop(i_end) : 0)
+    i_end = C_string / C2 * (Voc - x) / R_teg
+
+Every term is linear in x, so two evaluations give the solution. The charge into VBUF is the charge
+through the top group less what lifts that group's top-plate strays (mostly T4) from their phase-1
+voltage, and the drivers' charge q_drive(M) is taken off once a cycle. With STOP high every switch
+is open, the drivers are idle and the TEG charges C_in alone.
+
+With ideal switches, no strays and no reservoir, the model gives 5.494, 4.180, 3.044 and 2.369 uA at
+Voc 2.0 V and 1.498, 1.792, 1.473 and 1.214 uA at 1.2 V, which are the periodic steady-state figures
+of the plan's pump budget (tests/test_model.py holds this at 1%).
+
+## Sensor and comparator
+
+While SNS is high the output leaves T4 through the sense array, which drops more than the output
+switch. The extra drop follows the array's weak-inversion law, drop(i) = drop_1ua + drop_slope ln(i / 1 uA),
+taken at the current of the last cycle. The replica's share, copy_ratio times the charge out of T4,
+leaves the buffer's path. With TST low and RST low it charges C_int, spread evenly over phase 2, and
+CMP rises t_comparator after VINT crosses VREF (the rise is kept within the cycle). With TST high the
+copy goes to `ipad` instead. RST, TST or SNS low resets VINT at the next phase 2.
+
+## Parameters
+
+The bench writes `model_params.txt` in its run folder, and `make model` copies the tt file to
+`tests/cases/model_params_tt.txt`. Each deck is in `benches/model/` and includes the corner's
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so pump_core is its merged extraction and the other blocks
+their schematics. `pump_core_probe` is pump_core with its four flying capacitors taken out and its
+plates brought out as ports, which the bench writes from the netlist.
+
+| Parameter | Meaning | Source | tt |
+|---|---|---|---|
+| vbuf | buffer voltage | corner's vdd | 1.8 V |
+| r_teg, vref | TEG resistance, reference | specification | 100 kOhm, 1.2 V |
+| c_fly | each flying capacitor | strays.sp, AC of the MIM devices as extracted, plus the extracted top-to-bottom coupling | 176.1 pF |
+| c_in | VIN to ground, reservoir included | strays.sp, AC of the halted probe core at 100 kHz | 21.8 pF |
+| c_top1..4, c_bottom1..4 | each plate's stray | strays.sp, every plate and VIN held at mid swing and moved together | 0.18 to 0.21 pF (T4 1.56 pF), 1.25 to 1.27 pF |
+| c_int | integrator | strays.sp, AC of the sensor's MIM | 3.02 pF |
+| r_phase1_m1..4 | one capacitor's phase-1 path | switches.sp, DC sweep of 2 to 10 uA into VIN, CLK held high, capacitors as sources at VBUF/(M+1) | 268, 222, 216, 214 Ohm |
+| r_phase2_m1..4 | the stack's path in phase 2 | switches.sp, the same with CLK held low | 0.81, 1.46, 1.39, 2.36 kOhm |
+| drop_1ua, drop_slope | trial drop law | trial.sp, phase 2 held at M = 1, 0.5 to 8 uA forced with and without SNS, sensor and bias on | 81 mV, 34 mV per e-fold |
+| copy_ratio | pad current over T4 current | trial.sp, TST high into a 0.9 V tester source | 0.00998 (0.00993 to 0.01011) |
+| i_sensor_on | sensor supply while SNS is high | trial.sp | 149 nA |
+| q_drive_m1..4 | drivers' charge a cycle from VBUF | drivers.sp, an idle core for each M with VIN at VBUF/(M+1), SNS high and SGATE at VBUF, cycles 7 to 14 | 3.07, 3.27, 3.49, 3.68 pC |
+| i_controller | bias, ldo with the logic's 1.4 pF switched load, comparator, start-up detector, seven level shifters | controller.sp, 450 us transient | 286 nA |
+| i_sensor_idle | sensor with SNS low | controller.sp | 0.03 nA |
+| t_comparator | VREF crossing to CMP on a 4 mV/us ramp | controller.sp | 1.27 us |
+
+No parameter deck contains the figure that the model is judged on: none runs the loaded pump with
+its capacitors at Voc 2.0 V.
+
+## Bench
+
+`signoff sim signoff/foyerpump.toml model --corner CORNER --at voc=2.0 --out build/model_CORNER`
+runs the parameter decks, compiles the model, runs it at Voc 2.0 V (each M forced in test mode with
+TSENSE low for 200 cycles and averaged over 12, then the search, skipping the first frame and
+averaging the next whole frame), runs pump_core on transistors with each M forced (`pump_power.sp`,
+as pump_eff: 30 cycles to settle, 12 averaged) and prints:
+
+| Figure | Definition |
+|---|---|
+| power_error_pct | worst over M = 1 to 4 of abs(P_model - P_transistor) / P_transistor |
+| net_power_pct | output power over the frame, search included, less VBUF times the controller current, over Voc²/4R |
+| window_tracking_pct | hold power at the settled M over the best fixed M on the model, worst of Voc 1.0, 1.2, 1.5 and 2.0 V |
+| p_model_uw_m1..4, p_transistor_uw_m1..4 | output power into VBUF at each forced M |
+| search_m, search_stop | the search's choice at Voc 2.0 V |
+
+It also prints every parameter under its own name. The bench fails on any ngspice error, failed
+measure, missing or garbled output or failed model run. One corner costs about 3 minutes of one
+core, of which pump_power.sp takes 2 (four cores of 42 cycles).
+
+## Results
+
+Each row is one `signoff sim` of the bench at Voc 2.0 V and the corner's buffer voltage (schematic
+sensor, bias, comparator, ldo, start-up and shifters, extracted pump_core).
+
+| Corner | VBUF | P_model M = 1 / 2 / 3 / 4 (uW) | P_transistor M = 1 / 2 / 3 / 4 (uW) | power_error_pct | net_power_pct | window_tracking_pct |
+|---|---|---|---|---|---|---|
+| tt | 1.8 V | 9.132 / 6.936 / 4.999 / 3.754 | 9.124 / 6.914 / 4.960 / 3.714 | 1.081 (M = 4) | 82.40 | 100.00 |
+| ss_cold | 1.6 V | 8.917 / 6.544 / 4.722 / 3.557 | 8.935 / 6.560 / 4.681 / 3.529 | 0.874 | 81.21 | 100.00 |
+| ff_hot | 1.8 V | 9.105 / 6.811 / 4.782 / 3.510 | 9.096 / 6.861 / 4.875 / 3.629 | 3.257 (M = 4) | 80.67 | 100.00 |
+
+At every corner the search settles at M = 2 at Voc 1.0 and 1.2 V and at M = 1 at 1.5 and 2.0 V, and
+never raises STOP. At ff_hot the drivers' charge grows faster with M than at tt (3.4 to 5.4 pC
+against 3.1 to 3.7 pC), and the model's M = 4 power comes out 3.3% low. The window_tracking row of
+ss_cold was printed by the bench before the row was added to the configuration.
+
+## Voc sweep
+
+`make model-sweep` runs the bench at tt and then the model alone from Voc 1.0 to 2.0 V in steps of
+0.05 V (`tools/model_sweep.py`, about 95 s), and writes `doc/model_sweep.csv`. Its columns are the
+power at each fixed M, the best fixed M, the settled M, STOP, the search's length in cycles, the
+hold power, the frame power with the search, the controller power, the hold and frame power as shares
+of the best fixed M, and the hold power and the net frame power as shares of Voc²/4R.
+
+The recorded sweep (tt parameters of the run above) never raises STOP. The search keeps the best M
+except at Voc 1.40 and 1.45 V, where it keeps M = 2 while M = 1 is best (96.4% and 92.7% of the best
+fixed M), because the trial drop still favours the higher M just above the hold crossover, which
+lies between 1.35 and 1.40 V. Over a whole frame the search costs 8.7% of the best fixed M at Voc 1.0 V, where the trials
+run longest, and about 4% at Voc 2.0 V. The net power is 30.8% of Voc²/4R at Voc 1.0 V, 52.1% at
+1.2 V and 82.4% at 2.0 V.
+
+## Planted fault
+
+`tests/faults/integrator_first_size.patch` gives the sensor's integrator its first size, 4.5 pF. The
+model reads C_int from the sensor netlist, so its trials at Voc 1.0 V no longer trip within the cap,
+the search raises STOP and window_tracking_pct falls to 0. One `signoff sim` of a patched copy at tt
+printed power_error_pct 1.081, net_power_pct 81.83 and window_tracking_pct 0.00, so the row
+model_window_tracking failed there, and it passed on the clean design at all three corners.
+
+## Limits
+
+- The copy ratio comes from DC, so it misses the few fC that the replica loses in phase 1 (about 3.5%
+  at the lowest trial current, see the sensor note).
+- The start-up diode from VIN to VBUF and the EN and OV trips are not modelled: the pump runs whenever
+  STOP is low.
+- The strays are taken at one bias, the middle of each plate's swing.
+- The comparator's delay is taken on one ramp, and its offset is folded into it.
+- At ss_cold and ff_hot the model was run at Voc 2.0 V in the bench only; the sweep is at tt.
