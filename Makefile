@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic-reset sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame
+.PHONY: all rtl layout extract plot tracking test pytest signoff gmid clean logic logic-vcd sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame
 
 all: tracking
 
@@ -58,11 +58,30 @@ gmid:
 clean:
 	rm -rf build
 
-# reset test of the logic in Icarus
-logic-reset:
-	@mkdir -p build
-	iverilog -g2012 -o build/mppt_reset.vvp rtl/mppt.sv tb/mppt_reset_tb.sv
-	vvp -n build/mppt_reset.vvp
+# The logic in Icarus: the reset test, then the testbench around the model at typical parameters.
+# Each must print its result line, since a simulation that stops early prints none.
+MODEL_PARAMS := tests/cases/model_params_tt.txt
+LOGIC_BENCH := rtl/mppt.sv $(wildcard model/*.sv) tb/foyerpump_model_tb.sv
+
+logic:
+	@mkdir -p build/logic
+	@echo "== reset test"
+	iverilog -g2012 -o build/logic/mppt_reset.vvp rtl/mppt.sv tb/mppt_reset_tb.sv
+	vvp -n build/logic/mppt_reset.vvp | tee build/logic/reset.log
+	@grep -q -E '^unknown_outputs = [0-9]+$$' build/logic/reset.log || { echo "the reset test printed no result"; exit 1; }
+	@echo "== testbench around the model"
+	@test -n "$(wildcard model/*.sv)" || { echo "no model in model/"; exit 1; }
+	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) | tee build/logic/model_tb.log
+	@grep -q -E '^failures = [0-9]+$$' build/logic/model_tb.log || { echo "the testbench printed no result"; exit 1; }
+
+# one frame of the logic's activity at Voc 1.2 V, for the power report
+logic-vcd:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) +vcd=build/logic/mppt_frame.vcd \
+	  | tee build/logic/model_tb_vcd.log
+	@grep -q -E '^failures = 0$$' build/logic/model_tb_vcd.log || { echo "the testbench failed, so the VCD is void"; exit 1; }
 
 # longer runs kept out of CI; each leaves its figures in build/sweeps
 sweeps: tracking-low-buffer controller-frame startup-frame startup-low-voc tracking-low-voc tracking-bottom-voc
