@@ -18,3 +18,42 @@ def test_search_sequence(tmp_path):
     failures = re.search(r"(?m)^failures = (\d+)$", run.stdout)
     assert failures, "the bench printed no result"
     assert int(failures[1]) == 0
+
+
+def build_model_bench(tmp_path, logic):
+    image = tmp_path / "model_tb.vvp"
+    models = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
+    assert models, "no model in model/"
+    print("compiling the testbench around the model with", logic.name)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(logic), *models,
+                    str(ROOT / "tb" / "foyerpump_model_tb.sv")], check=True)
+    return image
+
+
+def run_model_bench(image, *plusargs):
+    run = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
+                         timeout=300, cwd=ROOT)
+    print(run.stdout[-3000:])
+    failures = re.search(r"(?m)^failures = (\d+)$", run.stdout)
+    return run.returncode, int(failures[1]) if failures else None
+
+
+def test_model_bench_refuses_missing_parameters(tmp_path):
+    image = build_model_bench(tmp_path, ROOT / "rtl" / "mppt.sv")
+    for plusargs in ([], [f"+model_params={tmp_path / 'absent.txt'}"]):
+        print("running with", plusargs or "no parameter file")
+        code, failures = run_model_bench(image, *plusargs)
+        assert code != 0
+        assert failures is None
+
+
+def test_model_bench_catches_slowest_search(tmp_path):
+    logic = tmp_path / "mppt.sv"
+    logic.write_text((ROOT / "rtl" / "mppt.sv").read_text())
+    print("planting the slowest-trial search")
+    subprocess.run(["patch", "-p2", "-d", str(tmp_path), "-i",
+                    str(ROOT / "tests" / "faults" / "search_keeps_slowest.patch")], check=True)
+    image = build_model_bench(tmp_path, logic)
+    code, failures = run_model_bench(image, "+model_params=tests/cases/model_params_tt.txt")
+    assert code == 0
+    assert failures is not None and failures > 0

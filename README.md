@@ -177,3 +177,6 @@ does the first two before the sign-off runs.
 cases kept out of CI (tracking at a 1.6 V buffer and at Voc 1.0 V at ss_cold and ff_hot, the whole
 circuit at Voc 0.5 V, start-up at low Voc and over a whole frame, and the controller over a whole
 frame), and `make crossings` runs each block's shortest bench at the crossings of the operating ranges.
+`make logic` runs the search logic's reset test and its testbench around the model in Icarus. `make
+logic-vcd` runs the same testbench and writes one frame of the logic's activity at Voc 1.2 V, a search
+and its hold, to `build/logic/mppt_frame.vcd` for the power report.
