@@ -25,7 +25,7 @@ def build_model_bench(tmp_path, logic):
     models = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
     assert models, "no model in model/"
     print("compiling the testbench around the model with", logic.name)
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(logic), *models,
+    subprocess.run(["iverilog", "-g2012", "-s", "foyerpump_model_tb", "-o", str(image), str(logic), *models,
                     str(ROOT / "tb" / "foyerpump_model_tb.sv")], check=True)
     return image
 
