@@ -59,10 +59,9 @@ clean:
 	rm -rf build
 
 # The logic in Icarus: the reset test, then the testbench around the model at typical parameters.
-# Each must print its result line, since a simulation that stops early prints none. The testbench is
-# named as the root because model/ holds other top modules.
+# Each must print its result line, since a simulation that stops early prints none.
 MODEL_PARAMS := tests/cases/model_params_tt.txt
-LOGIC_BENCH := rtl/mppt.sv $(wildcard model/*.sv) tb/foyerpump_model_tb.sv
+LOGIC_BENCH := model/model_parameters.sv rtl/mppt.sv model/foyerpump_model.sv tb/foyerpump_model_tb.sv
 
 logic:
 	@mkdir -p build/logic
@@ -71,15 +70,14 @@ logic:
 	vvp -n build/logic/mppt_reset.vvp | tee build/logic/reset.log
 	@grep -q -E '^unknown_outputs = [0-9]+$$' build/logic/reset.log || { echo "the reset test printed no result"; exit 1; }
 	@echo "== testbench around the model"
-	@test -n "$(wildcard model/*.sv)" || { echo "no model in model/"; exit 1; }
-	iverilog -g2012 -s foyerpump_model_tb -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
 	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) | tee build/logic/model_tb.log
 	@grep -q -E '^failures = [0-9]+$$' build/logic/model_tb.log || { echo "the testbench printed no result"; exit 1; }
 
 # one frame of the logic's activity at Voc 1.2 V, for the power report
 logic-vcd:
 	@mkdir -p build/logic
-	iverilog -g2012 -s foyerpump_model_tb -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
 	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) +vcd=build/logic/mppt_frame.vcd \
 	  | tee build/logic/model_tb_vcd.log
 	@grep -q -E '^failures = 0$$' build/logic/model_tb_vcd.log || { echo "the testbench failed, so the VCD is void"; exit 1; }

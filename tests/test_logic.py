@@ -22,11 +22,10 @@ def test_search_sequence(tmp_path):
 
 def build_model_bench(tmp_path, logic):
     image = tmp_path / "model_tb.vvp"
-    models = sorted(str(path) for path in (ROOT / "model").glob("*.sv"))
-    assert models, "no model in model/"
-    print("compiling the testbench around the model with", logic.name)
-    subprocess.run(["iverilog", "-g2012", "-s", "foyerpump_model_tb", "-o", str(image), str(logic), *models,
-                    str(ROOT / "tb" / "foyerpump_model_tb.sv")], check=True)
+    sources = [ROOT / "model" / "model_parameters.sv", logic, ROOT / "model" / "foyerpump_model.sv",
+               ROOT / "tb" / "foyerpump_model_tb.sv"]
+    print("compiling the testbench around the model with", logic)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
     return image
 
 
