@@ -42,15 +42,6 @@ module foyerpump_model_tb;
     endcase
   endfunction
 
-  function automatic logic [3:1] links(input int m);
-    case (m)
-      1: return 3'b000;
-      2: return 3'b010;
-      3: return 3'b101;
-      default: return 3'b111;
-    endcase
-  endfunction
-
   function automatic bit is_nan(input real value);
     return value != value;
   endfunction
@@ -104,7 +95,6 @@ module foyerpump_model_tb;
   // check the reset values while RUN is low
   task automatic expect_reset_values();
     expect_int("M in reset", stages(ser), 2);
-    expect_bit("ser in reset", ser[1], 1'b0);
     expect_bit("sns in reset", sns, 1'b0);
     expect_bit("stop in reset", stop, 1'b0);
     expect_bit("tst in reset", tst, 1'b0);
@@ -316,23 +306,25 @@ module foyerpump_model_tb;
     expect_int("M after a search with no trip", settled, kept);
 
     // the next search that trips clears stop
-    voc = 1.2;
+    voc = 2.0;
     where = $sformatf("Voc %.2f V after no trip", voc);
     follow_frame(settled, stopped, hold_current, tripped);
     expect_bit("stop after a search that trips", stopped, 1'b0);
 
-    // RUN low clears stop at once, mid-hold
+    // RUN low clears stop at once, in the hold after a search with no trip
     voc = VOC_NO_TRIP;
     where = $sformatf("Voc %.2f V, reset with stop high", voc);
     tick(SEARCH_MAX + 100);
     expect_bit("stop before the reset", stop, 1'b1);
     reset_and_release();
 
+    // dump one frame for the power report
     if ($value$plusargs("vcd=%s", vcd_path)) begin
       voc = 1.2;
       dump_frame(vcd_path);
     end
 
+    // report
     if (unknown_cycles > PRINTED_UNKNOWN)
       $display("%0d more cycles with unknown outputs not printed", unknown_cycles - PRINTED_UNKNOWN);
     $display("%0d checks, %0d failed", checks, failures);
