@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot datasheet-plots tracking test pytest signoff gmid clean logic-reset flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep
+.PHONY: all rtl layout extract plot datasheet-plots tracking test pytest signoff gmid clean logic logic-vcd flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep
 
 all: tracking
 
@@ -72,11 +72,29 @@ gmid:
 clean:
 	rm -rf build
 
-# reset test of the logic in Icarus
-logic-reset:
-	@mkdir -p build
-	iverilog -g2012 -o build/mppt_reset.vvp rtl/mppt.sv tb/mppt_reset_tb.sv
-	vvp -n build/mppt_reset.vvp
+# The logic in Icarus: the reset test, then the testbench around the model at typical parameters.
+# Each must print its result line, since a simulation that stops early prints none.
+MODEL_PARAMS := tests/cases/model_params_tt.txt
+LOGIC_BENCH := model/model_parameters.sv rtl/mppt.sv model/foyerpump_model.sv tb/foyerpump_model_tb.sv
+
+logic:
+	@mkdir -p build/logic
+	@echo "== reset test"
+	iverilog -g2012 -o build/logic/mppt_reset.vvp rtl/mppt.sv tb/mppt_reset_tb.sv
+	vvp -n build/logic/mppt_reset.vvp | tee build/logic/reset.log
+	@grep -q -E '^unknown_outputs = [0-9]+$$' build/logic/reset.log || { echo "the reset test printed no result"; exit 1; }
+	@echo "== testbench around the model"
+	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) | tee build/logic/model_tb.log
+	@grep -q -E '^failures = [0-9]+$$' build/logic/model_tb.log || { echo "the testbench printed no result"; exit 1; }
+
+# one frame of the logic's activity at Voc 1.2 V, for the power report
+logic-vcd:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) +vcd=build/logic/mppt_frame.vcd \
+	  | tee build/logic/model_tb_vcd.log
+	@grep -q -E '^failures = 0$$' build/logic/model_tb_vcd.log || { echo "the testbench failed, so the VCD is void"; exit 1; }
 
 # Real-number model against pump_core at tt. The bench's parameter file is kept as the test case
 # that the logic testbench and the model's own tests read.
