@@ -28,8 +28,8 @@ extract: layout
 plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/pump_core.gds doc/pump_core_layout.png
 
-# datasheet plots: pump efficiency on both netlists over Voc and corners, and the start-up
-# waveforms that the last `signoff run` left
+# datasheet plots: pump efficiency on both netlists over Voc and corners, the start-up waveforms
+# that the last `signoff run` left, and the model sweep that make model-sweep wrote
 STARTUP_RUNS ?= build/signoff/foyerpump/spec/startup
 datasheet-plots: rtl extract
 	@mkdir -p build/plots
@@ -37,6 +37,7 @@ datasheet-plots: rtl extract
 	signoff sim $(CONFIG) pump_eff --corner tt,ss_cold,ff_hot --at vdd=1.8 --at voc=1.2,1.4,1.6,1.8,2.0 -j 2 --schematic --out build/plots/pump_eff_schematic
 	python3 tools/plot_pump_eff.py build/plots/pump_eff_extracted build/plots/pump_eff_schematic doc/pump_eff.png
 	python3 tools/plot_startup.py $(STARTUP_RUNS) doc/startup.png
+	python3 tools/plot_model_sweep.py doc/model_sweep.csv doc/model_sweep.png
 
 # main job: the whole circuit at tt and Voc 2.0 V
 tracking: rtl extract

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# Model sweep plot for the datasheet
+"""Plot the model's output power against Voc for each fixed M, the settled M and Voc^2/4R."""
+
+import argparse
+import csv
+import sys
+
+NEEDED = ("voc_v", "p_m1_uw", "p_m2_uw", "p_m3_uw", "p_m4_uw", "settled_m", "p_hold_uw", "p_frame_uw",
+          "p_controller_uw")
+
+
+def read_sweep(path):
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows:
+        raise SystemExit(f"error: {path} holds no sweep")
+    missing = [name for name in NEEDED if name not in rows[0]]
+    if missing:
+        raise SystemExit(f"error: {path} lacks {', '.join(missing)}")
+    try:
+        return [{name: float(row[name]) for name in NEEDED} for row in rows]
+    except ValueError as error:
+        raise SystemExit(f"error: {path}: {error}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sweep", help="CSV written by make model-sweep")
+    parser.add_argument("png")
+    args = parser.parse_args()
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    print(f"reading {args.sweep}")
+    rows = read_sweep(args.sweep)
+    voc = [row["voc_v"] for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for m in range(1, 5):
+        axis.plot(voc, [row[f"p_m{m}_uw"] for row in rows], lw=1, label=f"M = {m} fixed")
+    axis.plot(voc, [1e6 * v * v / 4 / 100e3 for v in voc], "k:", lw=1, label="Voc²/4R")
+    axis.plot(voc, [row["p_hold_uw"] for row in rows], "ko", ms=3, label="settled M, hold")
+    axis.plot(voc, [row["p_frame_uw"] - row["p_controller_uw"] for row in rows], "k--", lw=1,
+              label="frame average less controller")
+    for row in rows[::4]:
+        axis.annotate(f"{row['settled_m']:.0f}", (row["voc_v"], row["p_hold_uw"]), textcoords="offset points",
+                      xytext=(0, 5), ha="center", fontsize=7)
+    axis.set_xlabel("Voc (V)")
+    axis.set_ylabel("Power into the cell (uW)")
+    axis.set_title("Model at tt, 1.8 V cell (numbers: settled M)", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(args.png)
+    print(f"wrote {args.png}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
