@@ -56,7 +56,7 @@ also on the pending list (``signoff/pending``).
      - A search with no trip raises STOP until the next search.
      - Directed logic test (no-trip case), the whole circuit at Voc 0.5 V (``make tracking-low-voc``),
        the model's Voc sweep.
-     - Partly covered. The no-trip case passes in the directed logic test, and at Voc 0.5 V the whole circuit raised STOP and kept M = 2, so the cell lost only the controller's 0.30 uA (note on Voc 0.5 V). The model's sweep is not built.
+     - Covered. The no-trip case passes in the directed logic test and in the testbench around the model (Voc 0.3 V raises STOP and keeps M). At Voc 0.5 V the whole circuit raised STOP and kept M = 2, so the cell lost only the controller's 0.30 uA (note on Voc 0.5 V). The model's sweep from Voc 1.0 to 2.0 V at tt never raises STOP, so the search stops only below Voc 1.0 V.
    * - DR6
      - high
      - Nothing limits VBUF from above, so the buffer heads past 1.8 V after start-up.
@@ -89,7 +89,7 @@ also on the pending list (``signoff/pending``).
      - Reservoir-less steady-state currents, switches chosen from the real node swings. The input
        reservoir added for DR20 now stiffens VIN.
      - model_agreement at Voc 2.0 V for M = 1 to 4.
-     - Open. The model is not built, so model_agreement is pending.
+     - Met. model_agreement gave 1.08% at tt, 0.87% at ss_cold and 3.26% at ff_hot, worst of M = 1 to 4 (``signoff sim`` of the model bench; the model keeps VIN's swing with the reservoir as built).
    * - DR11
      - medium
      - The logic's charge at each clock edge droops VLOG beyond its window on a small capacitor.
@@ -101,13 +101,13 @@ also on the pending list (``signoff/pending``).
      - The search costs about 5% of the harvest, not the 1% budgeted.
      - The loss budget states up to 5% for the search.
      - The model's net power with and without the search.
-     - Open. The model is not built.
+     - Measured on the model at tt. Over a frame the hold and the search together deliver 96.1 to 96.2% of the best fixed M from Voc 1.5 to 2.0 V, so the search costs 3.8 to 3.9% there. From 1.0 to 1.35 V it costs 3.6 to 8.7%, because trials run longer, and at 1.40 and 1.45 V, just above the M = 1 to 2 crossover, the search keeps M = 2 and the frame gives 93.2 and 89.8%. Net of the controller, the cell gains 82.4% of Voc²/4R at 2.0 V and 30.8% at 1.0 V (model sweep).
    * - DR13
      - medium
      - The periphery outside the core takes more area than budgeted.
      - About 0.1 mm² for the periphery and 0.5 mm² for the whole IP.
      - The datasheet's area table from the layout and the flow.
-     - Partly covered. signoff gives the drawn core 0.429 mm², 7% over the plan's 0.40 mm² budget (pending). The datasheet's area table is not built.
+     - Partly covered. The datasheet's area table gives the drawn core 0.429 mm² from signoff, 7% over the plan's 0.40 mm² budget (pending), the logic 2,470 um² from the flow, and the other blocks about 0.16 mm² estimated from their devices, so the whole IP is about 0.59 mm² against the plan's 0.5 mm².
    * - DR14
      - high
      - At Voc 1.0 V no trial trips, STOP halts the pump and the cell loses 0.51 uW, where a fixed M = 2

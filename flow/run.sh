@@ -5,6 +5,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 results=$work/results/sky130hd/mppt/base
 export TMPDIR=/tmp
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow} PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+test -f "$FLOW_HOME/Makefile" || { echo "error: no OpenROAD flow at $FLOW_HOME"; exit 1; }
 
 # start clean, so that a failed step leaves no report of an older run behind
 rm -rf "$work"

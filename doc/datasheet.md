@@ -80,15 +80,65 @@ and every input may swing to VBUF.
 
 ## Plots
 
-@PLOTS@
+Each plot is made by a committed script (`make datasheet-plots`).
+
+![Output power against Voc](model_sweep.png)
+
+Output power into a 1.8 V cell for each fixed M, the M that the search settles on and its hold power,
+and the frame average less the controller's power, against the available Voc²/4R. This is the model
+at tt with its parameters from the tt block runs (`make model-sweep`, recorded in
+`doc/model_sweep.csv`). The search settles on the best fixed M everywhere except at Voc 1.40 and
+1.45 V, just above the crossover of M = 1 and M = 2, where it keeps M = 2 and delivers 96.4 and 92.7%
+of the best. It never raises STOP between 1.0 and 2.0 V.
+
+![Pump efficiency](pump_eff.png)
+
+Efficiency and output current of pump_core at M = 1 into a 1.8 V cell, on the schematic (dashed) and
+on the extracted layout (solid), at the three corners. The extracted bottom plates and gate wiring
+cost 5 to 19 points, most at low Voc where the output current is small against the fixed per-cycle
+losses. These are `signoff sim` runs of the pump_eff bench made by `make datasheet-plots`.
+
+![Start-up](startup.png)
+
+@STARTUP_PLOT@
+
+![Layout of pump_core](pump_core_layout.png)
+
+The drawn core: four flying capacitors of 100 MIM units each, the 21 pF input reservoir, the strip of
+switches, drivers and phase logic under them, and the sense array with its common-centroid replica.
 
 ## Start-up from an empty cell
 
-@STARTUP@
+From an empty 10 nF cell at Voc 2.0 V the enable trips at 0.85 to 0.93 V and the cell passes 1.5 V
+at every corner (startup_enable and startup_reach in the results).
+
+The charge diode alone must first bring the empty cell to the enable trip, and it stalls at Voc less
+0.45 to 0.6 V. The whole circuit started from an empty cell at Voc 1.2, 1.4 and 1.6 V at tt, with EN
+at 0.89 V and the cell at 1.83 to 1.84 V after 22 ms, so the minimum start-up Voc is 1.2 V or less at
+tt. Lower Voc and the other corners were not run. These are `make startup-low-voc` runs on the
+schematic blocks with the extracted pump_core.
+
+Below the sense window (Voc under about 1.0 V) no trial trips and the logic stops the pump. At Voc
+0.5 V the whole circuit raised STOP and kept M = 2, and the cell lost only the controller's 0.30 uA
+(`make tracking-low-voc`, tt).
 
 ## Area
 
-@AREA@
+| Part | Area | How it was obtained |
+|---|---|---|
+| pump_core (drawn) | 428,543 um² | signoff's area of the drawn cell (`signoff run signoff/pump_core.toml`) |
+| mppt logic | 2,470 um² of cells in a 100 x 100 um block | the stock OpenROAD flow's report (`make flow`) |
+| ldo | about 97,000 um² | estimated from the devices, mostly the 111 pF output capacitor and the divider |
+| startup | about 47,000 um² | estimated from the devices, mostly the detector's poly resistors |
+| bias | about 8,800 um² | estimated from the devices |
+| sensor | about 3,600 um² | estimated from the devices, mostly C_int |
+| comparator, 7 level shifters | under 1,000 um² | estimated from the devices |
+| Total | about 0.59 mm² | |
+
+The estimates come from `tools/block_area.py`, which counts each MIM plate with a 2 um border, each
+MOSFET's gate grown by its diffusion and contacts and tripled for wells, taps and wiring, and each
+poly resistor with its heads. They are not drawn areas. The plan's budget is 0.40 mm² for the core
+and 0.5 mm² for the whole IP.
 
 ## Views
 
