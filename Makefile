@@ -85,14 +85,14 @@ logic:
 	vvp -n build/logic/mppt_reset.vvp | tee build/logic/reset.log
 	@grep -q -E '^unknown_outputs = [0-9]+$$' build/logic/reset.log || { echo "the reset test printed no result"; exit 1; }
 	@echo "== testbench around the model"
-	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	iverilog -g2012 -I tb -o build/logic/model_tb.vvp $(LOGIC_BENCH)
 	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) | tee build/logic/model_tb.log
 	@grep -q -E '^failures = [0-9]+$$' build/logic/model_tb.log || { echo "the testbench printed no result"; exit 1; }
 
 # one frame of the logic's activity at Voc 1.2 V, for the power report
 logic-vcd:
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/model_tb.vvp $(LOGIC_BENCH)
+	iverilog -g2012 -I tb -o build/logic/model_tb.vvp $(LOGIC_BENCH)
 	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) +vcd=build/logic/mppt_frame.vcd \
 	  | tee build/logic/model_tb_vcd.log
 	@grep -q -E '^failures = 0$$' build/logic/model_tb_vcd.log || { echo "the testbench failed, so the VCD is void"; exit 1; }

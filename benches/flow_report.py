@@ -2,34 +2,14 @@
 """Route violations and worst slack at each corner from the flow's reports"""
 import argparse
 import json
-import math
 import pathlib
 import re
 import sys
 
+from report_reading import fail, finite, read_text
+
 STAGE = pathlib.Path("sky130hd") / "mppt" / "base"
 CORNERS = ("slow", "fast")
-
-
-def fail(message):
-    raise SystemExit(f"flow_report: {message}")
-
-
-def read_text(path):
-    try:
-        return path.read_text()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
-
-
-def number(text, path):
-    try:
-        value = float(text)
-    except ValueError:
-        fail(f"{path}: '{text}' is not a number")
-    if not math.isfinite(value):
-        fail(f"{path}: '{text}' is not a finite number")
-    return value
 
 
 def route_violations(folder):
@@ -68,8 +48,8 @@ def worst_slack(folder, corner):
     missing = [key for key in ("setup_slack_ns", "hold_slack_ns") if key not in values]
     if missing:
         fail(f"{path} has no {', '.join(missing)}")
-    setup = number(values["setup_slack_ns"], path)
-    hold = number(values["hold_slack_ns"], path)
+    setup = finite(values["setup_slack_ns"], path)
+    hold = finite(values["hold_slack_ns"], path)
     print(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns", file=sys.stderr)
     return min(setup, hold)
 

@@ -7,26 +7,7 @@ import pathlib
 import re
 import sys
 
-
-def fail(message):
-    raise SystemExit(f"logic_share: {message}")
-
-
-def read_text(path):
-    try:
-        return pathlib.Path(path).read_text()
-    except OSError as error:
-        fail(f"cannot read {path}: {error}")
-
-
-def finite(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        fail(f"{where}: '{text}' is not a number")
-    if not math.isfinite(value):
-        fail(f"{where}: '{text}' is not a finite number")
-    return value
+from report_reading import fail, finite, read_text
 
 
 def read_power(path):

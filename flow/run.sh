@@ -28,7 +28,7 @@ done
 # switching activity of one search and its hold
 echo "== flow: gate-level search for switching activity"
 models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o mppt_gates.vvp \
+iverilog -g2012 -I "$root/tb" -DFUNCTIONAL -DUNIT_DELAY=#1 -o mppt_gates.vvp \
   "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$results/6_final.v" "$root/tb/mppt_power_tb.sv"
 vvp -n mppt_gates.vvp +vcd=mppt_search.vcd | tee gates.log
 

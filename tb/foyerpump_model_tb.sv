@@ -32,15 +32,7 @@ module foyerpump_model_tb;
 
   always @(posedge clk) cycle++;
 
-  function automatic int stages(input logic [3:1] links);
-    case (links)
-      3'b000: return 1;
-      3'b010: return 2;
-      3'b101: return 3;
-      3'b111: return 4;
-      default: return 0;
-    endcase
-  endfunction
+  `include "stages.svh"
 
   function automatic bit is_nan(input real value);
     return value != value;

@@ -29,15 +29,7 @@ module mppt_power_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  function automatic int stages(input logic [3:1] links);
-    case (links)
-      3'b000: return 1;
-      3'b010: return 2;
-      3'b101: return 3;
-      3'b111: return 4;
-      default: return 0;
-    endcase
-  endfunction
+  `include "stages.svh"
 
   // trip the comparator a set number of cycles after the release, well clear of the clock edge
   int elapsed = 0;

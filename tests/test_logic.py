@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 def test_search_sequence(tmp_path):
     image = tmp_path / "search.vvp"
     print("compiling the directed search test")
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(ROOT / "rtl" / "mppt.sv"),
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "tb"), "-o", str(image), str(ROOT / "rtl" / "mppt.sv"),
                     str(ROOT / "tb" / "mppt_search_tb.sv")], check=True)
     print("running it")
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
@@ -25,7 +25,7 @@ def build_model_bench(tmp_path, logic):
     sources = [ROOT / "model" / "model_parameters.sv", logic, ROOT / "model" / "foyerpump_model.sv",
                ROOT / "tb" / "foyerpump_model_tb.sv"]
     print("compiling the testbench around the model with", logic)
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image), *map(str, sources)], check=True)
     return image
 
 
