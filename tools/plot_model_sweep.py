@@ -6,6 +6,8 @@ import argparse
 import csv
 import sys
 
+import plotting
+
 NEEDED = ("voc_v", "p_m1_uw", "p_m2_uw", "p_m3_uw", "p_m4_uw", "settled_m", "p_hold_uw", "p_frame_uw",
           "p_controller_uw")
 
@@ -31,9 +33,7 @@ def main():
     parser.add_argument("png")
     args = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = plotting.pyplot()
 
     print(f"reading {args.sweep}")
     rows = read_sweep(args.sweep)
@@ -51,11 +51,7 @@ def main():
     axis.set_xlabel("Voc (V)")
     axis.set_ylabel("Power into the cell (uW)")
     axis.set_title("Model at tt, 1.8 V cell (numbers: settled M)", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.png)
-    print(f"wrote {args.png}")
+    plotting.finish(figure, [axis], args.png)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ import pathlib
 import re
 import sys
 
+import plotting
+
 FOLDER = re.compile(r"^(?P<corner>\w+?)_vdd_(?P<vdd>[0-9.]+)_voc_(?P<voc>[0-9.]+)$")
 FIGURE = re.compile(r"(?m)^(efficiency_pct|iout_ua) = ([-+0-9.eE]+)\s*$")
 
@@ -44,9 +46,7 @@ def main():
     parser.add_argument("png")
     args = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = plotting.pyplot()
 
     print(f"reading {args.extracted} and {args.schematic}")
     sources = {"extracted": read_runs(args.extracted), "schematic": read_runs(args.schematic)}
@@ -65,12 +65,7 @@ def main():
     left.set_ylabel("P_out / P_in at M = 1 (%)")
     right.set_xlabel("Voc (V)")
     right.set_ylabel("Output current at M = 1 (uA)")
-    right.legend(fontsize=6)
-    for axis in (left, right):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.png)
-    print(f"wrote {args.png}")
+    plotting.finish(figure, [left, right], args.png, legend_size=6)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,8 @@ import pathlib
 import re
 import sys
 
+import plotting
+
 FOLDER = re.compile(r"^(?P<corner>\w+?)_voc_(?P<voc>[0-9.]+)$")
 
 
@@ -34,9 +36,7 @@ def main():
     parser.add_argument("png")
     args = parser.parse_args()
 
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    plt = plotting.pyplot()
 
     colours = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -57,11 +57,7 @@ def main():
         raise SystemExit(f"error: no start-up runs in {args.bench}")
     axis.set_xlabel("Time (ms)")
     axis.set_ylabel("Voltage (V)")
-    axis.legend(fontsize=6, ncol=3)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(args.png)
-    print(f"wrote {args.png}")
+    plotting.finish(figure, [axis], args.png, legend_size=6)
 
 
 if __name__ == "__main__":
