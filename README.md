@@ -24,64 +24,11 @@ buffer, 1.6 to 1.8 V) and takes a 60 kHz clock and a 1.2 V bandgap reference fro
 
 ## Results
 
-The figures below come from the whole `signoff run` of both configurations that `.ci/run` made on a
-clean clone with an empty HOME, on the commit before the last two pending rows and these documents.
-pump_core is its merged C-only extraction in every bench, and every other block is its schematic. Each row gives the worst figure over its corners,
-buffer voltages, Voc values and mismatch samples, where it occurs, and the range of all its runs.
-The limits are the specification's, except for the rows of the project's own (tracking_reset,
-release_window, release_mismatch, enable_fast_ramp, tracking_low_buffer, tracking_bottom_voc and
-tracking_mid_voc), which come from the design review.
+The datasheet (`doc/datasheet.md`) is the user guide. It gives every row of the specification and of
+the project's own, with its typical and worst figure, where the worst occurs and whether it comes from
+the model, the schematic blocks or the extracted pump_core.
 
-| Row | Limit | Worst | All runs | Status |
-|---|---|---|---|---|
-| tracking_typical | at least 85 % | 100.1 % (tt vdd=1.8 voc=2.0) | 100.1 to 100.16 | met |
-| tracking | at least 85 % | both ss_cold runs voided by a co-simulation error (they printed 100.16 and 100.03 %) | 100.03 to 100.31 over the six runs | not measured, pending |
-| pump_efficiency | at least 55 % | 92.011 % (ff_hot vdd=1.8 voc=2.0) | 92.011 to 92.213 | met |
-| startup_enable | at least 0.75, at most 1.05 V | 0.85024 V (ff_hot voc=2.0) | 0.85024 to 0.9334 | met |
-| startup_reach | at least 1.5 V | 1.8078 V (ss_cold voc=2.0) | 1.8078 to 1.8771 | met |
-| enable_mismatch | at least 0.75, at most 1.05 V | 0.86301 V (tt sample 3) | 0.86301 to 0.912 | met |
-| controller_current | at most 0.8 uA | 0.29946 uA (tt) | 0.29946 | met |
-| regulation_vout | at least 1.33, at most 1.47 V | 1.3708 V (ss_cold vdd=1.6) | 1.3708 to 1.423 | met |
-| regulation_mismatch | at least 1.33, at most 1.47 V | 1.3567 V (tt vdd=1.6 sample 3) | 1.3567 to 1.4193 | met |
-| regulation_phase_margin | at least 50 deg | 67.17 deg (tt vdd=1.8) | 67.17 to 80.73 | met |
-| sensor_phase_margin | at least 50 deg | 88.46 deg (ss_cold) | 88.46 to 92.47 | met |
-| tester_copy | at most 15 % | 7.163 % (ff_hot voc=1.2) | 0.274 to 7.163 | met |
-| tester_copy_mismatch | at most 15 % | 16.683 % (tt voc=2.0 sample 6) | 0.346 to 16.683 | missed, pending |
-| bias_startup | at least 90 % | 100 % (tt) | 100 | met |
-| model_agreement | at most 10 % | | | not built, pending |
-| model_net_power | at least 40 % | | | not built, pending (stretch) |
-| logic_bench | at most 0 | | | not built, pending |
-| logic_reset | at most 0 | 0 (tt) | 0 | met |
-| flow_routing | at most 0 | | | not built, pending |
-| flow_slack_slow | at least 0 ns | | | not built, pending |
-| flow_slack_fast | at least 0 ns | | | not built, pending |
-| tracking_reset | at most 0 | 0 (tt vdd=1.8 voc=1.2) | 0 | met |
-| release_window | at least 1.4, at most 1.58 V | 1.5214 V (ss_cold) | 1.4964 to 1.5214 | met |
-| release_mismatch | at least 1.4, at most 1.58 V | 1.5404 V (tt sample 6) | 1.4914 to 1.5404 | met |
-| enable_fast_ramp | at least 0.75, at most 1.05 V | 0.84779 V (ff_hot) | 0.84779 to 0.94783 | met |
-| tracking_low_buffer | at least 85 % | 100.16 % (tt vdd=1.6 voc=2.0) | 100.16 to 100.18 | met |
-| tracking_bottom_voc | at least 85 % | 100.25 % (tt vdd=1.8 voc=1.0) | 100.25 | met |
-| tracking_mid_voc | at least 85 % | 100.25 % (tt vdd=1.8 voc=1.5) | 100.25 | met |
-
-The drawn core passes its own configuration (`signoff run signoff/pump_core.toml`): zero DRC errors
-in the kit's KLayout deck and Magic's full rules, an LVS match, and pump_efficiency_extracted of
-92.21% at tt, 92.18% at ss_cold and 92.01% at ff_hot (at least 55%). It covers 0.429 mm². The
-schematic, which no longer carries estimated bottom plates, gives 97.6% at tt, so the extracted
-bottom plates and gate wiring cost about 5.4 points.
-
-There are three planted faults. A replica pair wired to the array's drain in the layout script is
-caught by LVS in the drawn core's run. The search keeping the slowest M (for tracking_typical) and the
-output switch on the wrong phase (for pump_efficiency, now patched into the layout script too) had not
-finished in the clean-clone run when these documents were written. In a patched copy, `signoff sim`
-gave -229.6% for pump_eff with the output-switch fault. The model, the logic's bench around it and the OpenROAD flow are not built
-yet, so their rows are open.
-
-Longer runs, made once outside CI and recorded in `doc/notes/`: tracking at a 1.6 V buffer at ss_cold
-and ff_hot (100.0 to 100.3%), tracking at Voc 1.0 V at ss_cold and ff_hot (100.0 and 100.3%, on the
-schematic core), the whole circuit at Voc 0.5 V (STOP raised, the cell loses only the controller's
-0.30 uA), start-up from an empty cell at Voc 1.2, 1.4 and 1.6 V (EN at 0.89 V in each, so the
-harvester starts at Voc 1.2 V or less) and each block's shortest bench at three crossings of the
-operating ranges.
+@CI_SUMMARY@
 
 `signoff/pending` lists every row that is not met yet, every part of the specification that is not
 built yet, and the reason for each. CI prints it.
@@ -146,7 +93,8 @@ forced M exactly as in the hold state.
 | sensor | `circuits/sensor.spice` | Regulated cascode on REP, steering, integrator |
 | comparator | `circuits/comparator.spice` | Two-stage subthreshold comparator |
 | lvlshift | `circuits/lvlshift.spice` | VLOG to VBUF shifter with a forced value while RUN is low |
-| mppt | `rtl/mppt.sv` | Search logic, run in the benches through ngspice's d_cosim and Icarus |
+| mppt | `rtl/mppt.sv`, `flow/` | Search logic, run in the benches through ngspice's d_cosim and Icarus, placed and routed by the stock OpenROAD flow |
+| model | `model/` | Real-number model of the pump, the sensor and the comparator around the search logic itself |
 
 The top netlist `circuits/foyerpump.spice` only instantiates the blocks. Design notes, with the sizing
 of each block and each design failure met, are in `doc/notes/`. The review of the plan and the test or
@@ -154,9 +102,10 @@ run that covers each finding are in `doc/design_review.rst`.
 
 ## Using the project
 
-You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic and netgen, Python 3 with NumPy,
-pytest and gdstk, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff` command, the project's
-sign-off tool. Only a
+You need ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic and netgen, OpenROAD with
+Yosys and the stock OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), KLayout, Python 3
+with the packages of `requirements.txt`, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff`
+command, the project's sign-off tool. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -177,6 +126,12 @@ does the first two before the sign-off runs.
 cases kept out of CI (tracking at a 1.6 V buffer and at Voc 1.0 V at ss_cold and ff_hot, the whole
 circuit at Voc 0.5 V, start-up at low Voc and over a whole frame, and the controller over a whole
 frame), and `make crossings` runs each block's shortest bench at the crossings of the operating ranges.
+`make flow` takes the search logic through the stock OpenROAD flow and writes its slack, route and
+power reports into `build/flow`. `make model` runs the model bench at tt, and `make model-sweep`
+records the model's sweep from Voc 1.0 to 2.0 V in `doc/model_sweep.csv`. `make datasheet-plots`
+redraws the datasheet's plots. `make test` runs the flow first, because the flow and controller
+benches read its reports.
 `make logic` runs the search logic's reset test and its testbench around the model in Icarus. `make
 logic-vcd` runs the same testbench and writes one frame of the logic's activity at Voc 1.2 V, a search
-and its hold, to `build/logic/mppt_frame.vcd` for the power report.
+and its hold, to `build/logic/mppt_frame.vcd`. The power report itself takes its activity from a
+gate-level run of the routed netlist that `make flow` makes.
