@@ -75,7 +75,7 @@ also on the pending list (``signoff/pending``).
      - After a sag below the EN fall, the diode alone cannot restart the harvester at low Voc.
      - EN falls at or below 0.7 V. The minimum start-up Voc is measured and stated.
      - ``make startup-low-voc`` (Voc 1.2, 1.4 and 1.6 V), recorded.
-     - Run at tt. The whole circuit starts from an empty cell at Voc 1.2, 1.4 and 1.6 V (EN at 0.89 V, the buffer at 1.83 to 1.84 V after 22 ms), so the minimum start-up Voc is 1.2 V or less (note on start-up at low Voc).
+     - Run at tt. The whole circuit starts from an empty cell at Voc 1.2, 1.4 and 1.6 V (EN at 0.89 V, the buffer at 1.83 to 1.84 V after 22 ms), so the minimum start-up Voc is 1.2 V or less at tt (note on start-up at low Voc), as the datasheet states. Lower Voc and the other corners were not run.
    * - DR9
      - medium
      - At VIN near 0.96 V a standard switch keeps almost no overdrive, negative at ss_cold 1.6 V.
