@@ -146,7 +146,7 @@ also on the pending list (``signoff/pending``).
        OV actions), merged parallel units in the extracted core, the cost measured again.
      - The CPU note, and the whole CI run on 8 cores. The controller deck now runs the search and 64
        hold cycles and sums the frame from them, with the whole frame kept as ``make controller-frame``.
-     - Missed. The clean-clone CI run took about 100 minutes on 8 cores, over the 60-minute limit (pending, cpu_time). The start-up and controller decks were shortened, and the extracted core costs about 16% more a cycle than the schematic.
+     - Missed. The last clean-clone CI run took 68 minutes on 8 cores (100 before the tracking deck lost 48 cycles and the wrong-M fault moved to the logic bench), over the 60-minute limit (pending, cpu_time).
    * - DR19
      - low
      - This table showed DR1's status in the rows DR10 to DR13, and the notes described a 100-unit array.

@@ -76,7 +76,51 @@ and every input may swing to VBUF.
 
 ## Results
 
-@RESULTS@
+The table comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
+clone with an empty HOME (commit 443f9ee, SIGNOFF PASS for both), written by
+`tools/datasheet_rows.py` from that run's `spec/values.csv`. Typical is the tt figure at each Voc or
+buffer voltage of the row, worst is the figure nearest the limit over every corner, Voc, buffer voltage
+and mismatch sample. Source says what was simulated: the whole circuit and the pump benches use the
+schematic blocks with the merged C-only extraction of the drawn pump_core, and the model rows use the
+real-number model with parameters from block runs at the same corner. Rows after tracking_reset are
+the project's own, from the design review.
+
+| Row | Limit | Unit | Typical | Worst | At | Source |
+|---|---|---|---|---|---|---|
+| tracking_typical | ≥ 85 | % | 100, 100.3 | 100 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core |
+| tracking | ≥ 85 | % | 100, 100.3 | 100 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core |
+| pump_efficiency | ≥ 55 | % | 92.21 | 92.01 | ff_hot vdd=1.8 voc=2.0 | extracted pump_core |
+| startup_enable | ≥ 0.75, ≤ 1.05 | V | 0.8966 | 0.8502 | ff_hot voc=2.0 | schematic blocks, extracted pump_core |
+| startup_reach | ≥ 1.5 | V | 1.831 | 1.802 | ss_cold voc=2.0 | schematic blocks, extracted pump_core |
+| enable_mismatch | ≥ 0.75, ≤ 1.05 | V | see worst | 0.863 | tt sample 3 | schematic |
+| controller_current | ≤ 0.8 | uA | 0.282 | 0.282 | tt | schematic blocks, extracted pump_core |
+| regulation_vout | ≥ 1.33, ≤ 1.47 | V | 1.377, 1.383 | 1.371 | ss_cold vdd=1.6 | schematic |
+| regulation_mismatch | ≥ 1.33, ≤ 1.47 | V | see worst | 1.357 | tt vdd=1.6 sample 3 | schematic |
+| regulation_phase_margin | ≥ 50 | deg | 72.74, 67.17 | 67.17 | tt vdd=1.8 | schematic |
+| sensor_phase_margin | ≥ 50 | deg | 88.52 | 88.46 | ss_cold | schematic |
+| tester_copy | ≤ 15 | % | 0.476, 0.421 | 7.163 | ff_hot voc=1.2 | schematic blocks, extracted pump_core |
+| tester_copy_mismatch | ≤ 15 | % | see worst | 5.513 | tt voc=1.2 sample 3 | schematic blocks, extracted pump_core |
+| bias_startup | ≥ 90 | % | 100 | 100 | tt | schematic |
+| model_agreement | ≤ 10 | % | 1.081 | 3.257 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
+| model_net_power (stretch) | ≥ 40 | % | 82.4 | 80.67 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
+| logic_bench | ≤ 0 |  | 0 | 0 | tt | Icarus |
+| logic_reset | ≤ 0 |  | 0 | 0 | tt | Icarus |
+| flow_routing | ≤ 0 |  | 0 | 0 | tt | OpenROAD flow reports |
+| flow_slack_slow | ≥ 0 | ns | 1.695 | 1.695 | tt | OpenROAD flow reports |
+| flow_slack_fast | ≥ 0 | ns | 0.1023 | 0.1023 | tt | OpenROAD flow reports |
+| tracking_reset | ≤ 0 |  | 0, 0 | 0 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core |
+| release_window | ≥ 1.4, ≤ 1.58 | V | 1.51 | 1.521 | ss_cold | schematic |
+| release_mismatch | ≥ 1.4, ≤ 1.58 | V | see worst | 1.54 | tt sample 6 | schematic |
+| enable_fast_ramp | ≥ 0.75, ≤ 1.05 | V | 0.8978 | 0.8478 | ff_hot | schematic |
+| tracking_low_buffer | ≥ 85 | % | 100.2, 100.1 | 100.1 | tt vdd=1.6 voc=2.0 | schematic blocks, extracted pump_core |
+| tracking_bottom_voc | ≥ 85 | % | 99.94 | 99.94 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core |
+| tracking_mid_voc | ≥ 85 | % | 100.1 | 100.1 | tt vdd=1.8 voc=1.5 | schematic blocks, extracted pump_core |
+| model_window_tracking | ≥ 85 | % | 100 | 100 | tt voc=2.0 | model in Icarus, parameters from block runs |
+
+The drawn core passes its own configuration: zero DRC errors, an LVS match, and
+pump_efficiency_extracted of 92.21, 92.18 and 92.01% at tt, ss_cold and ff_hot. The controller's
+0.282 uA is 0.181 uA of analog current from transistors and 0.101 uA of logic current from the
+post-route power report (Liberty ss_n40C_1v40 and tt_025C_1v80 scaled to 1.4 V, the larger taken).
 
 ## Plots
 
@@ -100,7 +144,9 @@ losses. These are `signoff sim` runs of the pump_eff bench made by `make datashe
 
 ![Start-up](startup.png)
 
-@STARTUP_PLOT@
+The buffer, EN and RUN from an empty 10 nF cell at Voc 2.0 V at the three corners, from the start-up
+bench's runs in the same CI run (schematic blocks, extracted pump_core). EN trips at 0.85 to 0.93 V,
+RUN at 1.52 to 1.53 V, and OV then holds the cell near 1.8 V.
 
 ![Layout of pump_core](pump_core_layout.png)
 

@@ -67,3 +67,14 @@ project's own rows 24 minutes each with four running, and the controller deck 29
 tracking runs of 432 cycles (twelve for rows, two for the wrong-M fault) set the time. Shorter
 forced-M windows in the tracking deck, or test-mode runs that share one transient for several rows,
 are the next things to try.
+
+## The clean-clone CI run with the model and the flow
+
+The tracking deck now runs 384 cycles instead of 432 (forced-M windows of 24 cycles, 12 averaged), and
+the wrong-M search fault is aimed at the logic's own bench in Icarus instead of two whole-circuit
+tracking runs. The whole of `.ci/run` on a clean clone with an empty HOME (commit 443f9ee) then took
+68 minutes on 8 cores: 4 minutes of flow and tests, 60 minutes for the specification's runs (the model
+bench, the flow and logic benches included) and 5 minutes for the four planted faults. That is still
+over the 60-minute limit, and the item stays on the pending list. The whole-circuit runs set the time:
+ten tracking runs, three start-up runs and the controller run, each 15 to 25 minutes of wall time on the
+loaded machine.
