@@ -29,23 +29,18 @@ def run(image, parameters, *plusargs):
                           capture_output=True, text=True, timeout=300)
 
 
-def test_ideal_ladder_gives_the_periodic_steady_state(image):
-    result = run(image, IDEAL, "+voc=2.0")
+@pytest.mark.parametrize("voc, expected, best", [
+    ("2.0", (5.49e-6, 4.18e-6, 3.04e-6, 2.37e-6), 1),
+    ("1.2", (1.50e-6, 1.79e-6, 1.47e-6, 1.21e-6), 2),
+])
+def test_ideal_ladder_gives_the_periodic_steady_state(image, voc, expected, best):
+    result = run(image, IDEAL, f"+voc={voc}")
     assert result.returncode == 0, result.stdout
     figures = measure.model_figures(result.stdout)
-    for stages, expected in zip((1, 2, 3, 4), (5.49e-6, 4.18e-6, 3.04e-6, 2.37e-6)):
-        assert figures[f"forced_iout_m{stages}"] == pytest.approx(expected, rel=0.01)
-    assert figures["search_m"] == 1
+    for stages, current in zip((1, 2, 3, 4), expected):
+        assert figures[f"forced_iout_m{stages}"] == pytest.approx(current, rel=0.01)
+    assert figures["search_m"] == best
     assert figures["search_stop"] == 0
-
-
-def test_ideal_ladder_at_1v2_prefers_m2(image):
-    result = run(image, IDEAL, "+voc=1.2")
-    assert result.returncode == 0, result.stdout
-    figures = measure.model_figures(result.stdout)
-    for stages, expected in zip((1, 2, 3, 4), (1.50e-6, 1.79e-6, 1.47e-6, 1.21e-6)):
-        assert figures[f"forced_iout_m{stages}"] == pytest.approx(expected, rel=0.01)
-    assert figures["search_m"] == 2
 
 
 def test_buffer_override_lowers_the_output(image):
