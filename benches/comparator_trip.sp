@@ -1,6 +1,5 @@
 comparator trip against the reference
 
-.option num_threads=1
 .param period={1/60k}
 
 * storage cell

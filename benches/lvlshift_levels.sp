@@ -1,6 +1,5 @@
 level shifter from the lowest logic supply
 
-.option num_threads=1
 .param period={1/60k}
 
 * storage cell and the logic supply at the bottom of its window

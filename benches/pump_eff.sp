@@ -1,6 +1,5 @@
 pump_eff: pump core efficiency at M = 1
 
-.option num_threads=1
 .param period = {1/60k}
 
 * TEG behind its source resistance

@@ -1,6 +1,5 @@
 logic supply regulation and loop stability
 
-.option num_threads=1
 
 * storage cell
 vcell cell 0 {vdd}

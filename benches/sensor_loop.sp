@@ -55,7 +55,6 @@ xreplica3 rep sgate t4 vbuf sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 
 xsensor rep sgate ph1 ph2 sns rst tst vint ipad vbn vbp vbuf 0 sensor
 
-.option num_threads=1
 .control
 * Phase-2 output currents, twice the trial averages of the tester bench at tt (0.965 uA at
 * Voc 1.0 V and M = 2, the lowest trial, and 4.86 uA at Voc 2.0 V and M = 1), with half the

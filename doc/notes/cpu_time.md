@@ -78,3 +78,31 @@ bench, the flow and logic benches included) and 5 minutes for the four planted f
 over the 60-minute limit, and the item stays on the pending list. The whole-circuit runs set the time:
 ten tracking runs, three start-up runs and the controller run, each 15 to 25 minutes of wall time on the
 loaded machine.
+
+## One thread a run
+
+The decks of the whole circuit (tracking, start-up, controller, tester) and the model bench's decks
+set no thread count, and this ngspice is built with OpenMP, whose default is two threads a run. With
+eight runs side by side, sixteen threads then shared the eight cores. The first 1.2 ms of the tracking
+deck at tt (extracted core, taken from the CI run of commit 443f9ee, measurements left out), run with
+plain ngspice on an idle machine:
+
+| Runs side by side | Threads a run | Wall time of each run | Runs per 100 s |
+|---|---|---|---|
+| 1 | 1 | 104 s | 0.96 |
+| 2 | 2 | 90 to 91 s (user time twice that) | 2.2 |
+| 4 | 1 | 145 to 155 s | 2.7 |
+| 6 | 2 | 225 to 255 s | 2.5 |
+| 8 | 2 | 380 to 413 s | 2.1 |
+| 8 | 1 | 200 to 206 s | 3.9 |
+
+The second thread gains only 13% for one run, and eight runs of two threads do half the work of eight
+runs of one. The configurations' [spice] options now set num_threads=1 for every run, and the seven
+decks that set it themselves no longer do. The whole tracking deck at tt gave the same figures with
+one thread as the CI run gave with two (power_pct 100.251, p_uw_m1 8.57252), and the model bench at
+tt the same model_agreement (1.081%) and model_net_power (82.398%).
+
+KLU in place of ngspice's own sparse solver (`.option klu`) ran the whole tracking deck at tt in 837 s
+against 893 s (6%; 13% on the first 1.2 ms), with the same figures to five digits, and is not used:
+the gain is small beside that of the thread count, and the regulator's and the sensor's AC benches
+were not run with it.
