@@ -146,7 +146,8 @@ also on the pending list (``signoff/pending``).
        OV actions), merged parallel units in the extracted core, the cost measured again.
      - The CPU note, and the whole CI run on 8 cores. The controller deck now runs the search and 64
        hold cycles and sums the frame from them, with the whole frame kept as ``make controller-frame``.
-     - Missed. The last clean-clone CI run took 68 minutes on 8 cores (100 before the tracking deck lost 48 cycles and the wrong-M fault moved to the logic bench), over the 60-minute limit (pending, cpu_time).
+     - Missed. The last clean-clone CI run took 69 minutes on 8 cores with one ngspice thread a run (68 with two; 100 before the tracking deck lost 48 cycles and the wrong-M fault moved to the logic bench), over the 60-minute limit (pending, cpu_time).
+       Eight runs side by side each take about twice as long as one alone, and the tracking deck's forced-M windows cannot be shortened (CPU note).
    * - DR19
      - low
      - This table showed DR1's status in the rows DR10 to DR13, and the notes described a 100-unit array.

@@ -28,7 +28,7 @@ The datasheet (`doc/datasheet.md`) is the user guide. It gives every row of the 
 the project's own, with its typical and worst figure, where the worst occurs and whether it comes from
 the model, the schematic blocks or the extracted pump_core.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 443f9ee) took 68 minutes on 8 cores and
+The last `.ci/run` on a clean clone with an empty HOME (commit 7a7f1ef) took 69 minutes on 8 cores and
 ended SIGNOFF PASS for both configurations: every row of the specification is met, including
 tracking at every corner (100.0 to 100.5%), pump efficiency on the extracted core (92.0% at worst),
 the model's agreement with the transistors (3.3% at worst), the logic's bench and reset test, and the

@@ -78,7 +78,9 @@ and every input may swing to VBUF.
 
 The table comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
 clone with an empty HOME (commit 443f9ee, SIGNOFF PASS for both), written by
-`tools/datasheet_rows.py` from that run's `spec/values.csv`. Typical is the tt figure at each Voc or
+`tools/datasheet_rows.py` from that run's `spec/values.csv`. The later clean-clone run at commit
+7a7f1ef, which changed only the thread count of each ngspice run, ended SIGNOFF PASS for both too, and
+the same script gave the same table from it. Typical is the tt figure at each Voc or
 buffer voltage of the row, worst is the figure nearest the limit over every corner, Voc, buffer voltage
 and mismatch sample. Source says what was simulated: the whole circuit and the pump benches use the
 schematic blocks with the merged C-only extraction of the drawn pump_core, and the model rows use the

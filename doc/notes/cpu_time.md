@@ -85,7 +85,7 @@ The decks of the whole circuit (tracking, start-up, controller, tester) and the 
 set no thread count, and this ngspice is built with OpenMP, whose default is two threads a run. With
 eight runs side by side, sixteen threads then shared the eight cores. The first 1.2 ms of the tracking
 deck at tt (extracted core, taken from the CI run of commit 443f9ee, measurements left out), run with
-plain ngspice on an idle machine:
+plain ngspice on an otherwise idle machine, one set after the other:
 
 | Runs side by side | Threads a run | Wall time of each run | Runs per 100 s |
 |---|---|---|---|
@@ -96,13 +96,46 @@ plain ngspice on an idle machine:
 | 8 | 2 | 380 to 413 s | 2.1 |
 | 8 | 1 | 200 to 206 s | 3.9 |
 
-The second thread gains only 13% for one run, and eight runs of two threads do half the work of eight
-runs of one. The configurations' [spice] options now set num_threads=1 for every run, and the seven
-decks that set it themselves no longer do. The whole tracking deck at tt gave the same figures with
-one thread as the CI run gave with two (power_pct 100.251, p_uw_m1 8.57252), and the model bench at
-tt the same model_agreement (1.081%) and model_net_power (82.398%).
+The configurations' [spice] options now set num_threads=1 for every run, and the seven decks that set
+it themselves no longer do. The whole tracking deck at tt gave the same figures with one thread as the
+CI run gave with two (power_pct 100.251, p_uw_m1 8.57252), and the model bench at tt the same
+model_agreement (1.081%) and model_net_power (82.398%).
+
+The short runs above promised nearly twice the work from eight runs side by side, but the whole CI run
+did not follow them. `.ci/run` on a clean clone with an empty HOME at commit 7a7f1ef (one thread a run)
+took 69 minutes on 8 cores, against 68 at commit 443f9ee (two): the specification's runs took 3648 s
+against 3627 s, the tracking runs of the first wave 26.5 to 27.5 minutes each against 23.5 to 25.5, and
+the four tracking runs of the project's own rows started 39 minutes into the runs, as before. The sets
+in the table ran one after the other over about half an hour and were not repeated, so the machine's
+speed may have moved between them; the table is kept as measured, and the thread count stays at one
+because one thread a run is the project's rule. What both agree on is that eight runs side by side
+each take about twice as long as a run alone (203 against 104 s above), so the eight cores do about
+four runs' work, and fewer jobs do less.
 
 KLU in place of ngspice's own sparse solver (`.option klu`) ran the whole tracking deck at tt in 837 s
 against 893 s (6%; 13% on the first 1.2 ms), with the same figures to five digits, and is not used:
-the gain is small beside that of the thread count, and the regulator's and the sensor's AC benches
-were not run with it.
+the gain is small, and the regulator's and the sensor's AC benches were not run with it.
+
+## Room in the tracking deck
+
+To see whether the tracking deck can lose cycles, the signoff deck of the CI run at commit 7a7f1ef (tt,
+extracted core) was run with plain ngspice, with KLU, at four operating points, with three more
+measurements: the end of the search (SNS falling) and the power of each forced-M window over cycles 4
+to 16, 8 to 16 and 16 to 24 of its 24 (the row averages cycles 12 to 24). The figures of the rows came
+out as in CI.
+
+| vdd, Voc | Search ends (cycle) | Forced M = 1: cycles 8 to 16 / 16 to 24 | Forced M = 2: 8 to 16 / 16 to 24 |
+|---|---|---|---|
+| 1.8 V, 1.0 V | 238.5 | -0.473 / -0.314 uW | 0.884 / 0.928 uW |
+| 1.6 V, 1.2 V | 200.5 | 2.014 / 2.175 uW | 2.176 / 2.198 uW |
+| 1.8 V, 1.2 V | 205.5 | 1.297 / 1.452 uW | 1.959 / 2.026 uW |
+| 1.8 V, 2.0 V | 155.5 | 8.539 / 8.551 uW | 6.398 / 6.345 uW |
+
+The hold window starts at cycle 264.25, 26 cycles after the longest search. The forced-M windows
+cannot be shortened: after a change of M the power is still moving by 1 to 10% between cycles 8 to 16
+and 16 to 24 (M = 1 at Voc 1.2 V reads 1.438 uW over cycles 12 to 24 and 1.452 uW over 16 to 24),
+though the best M, which the row divides by, reads within 0.3% of its cycles 16 to 24 over cycles 12
+to 24 at all four points. A test mode
+that starts a fixed number of cycles after SNS falls, instead of at a fixed time, would save about 84
+cycles (22%) at Voc 2.0 V and 34 cycles at Voc 1.2 V, but almost nothing at Voc 1.0 V, whose runs
+together with those at Voc 1.2 V set the length of CI's waves; it is not built.

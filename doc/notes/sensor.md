@@ -201,3 +201,24 @@ at Voc 1.2 V and 1.6 to 9.4% at Voc 2.0 V, within the 15% row. At Voc 2.0 V and 
 from 6.0% low to 9.4% high. Taken at the sense window's Voc 1.0 V end, the lowest sample (7.6% low at
 M = 2 and Voc 2.0 V) with the 3.5% already low and the high MIM gives 25.6 / 0.89 = 28.8 cycles, a count
 of 31, inside the cap.
+
+**An offset current into C_int (analysed, not built).** A constant current I0 into the integrator
+beside the copy makes the count N = C_int VREF K / ((I_out + I0) T). It keeps the order of the trials
+and narrows the ratio of counts between the two ends of the window, so a larger C_int fits. With the
+currents of the table, the MIM corners, the copy 3.5% low and 11.6% of mismatch either way, and C_int
+set so that the lowest trial at the high MIM corner just reads 30, the worst separation of M = 1 and
+M = 2 at Voc 2.0 V and the count of a trial with no current (which must stay above 30, or STOP is
+never raised) come out as below. I0 is given as a share of the lowest trial's T4 current (0.965 uA,
+so 0.8 is about 7.6 nA into C_int) and spreads by the amount shown, since the bias unit's current moves
+from 8.9 to 13.1 nA over the corners. This is arithmetic on the table's figures, not a simulation.
+
+| I0 | Spread of I0 | Worst separation | Count with no trial current |
+|---|---|---|---|
+| 0 | | 0.85 | none |
+| 0.8 | 0 | 1.22 | 48.7 |
+| 0.8 | 20% | 1.04 | 36.7 |
+| 1.2 | 20% | 1.08 | 29.7 (no STOP) |
+
+With the bias spread the gain is under a fifth of a count, the STOP margin shrinks to 6.7 counts at
+best, and the count no longer follows the architecture's N = C_int VREF K / (I_out T), so the model
+and a fresh review would both have to follow. The range bit remains the fix.
