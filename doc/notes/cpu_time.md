@@ -139,3 +139,13 @@ to 24 at all four points. A test mode
 that starts a fixed number of cycles after SNS falls, instead of at a fixed time, would save about 84
 cycles (22%) at Voc 2.0 V and 34 cycles at Voc 1.2 V, but almost nothing at Voc 1.0 V, whose runs
 together with those at Voc 1.2 V set the length of CI's waves; it is not built.
+
+## What the limit asks of the work
+
+In the CI run at commit 7a7f1ef, the runs of the specification add up to 404 minutes of wall time
+(each run from its deck's writing to its log's last line, taken from the run folders): the ten tracking
+runs 245, the 26 tester runs 65, the three start-up runs 60, the controller run 19, the model bench 10
+and everything else under 6. Eight at a time, that is 50.5 minutes even if no core ever waited, and
+the flow, the project's tests and the planted faults add about 9, so the run as it stands cannot come
+in under 60 minutes by ordering alone: the work itself must shrink by a fifth or more, most of it in
+the tracking deck (61% of the work).
