@@ -136,13 +136,13 @@ out as in CI.
 | 1.8 V, 2.0 V | 155.5 | 8.539 / 8.551 uW | 6.398 / 6.345 uW |
 
 The hold window starts at cycle 264.25, 26 cycles after the longest search. The forced-M windows
-cannot be shortened: after a change of M the power is still moving by 1 to 10% between cycles 8 to 16
-and 16 to 24 (M = 1 at Voc 1.2 V reads 1.438 uW over cycles 12 to 24 and 1.452 uW over 16 to 24),
-though the best M, which the row divides by, reads within 0.3% of its cycles 16 to 24 over cycles 12
-to 24 at all four points. A test mode
-that starts a fixed number of cycles after SNS falls, instead of at a fixed time, would save about 84
-cycles (22%) at Voc 2.0 V and 34 cycles at Voc 1.2 V, but almost nothing at Voc 1.0 V, whose runs
-together with those at Voc 1.2 V set the length of CI's waves; it is not built.
+cannot be shortened: after a change of M the power still moves by 0.8% (M = 2 at Voc 2.0 V) to 12%
+(M = 1 at Voc 1.2 V) between cycles 8 to 16 and 16 to 24, and more at Voc 1.0 V, where M = 1 delivers
+below zero (M = 1 at Voc 1.2 V reads 1.438 uW over cycles 12 to 24 and 1.452 uW over 16 to 24). The
+best M, which the row divides by, reads within 0.3% of its cycles 16 to 24 over cycles 12 to 24 at all
+four points. A test mode that starts a fixed number of cycles after SNS falls, instead of at a fixed
+time, would save about 84 cycles (22%) at Voc 2.0 V and 34 cycles at Voc 1.2 V, but almost nothing at
+Voc 1.0 V, whose runs together with those at Voc 1.2 V set the length of CI's waves; it is not built.
 
 ## What the limit asks of the work
 

@@ -220,5 +220,6 @@ from 8.9 to 13.1 nA over the corners. This is arithmetic on the table's figures,
 | 1.2 | 20% | 1.08 | 29.7 (no STOP) |
 
 With the bias spread the gain is about a fifth of a count (0.19 where STOP is still raised), the count
-with no trial current falls to 36.7, 6.7 above the 30 that a trip needs, and the count no longer follows the architecture's N = C_int VREF K / (I_out T), so the model
-and a fresh review would both have to follow. The range bit remains the fix.
+with no trial current falls to 36.7, 6.7 above the 30 that a trip needs, and the count no longer
+follows the architecture's N = C_int VREF K / (I_out T), so the model and a fresh review would both
+have to follow. The range bit remains the fix.
