@@ -1,6 +1,5 @@
 bias start-up from a slow supply ramp
 
-
 * storage cell ramped from empty
 vcell cell 0 pwl(0 0 1m {vdd})
 rcell cell buf 10

@@ -1,6 +1,5 @@
 start-up detector trips on a slow and a fast buffer ramp
 
-
 * storage cell, ramped up to 2.0 V and back over 20 ms
 vcell cell 0 pwl(0 0 10m 2.0 20m 0)
 rcell cell buf 10

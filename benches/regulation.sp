@@ -1,6 +1,5 @@
 logic supply regulation and loop stability
 
-
 * storage cell
 vcell cell 0 {vdd}
 rcell cell buf 10
