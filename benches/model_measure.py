@@ -162,19 +162,34 @@ def log_fit(currents, drops, reference=1e-6):
     return float(offset), float(gradient)
 
 
-def trial_parameters(table):
+def thermal_voltage(celsius):
+    """kT/q, V"""
+    return 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19
+
+
+def trial_parameters(table, v_thermal):
     """Drop law, copy ratio and sensor current from rows of forced current, VIN with and without
-    SNS, pad current and the sensor's supply current"""
+    SNS, pad current and the sensor's supply current
+
+    The array's units run in weak inversion with their drop as VSD, so each current is first divided
+    by the triode factor 1 - exp(-drop/Vt); what is left follows the log law that the fit takes."""
     table = numpy.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] != 5 or table.shape[0] < 2:
         raise MeasureError("the trial table needs at least two rows of five numbers")
+    if not 0.015 < v_thermal < 0.035:
+        raise MeasureError(f"a thermal voltage of {v_thermal} V is outside any corner")
     currents, sensing, plain, pad, sensor = table.T
-    drop_1ua, drop_slope = log_fit(currents, sensing - plain)
+    drops = sensing - plain
+    if numpy.any(drops <= 0):
+        raise MeasureError("the sense array drops no voltage at a forced current")
+    saturated = currents / (1 - numpy.exp(-drops / v_thermal))
+    drop_1ua, drop_slope = log_fit(saturated, drops)
     ratios = pad / currents
     if drop_1ua <= 0 or drop_slope <= 0 or min(ratios) <= 0:
         raise MeasureError("the trial run gives no positive drop or copy")
-    return {"drop_1ua": drop_1ua, "drop_slope": drop_slope, "copy_ratio": float(ratios.mean()),
-            "i_sensor_on": float(-sensor.mean())}, (float(min(ratios)), float(max(ratios)))
+    return {"drop_1ua": drop_1ua, "drop_slope": drop_slope, "v_thermal": v_thermal,
+            "copy_ratio": float(ratios.mean()), "i_sensor_on": float(-sensor.mean())}, (
+        float(min(ratios)), float(max(ratios)))
 
 
 CONTROLLER_BLOCKS = ["i_bias", "i_ldo", "i_comparator", "i_startup", "i_shift"]
@@ -232,3 +247,56 @@ def model_figures(text):
             except ValueError:
                 raise MeasureError(f"garbled model line: {line}")
     return values
+
+
+def copy_agreement(model, transistor):
+    """Worst |I_model - I_transistor| / I_transistor of the pad current, %, and the (Voc, M) where it falls"""
+    if not transistor or sorted(model) != sorted(transistor):
+        raise MeasureError("copy agreement needs the same Voc and M from the model and the transistors")
+    worst, where = -1.0, None
+    for key in sorted(transistor):
+        if transistor[key] <= 0:
+            raise MeasureError(f"the transistors copy no current at Voc {key[0]:g} V, M = {key[1]}")
+        error = 100 * abs(model[key] - transistor[key]) / transistor[key]
+        if error > worst:
+            worst, where = error, key
+    return worst, where
+
+
+SWEEP_COLUMNS = ["voc_v", "p_m1_uw", "p_m2_uw", "p_m3_uw", "p_m4_uw", "best_m", "settled_m", "stop", "search_cycles",
+                 "trial_cycles_m1", "trial_cycles_m2", "trial_cycles_m3", "trial_cycles_m4", "p_hold_uw",
+                 "p_frame_uw", "p_controller_uw", "hold_pct_of_best", "frame_pct_of_best", "hold_pct_of_available",
+                 "net_pct_of_available"]
+
+
+def sweep_row(voc, figures, resistance):
+    """One row of the Voc sweep from a model run's figures"""
+    need(figures, [f"forced_iout_m{stages}" for stages in (1, 2, 3, 4)]
+         + [f"trial_cycles_m{stages}" for stages in (1, 2, 3, 4)]
+         + ["search_m", "search_stop", "search_cycles", "frame_iout", "frame_control", "hold_iout", "vbuf"],
+         "the model run")
+    vbuf = figures["vbuf"]
+    fixed = {stages: vbuf * figures[f"forced_iout_m{stages}"] for stages in (1, 2, 3, 4)}
+    best = max(fixed, key=lambda stages: fixed[stages])
+    if fixed[best] <= 0:
+        raise MeasureError(f"no fixed M delivers power at Voc {voc:g} V")
+    hold = vbuf * figures["hold_iout"]
+    frame = vbuf * figures["frame_iout"]
+    controller = vbuf * figures["frame_control"]
+    available = available_power(voc, resistance)
+    return {
+        "voc_v": f"{voc:.2f}",
+        **{f"p_m{stages}_uw": f"{1e6 * fixed[stages]:.4f}" for stages in (1, 2, 3, 4)},
+        "best_m": best,
+        "settled_m": int(figures["search_m"]),
+        "stop": int(figures["search_stop"]),
+        "search_cycles": int(figures["search_cycles"]),
+        **{f"trial_cycles_m{stages}": f"{figures[f'trial_cycles_m{stages}']:.2f}" for stages in (1, 2, 3, 4)},
+        "p_hold_uw": f"{1e6 * hold:.4f}",
+        "p_frame_uw": f"{1e6 * frame:.4f}",
+        "p_controller_uw": f"{1e6 * controller:.4f}",
+        "hold_pct_of_best": f"{100 * hold / fixed[best]:.2f}",
+        "frame_pct_of_best": f"{100 * frame / fixed[best]:.2f}",
+        "hold_pct_of_available": f"{100 * hold / available:.2f}",
+        "net_pct_of_available": f"{net_power_pct(frame, controller, voc, resistance):.2f}",
+    }

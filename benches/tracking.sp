@@ -42,6 +42,7 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .csparam period={period}
 .save i(vcell) v(vbuf) v(vin) v(xtop.xcontrol.run) v(xtop.xcontrol.xlogic.raw_ser1) v(xtop.xcontrol.xlogic.raw_ser2) v(xtop.xcontrol.xlogic.raw_ser3)
 + v(xtop.xcontrol.xlogic.raw_sns) v(xtop.xcontrol.xlogic.raw_rst) v(xtop.xcontrol.xlogic.raw_tst) v(xtop.xcontrol.xlogic.raw_stop)
++ v(xtop.xcontrol.cmp)
 .tran 1u {t_test+4*t_step}
 
 .include tracking_measure.inc

@@ -14,6 +14,26 @@ foreach out raw_ser1 raw_ser2 raw_ser3 raw_sns raw_rst raw_tst raw_stop
 end
 echo "unknown_outputs = $&unknown"
 
+* Trial timing: cycles from each release of the integrator to the comparator's rise, -1 where the
+* trial never trips. The search tries M = 1 to 4 in that order.
+let half = vdd/2
+let trial = 1
+while trial le 4
+  let t_release = -1
+  meas tran t_release when v(xtop.xcontrol.xlogic.raw_rst)=0.7 fall=$&trial from=$&t_run
+  let t_trip = t_release - period
+  if t_release gt 0
+    let t_limit = t_release + 40*period
+    meas tran cmp_peak max v(xtop.xcontrol.cmp) from=$&t_release to=$&t_limit
+    if cmp_peak gt half
+      meas tran t_trip when v(xtop.xcontrol.cmp)=$&half rise=1 from=$&t_release to=$&t_limit
+    end
+  end
+  let cycles = (t_trip - t_release)/period
+  echo "trial_cycles_m$&trial = $&cycles"
+  let trial = trial + 1
+end
+
 * read the stage count that the search settled on
 let t_hold = t_test - 0.4m
 meas tran ser1 find v(xtop.xcontrol.xlogic.raw_ser1) at=$&t_hold

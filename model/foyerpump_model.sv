@@ -22,7 +22,7 @@ module foyerpump_model (
   real r_phase1[1:4], r_phase2[1:4], q_drive[1:4];
 
   // sensor and comparator
-  real copy_ratio, drop_1ua, drop_slope, c_int, vref, t_comparator;
+  real copy_ratio, drop_1ua, drop_slope, v_thermal, c_int, vref, t_comparator;
 
   // controller current from the buffer
   real i_controller, i_sensor_idle, i_sensor_on;
@@ -45,6 +45,7 @@ module foyerpump_model (
     copy_ratio = lookup("copy_ratio");
     drop_1ua = lookup("drop_1ua");
     drop_slope = lookup("drop_slope");
+    v_thermal = lookup("v_thermal");
     c_int = lookup("c_int");
     vref = lookup("vref");
     t_comparator = lookup("t_comparator");
@@ -70,6 +71,7 @@ module foyerpump_model (
   real v_node;  // VIN
   real v_phase1;  // VIN at the end of phase 1
   real i_top;  // current leaving the top of the stack at the end of phase 2
+  real i_phase2;  // mean current out of the top over the last phase 2
 
   // present configuration and the phase-2 solution
   logic [3:1] links;
@@ -78,9 +80,20 @@ module foyerpump_model (
   real v_group[1:4], v_group_end[1:4], v_level[1:4], q_group[1:4];
   real c_string, c_node2, t_phase2;
 
-  // Trial drop: the sense array runs in weak inversion, so its drop follows the log of its current
+  // Trial drop
+  // The sense array runs in weak inversion with its drop as VSD, so its current is
+  // 1 uA exp((drop - drop_1ua) / drop_slope) (1 - exp(-drop / Vt)); the drop is found by bisection.
   function automatic real trial_drop(input real current);
-    trial_drop = drop_1ua + drop_slope * $ln((current > 1e-9 ? current : 1e-9) / 1e-6);
+    real low, high, middle;
+    low = 0;
+    high = 0.5;
+    if (current <= 0) return 0;
+    repeat (40) begin
+      middle = (low + high) / 2;
+      if (1e-6 * $exp((middle - drop_1ua) / drop_slope) * (1 - $exp(-middle / v_thermal)) < current) low = middle;
+      else high = middle;
+    end
+    trial_drop = (low + high) / 2;
   endfunction
 
   // Phase 1: every top plate on VIN, every bottom plate on VSS
@@ -162,8 +175,9 @@ module foyerpump_model (
     t_phase2 = duration;
 
     // During a trial the top drives VBUF through the sense array, which drops more than the
-    // output switch. The drop is taken at the last cycle's current, since it moves slowly.
-    target = vbuf + (sensing ? trial_drop(i_top) : 0.0);
+    // output switch. The drop is taken at the last phase 2's mean current, since it moves slowly;
+    // the current at the end of the phase is mostly the TEG's share and reads high at low output.
+    target = vbuf + (sensing ? trial_drop(i_phase2) : 0.0);
 
     // solve for VIN at the end of the phase, then set the state from the solution
     f_low = stack_top(0.0) - target;
@@ -180,6 +194,7 @@ module foyerpump_model (
     q_ladder = q_group[stages];
     for (int i = 1; i <= 4; i++)
       if (group_of(i, links) == stages) q_ladder -= c_top[i] * (target - v_phase1);
+    i_phase2 = q_ladder / duration;
 
     tau = r_teg * c_node2;
     v_start = voc - (voc - x) * $exp(duration / tau);
@@ -217,6 +232,7 @@ module foyerpump_model (
     v_node = 0;
     v_phase1 = 0;
     i_top = 1e-6;
+    i_phase2 = 1e-6;
     stages = 2;
     t_rise = -1;
     t_fall = -1;

@@ -44,6 +44,30 @@ module model_run;
     end
   endtask
 
+  // pad current over whole cycles
+  real sum_ipad;
+  task automatic clear_pad;
+    sum_ipad = 0;
+    cycles = 0;
+  endtask
+  task automatic add_pad_cycles(input int count);
+    repeat (count) begin
+      @(posedge clk);
+      #1;
+      sum_ipad += ipad;
+      cycles++;
+    end
+  endtask
+
+  // Trial timing: cycles from the integrator's release to the comparator's rise, for each M of
+  // the averaged frame's search; -1 marks a trial that never trips
+  real trial_cycles[1:4];
+  realtime released;
+  logic recording = 0;
+  always @(negedge rst_int) if (sns) released = $realtime;
+  always @(posedge cmp)
+    if (recording && sns && !rst_int) trial_cycles[stages(ser)] = ($realtime - released) / PERIOD;
+
   initial begin
     int sensing_cycles, hold_cycles, frame_stages, frame_stop;
     real frame_iout, frame_control, hold_iout, hold_control;
@@ -70,6 +94,19 @@ module model_run;
       $display("forced_control_m%0d = %.6e", m, sum_control / cycles);
     end
 
+    // the same with TSENSE high, the copy flowing to the pad
+    tsense = 1;
+    for (int m = 1; m <= 4; m++) begin
+      msel = 2'(m - 1);
+      $display("model_run: M = %0d forced, copy to the pad", m);
+      repeat (settle) @(posedge clk);
+      #1;
+      clear_pad();
+      add_pad_cycles(average);
+      $display("forced_ipad_m%0d = %.6e", m, sum_ipad / cycles);
+    end
+    tsense = 0;
+
     // release the search, skip the first frame, then average one whole frame from a search start
     $display("model_run: search");
     test = 0;
@@ -77,6 +114,8 @@ module model_run;
     @(negedge sns);
     @(posedge sns);
     #1;
+    for (int m = 1; m <= 4; m++) trial_cycles[m] = -1;
+    recording = 1;
     frame_iout = 0;
     frame_control = 0;
     hold_iout = 0;
@@ -101,7 +140,9 @@ module model_run;
         frame_stop = stop;
       end
     end
+    recording = 0;
     if (hold_cycles == 0) $fatal(1, "model_run: the search left no hold in the frame");
+    for (int m = 1; m <= 4; m++) $display("trial_cycles_m%0d = %.3f", m, trial_cycles[m]);
     $display("search_m = %0d", frame_stages);
     $display("search_stop = %0d", frame_stop);
     $display("search_cycles = %0d", sensing_cycles);
@@ -116,7 +157,7 @@ module model_run;
   // a run that stalls is an error, never a result
   initial begin
     #10;
-    #(PERIOD * (4 + 4 * (settle + average + 10) + 4 * FRAME));
+    #(PERIOD * (4 + 8 * (settle + average + 10) + 4 * FRAME));
     $fatal(1, "model_run: time-out");
   end
 

@@ -31,9 +31,40 @@ def _number(text):
         return False
 
 
-def tracking(tmp_path, hold, fixed, ser=(0, 1.4, 0), tst=0):
+PERIOD = 1 / 60e3
+
+
+def trials(trips):
+    """RST and CMP for four trials released 0.6 ms apart from 1 ms, CMP rising the given cycles after each release"""
+    rst, cmp = ["0 1.4"], ["0 0"]
+    for index, trip in enumerate(trips):
+        release = 1e-3 + 0.6e-3 * index
+        rst += [f"{release - 1e-7:.7g} 1.4", f"{release:.7g} 0", f"{release + 0.5e-3:.7g} 0",
+                f"{release + 0.5e-3 + 1e-7:.7g} 1.4"]
+        if trip is not None:
+            rise = release + trip * PERIOD
+            cmp += [f"{rise - 1e-7:.7g} 0", f"{rise:.7g} 1.8", f"{release + 0.55e-3:.7g} 1.8",
+                    f"{release + 0.55e-3 + 1e-7:.7g} 0"]
+    return {"RST": "pwl(" + " ".join(rst) + ")", "CMP": "pwl(" + " ".join(cmp) + ")"}
+
+
+def tracking(tmp_path, hold, fixed, ser=(0, 1.4, 0), tst=0, trips=(5.5, 7.25, None, 9.0)):
     currents = dict(IHOLD=f"{hold}u", I1=f"{fixed[0]}u", I2=f"{fixed[1]}u", I3=f"{fixed[2]}u", I4=f"{fixed[3]}u")
-    return run_deck(tmp_path, "tracking_measure.sp", SER1=ser[0], SER2=ser[1], SER3=ser[2], TST=tst, **currents)
+    return run_deck(tmp_path, "tracking_measure.sp", SER1=ser[0], SER2=ser[1], SER3=ser[2], TST=tst, **currents,
+                    **trials(trips))
+
+
+def test_trial_timing_from_release_to_trip(tmp_path):
+    figures, _ = tracking(tmp_path, 3.0, (2.0, 2.5, 1.0, 3.3))
+    assert figures["trial_cycles_m1"] == pytest.approx(5.5, abs=0.05)
+    assert figures["trial_cycles_m2"] == pytest.approx(7.25, abs=0.05)
+    assert figures["trial_cycles_m3"] == -1
+    assert figures["trial_cycles_m4"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_trial_timing_without_releases(tmp_path):
+    figures, _ = tracking(tmp_path, 3.0, (2.0, 2.5, 1.0, 3.3), trips=())
+    assert [figures[f"trial_cycles_m{trial}"] for trial in (1, 2, 3, 4)] == [-1, -1, -1, -1]
 
 
 def test_power_ratio_best_last(tmp_path):
@@ -71,7 +102,7 @@ def test_missing_signal_fails(tmp_path):
     text = (CASES / "tracking_measure.sp").read_text().replace("vrun run 0", "vrun other 0")
     (tmp_path / "broken.sp").write_text(text)
     figures, output = run_deck(tmp_path, "tracking_measure.sp", SER1="0", SER2="1.4", SER3="0", TST="0",
-                               IHOLD="3u", I1="2u", I2="2u", I3="2u", I4="2u",
+                               IHOLD="3u", I1="2u", I2="2u", I3="2u", I4="2u", **trials((5.5, 7.25, None, 9.0)),
                                MEASURE=str(ROOT / "benches" / "tracking_measure.inc"))
     assert "power_pct" in figures
     broken = tmp_path / "broken_case.sp"

@@ -164,6 +164,61 @@ def test_power_error_needs_every_m():
         measure.power_error({1: 1e-6, 2: 1e-6, 3: 1e-6, 4: 1e-6}, {1: 1e-6, 2: 0.0, 3: 1e-6, 4: 1e-6})
 
 
+def test_copy_agreement_known_value():
+    transistor = {(1.0, 2): 10e-9, (2.0, 1): 50e-9}
+    model = {(1.0, 2): 9e-9, (2.0, 1): 50e-9}
+    assert measure.copy_agreement(model, transistor) == (pytest.approx(10.0), (1.0, 2))
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_copy_agreement_takes_the_worst_in_either_order(low_first):
+    transistor = {(1.0, 1): 2e-9, (1.0, 4): 7e-9, (2.0, 1): 50e-9, (2.0, 4): 22e-9}
+    model = dict(transistor)
+    model[1.0, 4] = 7e-9 * (0.94 if low_first else 1.02)
+    model[2.0, 1] = 50e-9 * (1.02 if low_first else 0.94)
+    error, where = measure.copy_agreement(model, transistor)
+    assert error == pytest.approx(6.0)
+    assert where == ((1.0, 4) if low_first else (2.0, 1))
+
+
+def test_copy_agreement_needs_matching_positive_copies():
+    with pytest.raises(measure.MeasureError):
+        measure.copy_agreement({(1.0, 1): 1e-9}, {(1.0, 1): 1e-9, (2.0, 1): 1e-9})
+    with pytest.raises(measure.MeasureError):
+        measure.copy_agreement({(1.0, 1): 1e-9}, {(1.0, 1): -1e-9})
+    with pytest.raises(measure.MeasureError):
+        measure.copy_agreement({}, {})
+
+
+def sweep_figures(**changes):
+    figures = {"forced_iout_m1": 1e-6, "forced_iout_m2": 2e-6, "forced_iout_m3": 1.5e-6, "forced_iout_m4": 1e-6,
+               "trial_cycles_m1": -1, "trial_cycles_m2": 24.5, "trial_cycles_m3": 26.0, "trial_cycles_m4": 31.0,
+               "search_m": 2, "search_stop": 0, "search_cycles": 180, "frame_iout": 1.8e-6, "frame_control": 0.3e-6,
+               "hold_iout": 1.9e-6, "vbuf": 1.8}
+    figures.update(changes)
+    return figures
+
+
+def test_sweep_row_known_values():
+    row = measure.sweep_row(1.0, sweep_figures(), 100e3)
+    assert row["best_m"] == 2
+    assert float(row["hold_pct_of_best"]) == pytest.approx(95.0)
+    assert float(row["p_m2_uw"]) == pytest.approx(3.6)
+    assert float(row["net_pct_of_available"]) == pytest.approx(100 * 1.8 * 1.5e-6 / 2.5e-6, rel=1e-3)
+    assert row["trial_cycles_m1"] == "-1.00"
+    assert list(row) == measure.SWEEP_COLUMNS
+
+
+def test_sweep_row_fails_on_a_missing_or_dead_run():
+    figures = sweep_figures()
+    del figures["trial_cycles_m3"]
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_row(1.0, figures, 100e3)
+    dead = sweep_figures(forced_iout_m1=-1e-7, forced_iout_m2=-1e-7, forced_iout_m3=-1e-7, forced_iout_m4=-1e-7)
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_row(0.5, dead, 100e3)
+
+
 def test_net_power_known_value():
     assert measure.available_power(2.0, 100e3) == pytest.approx(10e-6)
     assert measure.net_power_pct(5e-6, 0.5e-6, 2.0, 100e3) == pytest.approx(45.0)
@@ -178,34 +233,61 @@ def test_model_figures():
 
 def test_bench_fails_outside_signoff(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py")], capture_output=True, text=True,
-                            env=environment, cwd=tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py"), "--report", "power.rpt"],
+                            capture_output=True, text=True, env=environment, cwd=tmp_path)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
 
 
+VT = 0.0258
+
+
 def trial_rows(copy=0.0099, offset=0.08, gradient=0.034):
-    return [[current, 0.9 + offset + gradient * math.log(current / 1e-6), 0.9, copy * current, -150e-9]
-            for current in (0.5e-6, 1e-6, 2e-6, 4e-6, 8e-6)]
+    """Rows from the weak-inversion law with its triode factor, at drops from 1.5 to 5 Vt"""
+    rows = []
+    for drop in (0.04, 0.06, 0.08, 0.10, 0.13):
+        current = 1e-6 * math.exp((drop - offset) / gradient) * (1 - math.exp(-drop / VT))
+        rows.append([current, 0.9 + drop, 0.9, copy * current, -150e-9])
+    return rows
+
+
+def test_thermal_voltage():
+    assert measure.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-4)
+    assert measure.thermal_voltage(0) < measure.thermal_voltage(70)
 
 
 def test_trial_known_answer():
-    parameters, spread = measure.trial_parameters(trial_rows())
+    parameters, spread = measure.trial_parameters(trial_rows(), VT)
     assert parameters["drop_1ua"] == pytest.approx(0.08)
     assert parameters["drop_slope"] == pytest.approx(0.034)
+    assert parameters["v_thermal"] == VT
     assert parameters["copy_ratio"] == pytest.approx(0.0099)
     assert parameters["i_sensor_on"] == pytest.approx(150e-9)
     assert spread == (pytest.approx(0.0099), pytest.approx(0.0099))
 
 
+def test_trial_needs_the_triode_factor():
+    wrong, _ = measure.trial_parameters(trial_rows(), 0.0151)
+    assert abs(wrong["drop_slope"] - 0.034) > 0.001
+
+
 def test_trial_reversed_copy_fails():
     with pytest.raises(measure.MeasureError):
-        measure.trial_parameters(trial_rows(copy=-0.0099))
+        measure.trial_parameters(trial_rows(copy=-0.0099), VT)
 
 
 def test_trial_short_table_fails():
     with pytest.raises(measure.MeasureError):
-        measure.trial_parameters(trial_rows()[:1])
+        measure.trial_parameters(trial_rows()[:1], VT)
+
+
+def test_trial_rejects_no_drop_or_a_garbled_temperature():
+    rows = trial_rows()
+    rows[0][1] = 0.9
+    with pytest.raises(measure.MeasureError):
+        measure.trial_parameters(rows, VT)
+    with pytest.raises(measure.MeasureError):
+        measure.trial_parameters(trial_rows(), 25.865)
 
 
 def controller_values(**changes):

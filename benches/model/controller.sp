@@ -1,7 +1,5 @@
 * Controller quiescent currents and the comparator's delay
 
-.param period = {1/60k}
-
 * one measured supply for each block
 vbias_supply bias_supply 0 {vdd}
 vldo_supply ldo_supply 0 {vdd}
@@ -13,20 +11,15 @@ vsensor_supply sensor_supply 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* bandgap reference, clock and VIN as in operation
+* bandgap reference and VIN as in operation
 vref ref_source 0 1.2
 rref ref_source vref 1k
-vclock clock_source 0 pulse(0 {vdd} 2u 10n 10n {period/2-10n} {period})
-rclock clock_source clock 1k
 vvin vin_source 0 {vdd/2}
 rvin vin_source vin 100k
 
-* references and the logic supply under the logic's switched load (1.4 pF a cycle)
+* references and the logic supply, unloaded: the logic's own current comes from the post-route report
 xbias vbn vbp bias_supply 0 bias
 xldo vref vbn vbp vlog ldo_supply 0 ldo
-xmp_logic switched clock vlog vlog sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn_logic switched clock 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-clogic switched 0 1.4p
 
 * comparator with the integrator reset, and a second one on a slow trial's ramp
 xcomparator low vref cmp vbn vbp comparator_supply 0 comparator

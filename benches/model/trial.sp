@@ -4,9 +4,10 @@
 .param step = 60u
 .csparam step = {step}
 
-* buffer, sensor on its own branch
+* buffer, sensor and reference each on a branch of their own
 vbuf vbuf 0 {vdd}
 vsensor_supply sensor_supply 0 {vdd}
+vbias_supply bias_supply 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
 
@@ -22,7 +23,7 @@ vfs1 ts1 bs1 {vcap}
 vfs2 ts2 bs2 {vcap}
 vfs3 ts3 bs3 {vcap}
 vfs4 ts4 bs4 {vcap}
-xbias vbn vbp sensor_supply 0 bias
+xbias vbn vbp bias_supply 0 bias
 xsensor rep sgate ph1 ph2 high high high vint ipad vbn vbp sensor_supply 0 sensor
 vpad pad_source 0 0.9
 rpad pad_source ipad 1k

@@ -1,5 +1,5 @@
 tracking measurement on known signals
-* Stand-ins for the top's nets: RUN, the logic outputs and the cell current.
+* Stand-ins for the top's nets: RUN, CMP, the logic outputs and the cell current.
 * Placeholders in braces are filled by tests/test_measurements.py.
 
 .param vdd=1.8
@@ -16,13 +16,14 @@ vser1 raw_ser1 0 @SER1@
 vser2 raw_ser2 0 @SER2@
 vser3 raw_ser3 0 @SER3@
 vsns raw_sns 0 0
-vrst raw_rst 0 1.4
+vrst raw_rst 0 @RST@
 vtst raw_tst 0 @TST@
 vstop raw_stop 0 0
 .ends
 
 .subckt known_control
 vrun run 0 pwl(0 0 0.8m 0 0.81m 1.8)
+vcmp cmp 0 @CMP@
 xlogic known_logic
 .ends
 

@@ -71,8 +71,9 @@ of the plan's pump budget (tests/test_model.py holds this at 1%).
 ## Sensor and comparator
 
 While SNS is high the output leaves T4 through the sense array, which drops more than the output
-switch. The extra drop follows the array's weak-inversion law, drop(i) = drop_1ua + drop_slope ln(i / 1 uA),
-taken at the current of the last cycle. The replica's share, copy_ratio times the charge out of T4,
+switch. The array's units run in weak inversion with the drop as their VSD, so the current is
+i = 1 uA exp((drop - drop_1ua) / drop_slope) (1 - exp(-drop / Vt)), and the model solves it for the drop
+by bisection at the mean current of the last phase 2. The replica's share, copy_ratio times the charge out of T4,
 leaves the buffer's path. With TST low and RST low it charges C_int, spread evenly over phase 2, and
 CMP rises t_comparator after VINT crosses VREF (the rise is kept within the cycle). With TST high the
 copy goes to `ipad` instead. RST, TST or SNS low resets VINT at the next phase 2.
@@ -95,11 +96,12 @@ plates brought out as ports, which the bench writes from the netlist.
 | c_int | integrator | strays.sp, AC of the sensor's MIM | 3.02 pF |
 | r_phase1_m1..4 | one capacitor's phase-1 path | switches.sp, DC sweep of 2 to 10 uA into VIN, CLK held high, capacitors as sources at VBUF/(M+1) | 268, 222, 216, 214 Ohm |
 | r_phase2_m1..4 | the stack's path in phase 2 | switches.sp, the same with CLK held low | 0.81, 1.46, 1.39, 2.36 kOhm |
-| drop_1ua, drop_slope | trial drop law | trial.sp, phase 2 held at M = 1, 0.5 to 8 uA forced with and without SNS, sensor and bias on | 81 mV, 34 mV per e-fold |
+| drop_1ua, drop_slope | trial drop law | trial.sp, phase 2 held at M = 1, 0.5 to 8 uA forced with and without SNS, sensor and bias on; each current divided by its triode factor before the log fit | 79 mV, 35 mV per e-fold |
+| v_thermal | kT/q in the triode factor | the corner's temperature | 25.9 mV |
 | copy_ratio | pad current over T4 current | trial.sp, TST high into a 0.9 V tester source | 0.00998 (0.00993 to 0.01011) |
-| i_sensor_on | sensor supply while SNS is high | trial.sp | 149 nA |
+| i_sensor_on | sensor supply while SNS is high, the reference on a supply of its own | trial.sp | 122 nA |
 | q_drive_m1..4 | drivers' charge a cycle from VBUF | drivers.sp, an idle core for each M with VIN at VBUF/(M+1), SNS high and SGATE at VBUF, cycles 7 to 14 | 3.07, 3.27, 3.49, 3.68 pC |
-| i_controller | bias, ldo with the logic's 1.4 pF switched load, comparator, start-up detector, seven level shifters | controller.sp, 450 us transient | 286 nA |
+| i_controller | bias, unloaded ldo, comparator, start-up detector and seven level shifters, plus the logic's share from the post-route power report | controller.sp, 450 us transient, and the report (101 nA at tt) | 269 nA |
 | i_sensor_idle | sensor with SNS low | controller.sp | 0.03 nA |
 | t_comparator | VREF crossing to CMP on a 4 mV/us ramp | controller.sp | 1.27 us |
 
@@ -112,19 +114,25 @@ its capacitors at Voc 2.0 V.
 runs the parameter decks, compiles the model, runs it at Voc 2.0 V (each M forced in test mode with
 TSENSE low for 200 cycles and averaged over 12, then the search, skipping the first frame and
 averaging the next whole frame), runs pump_core on transistors with each M forced (`pump_power.sp`,
-as pump_eff: 30 cycles to settle, 12 averaged) and prints:
+as pump_eff: 30 cycles to settle, 12 averaged), runs the model over the whole sweep from Voc 1.0 to 2.0 V
+in 0.05 V steps, and runs pump_core with the reference and the sensor in test mode at Voc 1.0 and 2.0 V
+side by side (`copy.sp`, M = 1 to 4 in one transient, as the tester bench steps it). It prints:
 
 | Figure | Definition |
 |---|---|
 | power_error_pct | worst over M = 1 to 4 of abs(P_model - P_transistor) / P_transistor |
 | net_power_pct | output power over the frame, search included, less VBUF times the controller current, over Voc²/4R |
-| window_tracking_pct | hold power at the settled M over the best fixed M on the model, worst of Voc 1.0, 1.2, 1.5 and 2.0 V |
+| window_tracking_pct | hold power at the settled M over the best fixed M on the model, worst point of the sweep |
+| copy_agreement_pct | worst over Voc 1.0 and 2.0 V and M = 1 to 4 of abs(I_pad,model - I_pad,transistor) / I_pad,transistor, TSENSE high |
+| ipad_model_na_voc*_m*, ipad_transistor_na_voc*_m* | the pad currents compared |
+| trial_cycles_voc1.0_m1..4 | cycles from each trial's release to the comparator's rise at Voc 1.0 V, -1 where it never trips |
 | p_model_uw_m1..4, p_transistor_uw_m1..4 | output power into VBUF at each forced M |
 | search_m, search_stop | the search's choice at Voc 2.0 V |
 
 It also prints every parameter under its own name. The bench fails on any ngspice error, failed
-measure, missing or garbled output or failed model run. One corner costs about 3 minutes of one
-core, of which pump_power.sp takes 2 (four cores of 42 cycles).
+measure, missing or garbled output or failed model run. The sweep's table, with each trial's timing,
+is written to `model_sweep.csv` in the run folder. One corner cost 5 min 17 s of one core at tt (`make
+model`, with the flow run before it), of which the two transistor decks take about 3.
 
 ## Results
 
@@ -144,9 +152,9 @@ ss_cold was printed by the bench before the row was added to the configuration.
 
 ## Voc sweep
 
-`make model-sweep` runs the bench at tt and then the model alone from Voc 1.0 to 2.0 V in steps of
-0.05 V (`tools/model_sweep.py`, about 95 s), and writes `doc/model_sweep.csv`. Its columns are the
-power at each fixed M, the best fixed M, the settled M, STOP, the search's length in cycles, the
+The bench runs the sweep at every corner, and `make model-sweep` copies the tt table to
+`doc/model_sweep.csv`. Its columns are the power at each fixed M, the best fixed M, the settled M,
+STOP, the search's length in cycles, each trial's cycles from release to the comparator's rise, the
 hold power, the frame power with the search, the controller power, the hold and frame power as shares
 of the best fixed M, and the hold power and the net frame power as shares of Voc²/4R.
 
@@ -173,4 +181,35 @@ model_window_tracking failed there, and it passed on the clean design at all thr
   STOP is low.
 - The strays are taken at one bias, the middle of each plate's swing.
 - The comparator's delay is taken on one ramp, and its offset is folded into it.
-- At ss_cold and ff_hot the model was run at Voc 2.0 V in the bench only; the sweep is at tt.
+- The trial drop is taken from DC points with phase 2 held, so SGATE's recovery after each phase-2
+  edge is not in it (see Copy against the transistors).
+
+## Copy against the transistors
+
+With TSENSE high the model's pad current is compared with pump_core, the reference and the sensor on
+transistors (`make model`, tt, schematic sensor, extracted pump_core):
+
+| Voc | M = 1 | M = 2 | M = 3 | M = 4 |
+|---|---|---|---|---|
+| 1.0 V, model / transistors (nA) | 2.34 / 1.86 | 8.92 / 8.78 | 8.47 / 8.30 | 6.99 / 6.86 |
+| 2.0 V, model / transistors (nA) | 48.38 / 47.58 | 38.72 / 38.29 | 28.90 / 28.53 | 22.42 / 22.14 |
+
+Seven points agree within 2%. M = 1 at Voc 1.0 V does not, and model_copy_agreement is on the pending
+list. There the stack barely clears the buffer, so the output is a small difference of large terms.
+The tester bench at Voc 1.0 V (`signoff sim signoff/foyerpump.toml tester --corner tt --at voc=1.0`)
+shows that the transistors' copy itself holds (copy error -0.2%, and -11 to +7% over its 10 mismatch
+samples), and with the sensor off the model's ladder agrees with pump_power.sp at Voc 1.0 V (0.309
+against 0.29 uA out of T4, drivers included). The gap is therefore in the trial drop:
+
+| Attempt | Drop taken at | Drop law | M = 1, Voc 1.0 V (nA) | copy_agreement_pct |
+|---|---|---|---|---|
+| 1 | current out of the stack at the end of phase 2 (the TEG's share, near 1 uA) | log law | 1.18 | 36.5 |
+| 2 | mean current of the last phase 2 | log law, no negative drop | 2.35 | 26.1 |
+| 3 | mean current of the last phase 2 | log law with the triode factor | 2.34 | 26.1 |
+
+The model keeps the third form, which is the physical one. The transistors' figure lies between the end
+and the mean readings. The likely cause left is SGATE's recovery after each phase-2 edge, which lifts
+the array's gates through their capacitance while a 30 nA follower pulls them back, so the array
+drops more early in the phase than its DC law says. A drop law taken from a pumped trial would carry
+the compared figure into the parameters, so it is not used. At Voc 1.0 V M = 1 never trips, in the
+model or on transistors, so the gap does not change the search's choice there.
