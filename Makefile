@@ -24,6 +24,16 @@ extract: layout
 	signoff extract signoff/pump_core.toml pump_core -D merged=""
 	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f
 
+# pump_core with wiring resistance through pump_eff at tt, outside CI (about 7 minutes on one core):
+# prints the efficiency and the largest excursion of the VSS, VBUF and VIN pieces from their ports
+CORE_RC := build/core_rc
+.PHONY: core-rc
+core-rc: layout
+	signoff extract tools/pump_core_rc.toml pump_core -D rc_netlist="" --to $(CORE_RC) --out $(CORE_RC)/extract
+	python3 tools/rail_bounce.py deck $(CORE_RC)/pump_core.spice benches/pump_eff.sp $(CORE_RC)/pump_eff_rc.sp
+	signoff sim tools/pump_core_rc.toml pump_eff --corner tt --out $(CORE_RC)/sim 2>&1 | tee $(CORE_RC)/sim.log
+	python3 tools/rail_bounce.py report $(CORE_RC)/sim $(CORE_RC)/pump_core.spice | tee $(CORE_RC)/rails.log
+
 # picture of the layout for the notes
 plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/pump_core.gds doc/pump_core_layout.png

@@ -82,17 +82,17 @@ xdone2_out_p done2 done2_x VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.121
 * phase 1 switches
 * Phase 1 holds VIN below 1 V, so the top switches are lvt NMOS alone. An lvt
 * PMOS here would leak 0.15 uA/um from the tops at ff_hot in phase 2.
-xtop_in1 t1 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
-xtop_in2 t2 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
-xtop_in3 t3 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
-xtop_in4 t4 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
-xbottom_gnd1 b1 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
-xbottom_gnd2 b2 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
-xbottom_gnd3 b3 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
-xbottom_gnd4 b4 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 220 Ohm, ss_cold
+xtop_in1 t1 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=8 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xtop_in2 t2 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=8 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xtop_in3 t3 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=8 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xtop_in4 t4 g1n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 mult=8 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.7 kOhm at VIN 0.9 V, ss_cold
+xbottom_gnd1 b1 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 220 Ohm, ss_cold
+xbottom_gnd2 b2 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 220 Ohm, ss_cold
+xbottom_gnd3 b3 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 220 Ohm, ss_cold
+xbottom_gnd4 b4 g1n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 220 Ohm, ss_cold
 
 * phase 2 input switch
-xbottom_in_n b1 g2n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 mult=2 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 440 Ohm at 0.7 to 0.9 V, ss_cold
+xbottom_in_n b1 g2n VIN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 440 Ohm at 0.7 to 0.9 V, ss_cold
 xbottom_in_p b1 g2p VIN VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 mult=5 m=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Output switch. The main device is off while SNS is high.
@@ -106,7 +106,7 @@ xrep_gate_na grep PH2 rep_gate_mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 xrep_gate_nb rep_gate_mid SNS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrep_gate_pa grep PH2 VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrep_gate_pb grep SNS VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xout_main t4 gmain VBUF VBUF sky130_fd_pr__pfet_01v8 w=7 l=0.25 mult=2 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 480 Ohm, ss_cold
+xout_main t4 gmain VBUF VBUF sky130_fd_pr__pfet_01v8 w=3.5 l=0.25 mult=4 m=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 480 Ohm, ss_cold
 
 * sense array and replica
 * While SNS is high the output flows through 400 lvt units into VBUF, whose drains reach VBUF
@@ -137,7 +137,7 @@ xsense_array16 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mul
 xsense_array17 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_array18 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsense_array19 sense_drain SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsense_connect VBUF grep sense_drain VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; closed in phase 2 while sensing
+xsense_connect VBUF grep sense_drain VBUF sky130_fd_pr__pfet_01v8 w=5 l=0.25 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; closed in phase 2 while sensing
 * four replica units, 3.5% sigma against 14% for one w=1 l=1 unit (tt_mm)
 xreplica0 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica1 REP SGATE t4 VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -156,7 +156,7 @@ xseries1_gate_pa s1p PH2 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as
 xseries1_gate_pb s1p SER1 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xseries1_inv_n s1n s1p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xseries1_inv_p s1n s1p VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xseries1_n t1 s1n b2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, leaks 60 pA/um off
+xseries1_n t1 s1n b2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, leaks 60 pA/um off
 xseries1_p t1 s1p b2 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
 xlink1_gate_na l1n halt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink1_gate_nb l1n SER1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -175,7 +175,7 @@ xseries2_gate_pa s2p PH2 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as
 xseries2_gate_pb s2p SER2 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xseries2_inv_n s2n s2p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xseries2_inv_p s2n s2p VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xseries2_n t2 s2n b3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, leaks 60 pA/um off
+xseries2_n t2 s2n b3 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, leaks 60 pA/um off
 xseries2_p t2 s2p b3 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
 xlink2_gate_na l2n halt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink2_gate_nb l2n SER2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -194,7 +194,7 @@ xseries3_gate_pa s3p PH2 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as
 xseries3_gate_pb s3p SER3 VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xseries3_inv_n s3n s3p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xseries3_inv_p s3n s3p VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xseries3_n t3 s3n b4 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt, leaks 60 pA/um off
+xseries3_n t3 s3n b4 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, leaks 60 pA/um off
 xseries3_p t3 s3p b4 VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=3 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nodes above 0.9 V, 2.7 kOhm
 xlink3_gate_na l3n halt VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlink3_gate_nb l3n SER3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
