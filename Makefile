@@ -19,10 +19,12 @@ build/mppt.vvp: rtl/mppt.sv tb/mppt_cosim.sv
 layout:
 	python3 layout/pump_core.py build/gds/pump_core.gds
 
-# extract it and merge its parallel units for simulation
+# Extract it and merge its parallel units for simulation. The sense nets keep their small couplings,
+# since the copy rests on them.
 extract: layout
 	signoff extract signoff/pump_core.toml pump_core -D merged=""
-	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f
+	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f \
+	  --keep REP,SGATE,sense_drain
 
 # pump_core with wiring resistance through pump_eff at tt, outside CI (about 7 minutes on one core):
 # prints the efficiency and the largest excursion of the VSS, VBUF and VIN pieces from their ports

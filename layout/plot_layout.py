@@ -23,7 +23,7 @@ def main():
     view.zoom_fit()
 
     # hide labels and implants, which only clutter a picture this small
-    hidden = {(93, 44), (94, 20), (125, 44), (95, 20), (69, 16), (70, 16), (69, 5), (70, 5)}
+    hidden = {(93, 44), (94, 20), (125, 44), (95, 20), (68, 16), (69, 16), (70, 16), (68, 5), (69, 5), (70, 5)}
     layer = view.begin_layers()
     while not layer.at_end():
         node = layer.current()

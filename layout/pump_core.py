@@ -253,6 +253,7 @@ SENSE_UNITS = {"s": 400, "r": 4, "d": 172}
 SENSE_DRAIN = {"s": "sense_drain", "r": "REP", "d": "t4"}
 SENSE_TRACKS = ["t4", "sense_drain", "REP", "SGATE", "VBUF"]
 SENSE_ROW_PITCH = 5.0
+SENSE_LEFT_STRAPS = {"t4": 0.25, "sense_drain": 1.05}
 
 
 def check_sense_pattern(pattern):
@@ -278,7 +279,7 @@ def sense_array(cell, x0, y0):
     pairs = len(SENSE_PATTERN[0])
     gate_pitch = 2.0 + SD
     inner = pairs * 2 * gate_pitch + SD
-    straps_left = {"t4": x0 + 0.25, "sense_drain": x0 + 1.05}
+    straps_left = {net: x0 + offset for net, offset in SENSE_LEFT_STRAPS.items()}
     xd = x0 + 2.6
     straps_right = {"REP": xd + inner + 1.55, "SGATE": xd + inner + 2.35}
     x_tap_left = xd - 0.9
@@ -290,9 +291,13 @@ def sense_array(cell, x0, y0):
         base = y0 + (channel - 1) * SENSE_ROW_PITCH + 2.45 if channel else y0 - 2.4
         return base + SENSE_TRACKS.index(net) * TRACK_PITCH
 
-    # channels of met2 tracks, one below each row and one above the top row
+    # channels of met2 tracks, one below each row and one above the top row; REP runs only in
+    # the channels that take replica drains
+    replica_channels = {row + 1 for row, pattern in enumerate(SENSE_PATTERN) if "r" in pattern}
     for channel in range(rows + 1):
         for net in SENSE_TRACKS:
+            if net == "REP" and channel not in replica_channels:
+                continue
             y = track_y(channel, net)
             rect(cell, MET2, track_left, y - TRACK_WIDTH / 2, track_right, y + TRACK_WIDTH / 2)
             if net == "VBUF":
@@ -477,7 +482,6 @@ def build(path):
             assert cap_x0[capacitor] <= starts[group] < cap_x1[capacitor], \
                 f"{group} starts at {starts[group]:.1f}, outside C{capacitor} ({cap_x0[capacitor]:.1f} to {cap_x1[capacitor]:.1f})"
     assert ends["output"] <= cap_x1[4] + 1e-6 and cap_x1[4] - ends["output"] < 5.0, "output group is not beside the sense array"
-    strip_end = x
 
     # straps from the plates: one over each switch that uses the plate, inside the plate's column
     plate_of = {f"{kind}{i}": i for kind in "tb" for i in range(1, 5)}
@@ -507,15 +511,15 @@ def build(path):
         taken.append(xs)
         straps.setdefault(net, []).append(xs)
 
-    # sense array in the right column, just above the channel
+    # spans of every net along the channel, with the sense array's drops at the right
     channel_y = ROW_Y + FINGER_MAX + 1.5
-
-    # spans of every net along the channel
     points = {}
     for xt, _, net, device, group in terminals:
         points.setdefault(rail_of(net, device, group), []).append(xt)
     for net, xs in straps.items():
         points[net] += xs
+    for net, offset in SENSE_LEFT_STRAPS.items():
+        points[net].append(right_x + offset)
     port_x = 0.6
     for net in PORTS:
         points[net].append(port_x)
@@ -523,7 +527,7 @@ def build(path):
     # Lanes from the strip up: the signals, whose many risers then cross no wide metal, the bottom
     # plates, the switch ground, the top plates, VIN and the other rails. Each heavy switch has
     # short risers on both sides.
-    spans = {net: (min(points[net]), max(points[net]) + 60.0 * (net in ("t4", "sense_drain"))) for net in PATH_NETS}
+    spans = {net: (min(points[net]), max(points[net])) for net in PATH_NETS}
     bottom_lanes = pack({net: span for net, span in spans.items() if net[0] == "b"})
     top_lanes = pack({net: span for net, span in spans.items() if net[0] != "b"})
     rest = [net for net in points if net not in PATH_NETS and net not in RAILS and net not in LONG_TRACKS]
@@ -546,15 +550,12 @@ def build(path):
 
     # capacitor field
     for i in range(1, 5):
-        _, field_h = mim_array(cell, cap_x0[i], field_y, CAP_COLUMNS, CAP_ROWS, UNIT)
+        mim_array(cell, cap_x0[i], field_y, CAP_COLUMNS, CAP_ROWS, UNIT)
 
     # sense array, with its T4, drain and VBUF ties dropping on met4 to the channel
-    array_w, drops, right, taps = sense_array(cell, right_x, field_y + 3.0)
-    column_w = array_w + 2.0
-    edge = right_x + column_w
+    _, drops, right, taps = sense_array(cell, right_x, field_y + 3.0)
     for net in ("t4", "sense_drain"):
         x_drop, y_drop = drops[net]
-        points[net].append(x_drop)
         rect(cell, MET4, x_drop - 0.25, lane_y[net] - 0.25, x_drop + 0.25, y_drop)
         via_stack(cell, x_drop, lane_y[net], "met2", "met4")
     for x_tap, y_tap in taps:
@@ -647,16 +648,21 @@ def build(path):
 
     # estimated drops at the peak currents
     table = ir_table(terminals, points, lane_y, straps, riser, port_x, field_y)
-    print(f"{'path':14s} {'peak mA':>8s} {'length um':>10s} {'width um':>9s} {'drop mV':>8s} {'limit':>6s}")
+    lines = [f"{'path':14s} {'peak mA':>8s} {'length um':>10s} {'width um':>9s} {'drop mV':>8s} {'limit':>6s}"]
     for name, current, length, width, drop, limit in table:
-        print(f"{name:14s} {current:8.2f} {length:10.1f} {width:9.2f} {drop:8.2f} {limit:6.1f}")
+        lines.append(f"{name:14s} {current:8.2f} {length:10.1f} {width:9.2f} {drop:8.2f} {limit:6.1f}")
+    print("\n".join(lines))
     for name, current, length, width, drop, limit in table:
         assert drop <= limit, f"{name}: {drop:.1f} mV at {current:.2f} mA exceeds {limit} mV; widen it"
 
+    # write the drawing and its IR table beside it
     os.makedirs(os.path.dirname(path), exist_ok=True)
     library.write_gds(path)
-    width = max(strip_end, edge)
-    height = field_y + field_h
+    with open(os.path.splitext(path)[0] + "_rails.txt", "w") as handle:
+        handle.write("# generated by layout/pump_core.py: estimated drops at the peak currents\n")
+        handle.write("\n".join(lines) + "\n")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    width, height = x1 - x0, y1 - y0
     print(f"pump_core: {width:.1f} x {height:.1f} um, {width * height / 1e6:.3f} mm2, "
           f"{len(bottom_lanes) + len(top_lanes)} path lanes, {len(signal_lanes)} signal lanes, written to {path}")
 

@@ -83,3 +83,11 @@ def test_small_coupling_goes_to_ground(tmp_path):
     assert float(caps[("A", "VSS")]) == pytest.approx(2.5e-15)
     assert float(caps[("B", "VSS")]) == pytest.approx(0.5e-15)
     assert caps[("A", "G")] == "3f"
+
+
+def test_kept_net_keeps_its_small_couplings(tmp_path):
+    lines = run(tmp_path, "--ground", "VSS", "--ground-below", "1f", "--keep", "B,G")
+    caps = {(f[1], f[2]): f[3] for f in lines if f and f[0].startswith("C")}
+    assert caps[("A", "B")] == "0.5f"
+    assert float(caps[("A", "VSS")]) == pytest.approx(2e-15)
+    assert ("B", "VSS") not in caps

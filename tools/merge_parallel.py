@@ -27,14 +27,14 @@ def join_continuations(lines):
     return joined
 
 
-def merge(lines, ground_net=None, ground_below=0.0):
+def merge(lines, ground_net=None, ground_below=0.0, keep=()):
     """Return the netlist with each group of equal parallel kit devices written once with m and mult.
 
     The kit scales a device's mismatch draw by 1/sqrt(w l mult), and copies made with m alone share
     one draw, so a merged group carries mult too and keeps the spread of its separate units.
 
     With ground_net, coupling capacitors under ground_below go to that net instead, and each
-    net's capacitors to it are summed into one."""
+    net's capacitors to it are summed into one. Couplings that touch a net of keep stay as they are."""
     out = []
     groups = {}
     order = []
@@ -52,7 +52,7 @@ def merge(lines, ground_net=None, ground_below=0.0):
                 node = b if a == ground_net else a
                 to_ground[node] = to_ground.get(node, 0.0) + value
                 continue
-            if value < ground_below:
+            if value < ground_below and a not in keep and b not in keep:
                 to_ground[a] = to_ground.get(a, 0.0) + value
                 to_ground[b] = to_ground.get(b, 0.0) + value
                 continue
@@ -106,10 +106,12 @@ def main():
     parser.add_argument("target", help="merged netlist")
     parser.add_argument("--ground", help="net that small coupling capacitors are moved to")
     parser.add_argument("--ground-below", default="0", help="coupling capacitors under this go to --ground (1f)")
+    parser.add_argument("--keep", default="", help="nets whose couplings are never moved, with commas between them")
     args = parser.parse_args()
     with open(args.source) as handle:
         lines = handle.readlines()
-    text, before, after = merge(lines, args.ground, parse_value(args.ground_below))
+    keep = {net for net in args.keep.split(",") if net}
+    text, before, after = merge(lines, args.ground, parse_value(args.ground_below), keep)
     with open(args.target, "w") as handle:
         handle.write("\n".join(text) + "\n")
     print(f"merge_parallel: {before} devices into {after} in {args.target}", file=sys.stderr)

@@ -1,6 +1,6 @@
 # pump_core design note
 
-pump_core is the series-parallel ladder of four 175 pF flying capacitors (each 100 units of `sky130_fd_pr__cap_mim_m3_1`, w = l = 29.45 um) with its switches, drivers and non-overlapping phase generator. The block is drawn, and the note on the pump_core layout gives its floorplan and its extracted figures. The MIM model has no bottom-plate capacitance, so until the layout existed each bottom plate carried a plain 1.1 pF capacitor to VSS. The extraction now gives 1.16 to 1.19 pF, and the schematic no longer has those capacitors.
+pump_core is the series-parallel ladder of four 175 pF flying capacitors (each 100 units of `sky130_fd_pr__cap_mim_m3_1`, w = l = 29.45 um) with its switches, drivers and non-overlapping phase generator. The block is drawn, and the note on the pump_core layout gives its floorplan and its extracted figures. The MIM model has no bottom-plate capacitance, so until the layout existed each bottom plate carried a plain 1.1 pF capacitor to VSS. The extraction of the redrawn core gives about 1.24 pF, and the schematic no longer has those capacitors.
 
 ## Operation
 
@@ -88,7 +88,7 @@ VBUF 1.8 V, M = 1, averaged over cycles 31 to 42), with the 400-unit sense array
 | ss_cold | 95.92 | 5.27 |
 | ff_hot | 95.78 | 5.26 |
 
-On the extracted layout (`signoff run signoff/pump_core.toml`) the efficiency is 92.21% at tt, 92.18% at ss_cold and 92.01% at ff_hot, and the output 5.07 uA at tt. The note on the pump_core layout explains the difference.
+On the extracted layout (`signoff run signoff/pump_core.toml`, the redrawn core) the efficiency is 91.85% at tt, 91.82% at ss_cold and 91.73% at ff_hot, and the output 5.05 uA at tt. The note on the pump_core layout explains the difference and gives the figures of the layout before the redraw.
 
 With the first sense section, at ss_cold with VBUF 1.6 V (private deck) the efficiency is 96.0 % and the output 5.77 uA. The logic and drivers draw 0.068 uW at tt (0.7 % of P_in), measured by running them from a separate supply. The rest of the loss is the bottom plates (about 2 %) and conduction.
 
