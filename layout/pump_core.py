@@ -291,13 +291,10 @@ def sense_array(cell, x0, y0):
         base = y0 + (channel - 1) * SENSE_ROW_PITCH + 2.45 if channel else y0 - 2.4
         return base + SENSE_TRACKS.index(net) * TRACK_PITCH
 
-    # channels of met2 tracks, one below each row and one above the top row; REP runs only in
-    # the channels that take replica drains
-    replica_channels = {row + 1 for row, pattern in enumerate(SENSE_PATTERN) if "r" in pattern}
+    # Channels of met2 tracks, one below each row and one above the top row. REP runs in every
+    # channel, although only two take replica drains, because its 0.4 pF of track holds the copy.
     for channel in range(rows + 1):
         for net in SENSE_TRACKS:
-            if net == "REP" and channel not in replica_channels:
-                continue
             y = track_y(channel, net)
             rect(cell, MET2, track_left, y - TRACK_WIDTH / 2, track_right, y + TRACK_WIDTH / 2)
             if net == "VBUF":

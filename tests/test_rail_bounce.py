@@ -115,3 +115,8 @@ def test_short_raw_fails(tmp_path):
     raw.write_bytes(raw.read_bytes()[:-8])
     with pytest.raises(ValueError):
         rail_bounce.read_raw(raw)
+
+
+def test_wire_pieces_leave_out_terminals():
+    nodes = ["VSS__label12xt2", "VSS__label12xn40", "VSS__label12xn7", "VSS__label12xt41"]
+    assert rail_bounce.wire_pieces(nodes) == ["VSS__label12xn40", "VSS__label12xn7"]

@@ -31,6 +31,11 @@ def rail_nodes(netlist, rails=RAILS):
     return {rail: sorted(nodes) for rail, nodes in found.items()}
 
 
+def wire_pieces(nodes):
+    """Return the pieces that Magic made inside wires (NET__...xnN); the rest are device terminals."""
+    return [node for node in nodes if re.search(r"xn\d+$", node)]
+
+
 def switch_end_nodes(netlist, rail):
     """Return the pieces of a rail that a MOSFET's drain or source touches."""
     nodes = set()
@@ -153,6 +158,13 @@ def report(run_dir, netlist):
         figures[f"{rail.lower()}_rise_mv"] = 1e3 * rise
         figures[f"{rail.lower()}_fall_mv"] = 1e3 * fall
         print(f"{rail}: {len(nodes[rail])} pieces, worst at {worst}")
+
+        # the wire alone, without the drop through device contacts
+        wire = wire_pieces(nodes[rail])
+        if wire:
+            rise, fall, _ = excursion(vectors, wire, PORT_NODES[rail])
+            figures[f"{rail.lower()}_wire_rise_mv"] = 1e3 * rise
+            figures[f"{rail.lower()}_wire_fall_mv"] = 1e3 * fall
     switch_end = switch_end_nodes(text, "VIN")
     levels = np.array([vectors[f"{INSTANCE}.{node}".lower()] for node in switch_end])
     figures["vin_switch_min_v"] = float(levels.min())

@@ -1,6 +1,6 @@
 # pump_core layout
 
-pump_core is drawn by `layout/pump_core.py`, a gdstk script that takes its drawing functions (a multi-finger transistor, a tap, a MIM unit array and a via stack) from `layout/primitives.py` and writes the placement and wiring of the block out as tables. `make layout` writes `build/gds/pump_core.gds` and prints the rails' IR table below. `make extract` runs Magic's extraction through `signoff extract` and merges equal parallel units into `build/extracted/pump_core_merged.spice`, which both configurations simulate. `make core-rc` extracts the same layout with wiring resistance and runs pump_eff on it (see Rail bounce). `make plot` draws the picture below with KLayout.
+pump_core is drawn by `layout/pump_core.py`, a gdstk script that takes its drawing functions (a multi-finger transistor, a tap, a MIM unit array and a via stack) from `layout/primitives.py` and writes the placement and wiring of the block out as tables. `make layout` writes `build/gds/pump_core.gds`, prints the rails' IR table below and writes it beside the GDS (`build/gds/pump_core_rails.txt`). `make extract` runs Magic's extraction through `signoff extract` and merges equal parallel units into `build/extracted/pump_core_merged.spice`, which both configurations simulate. `make core-rc` extracts the same layout with wiring resistance and runs pump_eff on it (see Rail bounce). `make plot` draws the picture below with KLayout.
 
 ![pump_core layout](../pump_core_layout.png)
 
@@ -11,10 +11,10 @@ pump_core is drawn by `layout/pump_core.py`, a gdstk script that takes its drawi
 | Left column | Input reservoir, 12 units of 29.6 um in one column, its foot on the channel where VIN enters | 30 x 365 um |
 | Capacitor field | C1 to C4 left to right, each 5 columns by 20 rows of 29.45 um MIM units on one met3 bottom plate, 1.5 um apart | 608 x 605 um |
 | Right column | Sense array with replica and dummies, just above the channel | 47 x 188 um |
-| Channel | 20 lanes of signal tracks, then the plates' lanes and five rails (see Rails) | 77 um high |
-| Strip | One row of devices, each switch group under the capacitor that it serves | 639 x 11 um |
+| Channel | 20 lanes of signal tracks, then the plates' lanes and five rails (see Rails) | 71 um high |
+| Strip | One row of devices, each switch group under the capacitor that it serves | 561 x 11 um |
 
-The core measures 690.5 x 690.7 um, 0.477 mm², 19% above the plan's 0.40 mm² budget. The MIM arrays alone take 0.378 mm² at their unit pitch. The rest is the channel, which the rails sized below make 77 um high, and the sense array column.
+The core measures 688.5 x 690.2 um, 0.475 mm² (pump_core.area_um2 = 475,230 um²), 19% above the plan's 0.40 mm² budget and 11% above the 0.429 mm² of the layout before the redraw. The MIM arrays alone take 0.378 mm² at their unit pitch. The rest is mainly the channel, which the rails sized below make 71 um high, the reservoir's own column, and the sense array column. Putting the strip and its rails under the capacitor field would save most of the channel's area. It was not tried, because the rails and the switch nets would then couple to the bottom plates.
 
 ## Placement
 
@@ -94,19 +94,23 @@ The two replica pairs are point-symmetric about the centre of the array, so the 
 
 Dummy drains and sources are on T4 and their gates on VBUF, so they carry no current and draw no gate charge from T4. Because netgen drops only devices whose terminals are all shorted, the schematic lists them as `xsense_dummy` (m = 172).
 
-Between rows, a channel holds the met2 tracks of T4, sense_drain, SGATE and VBUF, and REP only in the two channels that take replica drains, which brought REP from 455 to 62 fF. An n-tap stripe in each channel is tied through li to the tap columns on both sides, so every unit is within 5 um of a well tap.
+Between rows, a channel holds five met2 tracks (T4, sense_drain, REP, SGATE, VBUF) and an n-tap stripe tied through li to the tap columns on both sides, so every unit is within 5 um of a well tap. REP keeps its track in every channel, although only the channels below rows 14 and 23 take replica drains: with REP only there, its capacitance fell from 455 to 62 fF and the tester's copy error at Voc 1.2 V rose from 0.49 to 2.10% (see the note on REP tracks and the tester copy).
 
 ## Results
 
 | Run | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | `signoff run signoff/pump_core.toml`, pump_efficiency_extracted (vdd 1.8 V, Voc 2.0 V), before the redraw | extracted | 92.21% | 92.18% | 92.01% |
-| the same, after the redraw | extracted | RESULT_TT | RESULT_SS | RESULT_FF |
-| `signoff sim signoff/pump_core.toml pump_eff --corner tt --schematic`, after | schematic | 97.64% | | |
-| `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0`, copy_error_pct at Voc 1.2 / 2.0 V, before | extracted pump_core, schematic sensor and bias | 0.235 / 0.475% | | |
-| the same, after | extracted pump_core, schematic sensor and bias | TESTER_AFTER | | |
+| the same, after the redraw | extracted | 91.85% | 91.82% | 91.73% |
+| the same run, iout_ua after (before: 5.07 at tt) | extracted | 5.05 | 5.05 | 5.04 |
+| the same run, vin_min_v to vin_max_v after (before: 0.766 to 1.005 V at tt) | extracted | 0.756 to 0.999 V | 0.768 to 0.994 V | 0.736 to 1.008 V |
+| `signoff sim signoff/pump_core.toml pump_eff --corner tt --schematic`, after (before: 97.57%) | schematic | 97.64% | | |
+| `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0`, copy_error_pct at Voc 1.2 / 2.0 V, before | extracted pump_core, schematic sensor and bias | 0.476 / 0.421% | | |
+| the same, after | extracted pump_core, schematic sensor and bias | 0.494 / 0.231% | | |
 
-RESULT_NOTES
+The figures before the redraw are the same commands on the layout of commit d4e2923, except the first row, which is the earlier CI run. The same `signoff run` gives zero DRC errors (KLayout deck and Magic's full rules), an LVS match, a passing pex check on the merged netlist and the planted fault caught by LVS. It took 45 s of wall time and 44 s of CPU with `-j 1`.
+
+The efficiency is 0.36 points lower than before the redraw at tt. The bottom plates hold about 60 fF more to VSS and the top plates about 0.15 pF more in all, mostly from the straps and lanes over and beside the rails. VIN's minimum in the C-only extraction moved from 0.766 to 0.756 V. There VIN is one node, so the port is also the switch end.
 
 ## Rail bounce
 
@@ -114,16 +118,21 @@ The extraction in CI is capacitance only. `make core-rc` extracts pump_core with
 
 | `make core-rc`, tt, Voc 2.0 V, M = 1 | Before the redraw | After |
 |---|---|---|
-| efficiency_pct | 92.15 | RC_EFF |
-| iout_ua | 5.068 | RC_IOUT |
-| VSS pieces from the port (mV) | -184.6 to +90.8 | RC_VSS |
-| VBUF pieces from the port (mV) | -49.5 to +6.6 | RC_VBUF |
-| VIN pieces from the port (mV) | -9.9 to +221.8 | RC_VIN |
-| VIN at the switch end (V) | 0.509 to 1.041 | RC_VINSW |
-| Resistors | 18,282 | RC_RES |
-| Wall time of the run | 18.0 minutes | RC_WALL |
+| efficiency_pct | 92.15 | 91.98 |
+| iout_ua | 5.068 | 5.057 |
+| VSS pieces from the port (mV) | -184.6 to +90.8 | -10.7 to +40.2 |
+| VSS wire pieces alone (mV) | -88.4 to +78.7 | -1.5 to +4.7 |
+| VBUF pieces from the port (mV) | -49.5 to +6.6 | -28.0 to +6.9 |
+| VBUF wire pieces alone (mV) | -41.9 to +1.4 | -6.5 to +2.7 |
+| VIN pieces from the port (mV) | -9.9 to +221.8 | -29.7 to +9.7 |
+| VIN wire pieces alone (mV) | -8.3 to +221.0 | -3.2 to +8.3 |
+| VIN at the switch end (V) | 0.509 to 1.041 | 0.765 to 0.999 |
+| Resistors | 18,282 | 16,949 |
+| Wall and CPU time of the run | 18.0 and 17.8 minutes | 18.2 and 18.2 minutes |
 
-The run before the redraw is the same deck on the layout of commit d4e2923 (the reservoir 650 um from the input switches at the far end of a 0.3 um VIN track), run by hand before the make target existed.
+Magic names the pieces inside a wire `NET__...xnN` and those at a device's contacts `NET__...xtN`. The wire pieces stay within 8.3 mV of their ports, against the script's estimates of 2 to 10 mV at M = 4's peaks. The larger excursions after the redraw are at device terminals, behind the contacts and li of small logic devices: VSS's +40 mV is at the source of drive1_b_n, the PH1 buffer, and VBUF's -28 mV at the source of phase2_pa. They are part of those devices' own source resistance and are not on any rail.
+
+The run before the redraw is the same deck on the layout of commit d4e2923 (the reservoir 650 um from the input switches at the far end of a 0.3 um VIN track), run by hand before the make target existed. Both runs shared the machine with other jobs.
 
 ## Bottom plates and other parasitics
 
@@ -165,4 +174,5 @@ Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that 
 | VSS up to 185 mV and VIN at the reservoir 222 mV from their ports in the RC run (DR22, DR23) | 0.3 um rails up to 650 um long shared by switches and logic, the reservoir at the far end of VIN | The redraw described here | `make core-rc`, Rail bounce |
 | The first redraw gave 88.61% at tt | Logic risers crossing 60 um of rails, and each gate's NMOS and PMOS 165 um apart | Logic split by function, signal tracks next to the strip | see the note on logic risers across the rails, 91.85% |
 | LVS: VSS_logic and VBUF_logic open from their ports | The joining bar ended at the rails' facing edges and the via rows stopped 0.12 um short of them | The bar runs from one rail's centre to the other's | `make extract` |
+| Tester copy error 2.10% at Voc 1.2 V, against 0.48% before | REP drawn only in the channels with replica drains, 62 fF instead of 455 fF | REP in every channel again | see the note on REP tracks and the tester copy, 0.49% |
 | KLayout capm.2b_a and Magic capm.11, 111 places | The sense array's met3 straps 0.5 um from C4's plate, the rules ask 1.2 and 1.34 um | The sense column starts 2.0 um from the plate, as before the redraw | `signoff run signoff/pump_core.toml --only drc,lvs` |
