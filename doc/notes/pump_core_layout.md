@@ -53,7 +53,7 @@ Lanes from the strip up:
 
 The two VSS rails meet only at the VSS port, a met1 bar at the left end of the channel, and the two VBUF rails likewise at the VBUF port. VIN enters at the left end of its rail, below the reservoir. The signal ports sit at the left ends of their tracks, REP and SGATE on the sense array's right straps.
 
-The peak currents come from three schematic runs of the pump_eff deck with a 0 V source in series with every drain and source (tt and ff_hot at M = 1, tt at M = 4, Voc 2.0 V, VBUF 1.8 V) and one with SNS high and SGATE 0.15 V below VBUF. The largest phase-edge currents are those of M = 4 at tt: 1.77 to 2.14 mA through each top_in, 1.74 mA through each bottom_gnd and 1.26 mA through out_main, all at the phase edges. A rail takes the peak measured at its port with all its loads together, shared among the loads in proportion to their own peaks, and the estimate adds that current over each stretch of rail (met2 and met3 together, 34 mOhm/sq) and the worst riser (met1 and its via1 row). A switch path takes each switch's own peak over its stretch of lane to the nearest strap and its own risers, plus the switch group's current through the strap. A drop of 10 mV at a switch edge or 2 mV on a logic rail is a layout fault, and the script asserts every row against it.
+The peak currents come from private copies of the pump_eff deck that `signoff sim signoff/pump_core.toml pump_eff --schematic` wrote, each with a 0 V source in series with every drain and source: tt and ff_hot at M = 1, tt at M = 4 (Voc 2.0 V, VBUF 1.8 V), and tt at M = 1 with SNS high and SGATE 0.15 V below VBUF. The largest currents are those of M = 4 at tt, at the phase edges: 1.77 to 2.14 mA through each top_in, 1.74 mA through each bottom_gnd and 1.26 mA through out_main. A rail takes the peak measured at its port with all its loads together, shared among the loads in proportion to their own peaks, and the estimate adds that current over each stretch of rail (met2 and met3 together, 34 mOhm/sq) and the worst riser (met1 and its via1 row). A switch path takes each switch's own peak over its stretch of lane to the nearest strap and its own risers, plus the switch group's current through the strap. A drop above 10 mV at a switch edge or above 2 mV on a logic rail is a layout fault, and the script asserts every row against it.
 
 | Path | Peak (mA) | Length (um) | Width (um) | Estimated drop (mV) | Limit (mV) |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The two replica pairs are point-symmetric about the centre of the array, so the 
 
 Dummy drains and sources are on T4 and their gates on VBUF, so they carry no current and draw no gate charge from T4. Because netgen drops only devices whose terminals are all shorted, the schematic lists them as `xsense_dummy` (m = 172).
 
-Between rows, a channel holds five met2 tracks (T4, sense_drain, REP, SGATE, VBUF) and an n-tap stripe tied through li to the tap columns on both sides, so every unit is within 5 um of a well tap. REP keeps its track in every channel, although only the channels below rows 14 and 23 take replica drains: with REP only there, its capacitance fell from 455 to 62 fF and the tester's copy error at Voc 1.2 V rose from 0.49 to 2.10% (see the note on REP tracks and the tester copy).
+Between rows, a channel holds five met2 tracks (T4, sense_drain, REP, SGATE, VBUF) and an n-tap stripe tied through li to the tap columns on both sides, so every unit is within 5 um of a well tap. REP keeps its track in every channel, although only the channels above rows 13 and 22 take replica drains: with REP only there, its capacitance fell from 455 to 62 fF and the tester's copy error at Voc 1.2 V rose from 0.49 to 2.10% (see the note on REP tracks and the tester copy).
 
 ## Results
 
@@ -136,7 +136,7 @@ The run before the redraw is the same deck on the layout of commit d4e2923 (the 
 
 ## Bottom plates and other parasitics
 
-In the redrawn core Magic gives each bottom plate 2.22 to 2.31 pF in all, of which about 0.85 pF to its own top plate (Magic counting the met4 lines over capm as met4 to met3 overlap, in parallel with the 175.7 pF array) and 1.24 pF to VSS, against 1.16 to 1.19 pF to VSS before the redraw. The top plates hold 1.14 to 1.66 pF, about 0.15 pF more than before, mostly from their straps and lanes. The nets of the logic and the gate drives hold 2.25 pF in all, against 2.0 pF before.
+In the redrawn core Magic gives each bottom plate 2.22 to 2.31 pF in all, of which about 0.85 pF to its own top plate (Magic counting the met4 lines over capm as met4 to met3 overlap, in parallel with the 175.7 pF array) and 1.24 pF to VSS, against 1.16 to 1.19 pF to VSS before the redraw. The top plates hold 1.14 to 1.66 pF, 0.14 to 0.21 pF more than before, mostly from their straps and lanes. The nets of the logic and the gate drives hold 2.25 pF in all, against 2.0 pF before.
 
 ## MIM instances and the merge
 
@@ -171,7 +171,7 @@ Each figure is ngspice's `rusage time` for the `tran` of the pump_eff deck that 
 | `signoff extract` wrote no netlist, only checked the old merged one | With `extracted` set, extract checks that file instead of writing Magic's | `make extract` passes `-D merged=""` | `make extract` |
 | The planted output-switch fault of the whole circuit patched only the schematic | The benches now simulate the extracted core, which the patch did not change | The patch also changes the layout script, and its build is `make extract` | `signoff sim signoff/foyerpump.toml pump_eff --corner tt` in a patched copy, -229.6% |
 | pump_eff 2.1 times the schematic's CPU time on the merged netlist | 1,061 coupling capacitors, most under 1 fF | Those under 1 fF go to VSS, efficiency moves by 0.02 points | table above |
-| VSS up to 185 mV and VIN at the reservoir 222 mV from their ports in the RC run (DR22, DR23) | 0.3 um rails up to 650 um long shared by switches and logic, the reservoir at the far end of VIN | The redraw described here | `make core-rc`, Rail bounce |
+| VSS up to 185 mV and VIN at the reservoir 222 mV from their ports in the RC run (review findings DR22 and DR23) | 0.3 um rails up to 650 um long shared by switches and logic, the reservoir at the far end of VIN | The redraw described here | `make core-rc`, Rail bounce |
 | The first redraw gave 88.61% at tt | Logic risers crossing 60 um of rails, and each gate's NMOS and PMOS 165 um apart | Logic split by function, signal tracks next to the strip | see the note on logic risers across the rails, 91.85% |
 | LVS: VSS_logic and VBUF_logic open from their ports | The joining bar ended at the rails' facing edges and the via rows stopped 0.12 um short of them | The bar runs from one rail's centre to the other's | `make extract` |
 | Tester copy error 2.10% at Voc 1.2 V, against 0.48% before | REP drawn only in the channels with replica drains, 62 fF instead of 455 fF | REP in every channel again | see the note on REP tracks and the tester copy, 0.49% |
