@@ -130,7 +130,7 @@ The extraction in CI is capacitance only. `make core-rc` extracts pump_core with
 | Resistors | 18,282 | 16,949 |
 | Wall and CPU time of the run | 18.0 and 17.8 minutes | 18.2 and 18.2 minutes |
 
-Magic names the pieces inside a wire `NET__...xnN` and those at a device's contacts `NET__...xtN`. The wire pieces stay within 8.3 mV of their ports, against the script's estimates of 2 to 10 mV at M = 4's peaks. The larger excursions after the redraw are at device terminals, behind the contacts and li of small logic devices: VSS's +40 mV is at the source of drive1_b_n, the PH1 buffer, and VBUF's -28 mV at the source of phase2_pa. They are part of those devices' own source resistance and are not on any rail.
+Magic names the pieces inside a wire `NET__...xnN` and those at a device's contacts `NET__...xtN`. The wire pieces stay within 8.3 mV of their ports, against the script's estimates of 2 to 10 mV at M = 4's peaks. The larger excursions after the redraw are at device terminals, behind the contacts and li of small logic devices: VSS's +40 mV is at the source of drive1_b_n, the PH1 buffer, and VBUF's -28 mV at the source of drive2_a_p, which drives phase2_b. They are part of those devices' own source resistance and are not on any rail.
 
 The run before the redraw is the same deck on the layout of commit d4e2923 (the reservoir 650 um from the input switches at the far end of a 0.3 um VIN track), run by hand before the make target existed. Both runs shared the machine with other jobs.
 
