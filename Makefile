@@ -26,7 +26,7 @@ extract: layout
 	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f \
 	  --keep REP,SGATE,sense_drain
 
-# pump_core with wiring resistance through pump_eff at tt, outside CI (about 7 minutes on one core):
+# pump_core with wiring resistance through pump_eff at tt, outside CI (18 minutes on one core here):
 # prints the efficiency and the largest excursion of the VSS, VBUF and VIN pieces from their ports
 CORE_RC := build/core_rc
 .PHONY: core-rc
