@@ -73,14 +73,17 @@ gmid:
 clean:
 	rm -rf build
 
-# The logic in Icarus: the reset test, then the testbench around the model at typical parameters.
-# Each must print its result line, since a simulation that stops early prints none.
+# The logic in Icarus: the reset test on the RTL, the testbench around the model with its
+# directed cases, and the reset test again on the routed netlist that make flow leaves. Each
+# must print its result line, since a simulation that stops early prints none.
 MODEL_PARAMS := tests/cases/model_params_tt.txt
-LOGIC_BENCH := model/model_parameters.sv rtl/mppt.sv model/foyerpump_model.sv tb/foyerpump_model_tb.sv
+LOGIC_BENCH := model/model_parameters.sv rtl/mppt.sv model/foyerpump_model.sv tb/mppt_directed.sv tb/foyerpump_model_tb.sv
+ROUTED_LOGIC := build/flow/results/sky130hd/mppt/base/6_final.v
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 logic:
 	@mkdir -p build/logic
-	@echo "== reset test"
+	@echo "== reset test on the RTL"
 	iverilog -g2012 -o build/logic/mppt_reset.vvp rtl/mppt.sv tb/mppt_reset_tb.sv
 	vvp -n build/logic/mppt_reset.vvp | tee build/logic/reset.log
 	@grep -q -E '^unknown_outputs = [0-9]+$$' build/logic/reset.log || { echo "the reset test printed no result"; exit 1; }
@@ -88,6 +91,12 @@ logic:
 	iverilog -g2012 -I tb -o build/logic/model_tb.vvp $(LOGIC_BENCH)
 	vvp -n build/logic/model_tb.vvp +model_params=$(MODEL_PARAMS) | tee build/logic/model_tb.log
 	@grep -q -E '^failures = [0-9]+$$' build/logic/model_tb.log || { echo "the testbench printed no result"; exit 1; }
+	@echo "== reset test on the routed netlist"
+	@test -f $(ROUTED_LOGIC) || { echo "no routed netlist $(ROUTED_LOGIC); run make flow first"; exit 1; }
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/mppt_reset_gates.vvp \
+	  $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(ROUTED_LOGIC) tb/mppt_reset_tb.sv
+	vvp -n build/logic/mppt_reset_gates.vvp | tee build/logic/reset_gates.log
+	@grep -q -E '^unknown_outputs = [0-9]+$$' build/logic/reset_gates.log || { echo "the gate-level reset test printed no result"; exit 1; }
 
 # one frame of the logic's activity at Voc 1.2 V, for the power report
 logic-vcd:

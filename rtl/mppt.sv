@@ -18,21 +18,21 @@ module mppt (
   localparam int FRAME = 1024;
   localparam int SETTLE = 16;
   localparam int CAP = 32;
+  localparam int LATENCY = 2;
 
   typedef enum logic [1:0] {
     SETTLING,
     COUNTING,
-    HOLDING
+    HOLDING,
+    TESTING
   } state_t;
+
+  // Every decision below is a conditional operator, so an unknown register or input makes the
+  // outputs unknown instead of picking a branch.
 
   // map a stage count to the ladder's series links
   function automatic logic [3:1] links(input logic [1:0] stages_less_one);
-    case (stages_less_one)
-      2'd0: links = 3'b000;
-      2'd1: links = 3'b010;
-      2'd2: links = 3'b101;
-      default: links = 3'b111;
-    endcase
+    links = {stages_less_one[1], stages_less_one[0], stages_less_one[1]};
   endfunction
 
   // release reset on a clock edge
@@ -43,22 +43,28 @@ module mppt (
   wire rst_n = reset_sync[1];
 
   // synchronise the comparator and the test pins
-  logic [1:0] cmp_sync;
-  logic [1:0] test_sync;
-  logic [1:0] tsense_sync;
+  logic [1:0] cmp_sync, test_sync, tsense_sync;
+  logic [1:0] msel_first, msel_sync;
+  logic       cmp_last;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      cmp_sync    <= 2'b00;
-      test_sync   <= 2'b00;
-      tsense_sync <= 2'b00;
+      cmp_sync     <= 2'b00;
+      cmp_last     <= 1'b0;
+      test_sync    <= 2'b00;
+      tsense_sync  <= 2'b00;
+      msel_first   <= 2'b00;
+      msel_sync    <= 2'b00;
     end else begin
-      cmp_sync    <= {cmp_sync[0], cmp};
-      test_sync   <= {test_sync[0], test};
-      tsense_sync <= {tsense_sync[0], tsense};
+      cmp_sync     <= {cmp_sync[0], cmp};
+      cmp_last     <= cmp_sync[1];
+      test_sync    <= {test_sync[0], test};
+      tsense_sync  <= {tsense_sync[0], tsense};
+      msel_first   <= msel;
+      msel_sync    <= msel_first;
     end
-  wire tripped = cmp_sync[1];
   wire testing = test_sync[1];
   wire sensing = tsense_sync[1];
+  wire [1:0] forced = msel_sync;
 
   // search state
   state_t      state;
@@ -71,9 +77,51 @@ module mppt (
   logic        stopped;
   logic [9:0]  frame;
 
-  // compare a finished trial with the best so far; a tie keeps the lower M
-  wire better = tripped && (!found || count < best_count);
-  wire ending = tripped || count == CAP;
+  // decode the state
+  wire settling  = (state == SETTLING);
+  wire counting  = (state == COUNTING);
+  wire holding   = (state == HOLDING);
+  wire in_test   = (state == TESTING);
+  wire frame_end = (frame == 10'(FRAME - 1));
+  wire starting  = holding && frame_end || in_test;
+  wire settled   = settling && count == 6'(SETTLE - 1);
+  wire last_trial = (trial == 2'd3);
+
+  // The synchroniser still holds samples from before the release for the first LATENCY counts,
+  // so a trip is a rise between two samples taken at or after the release. A comparator that
+  // is already high at the release never trips.
+  wire rose    = cmp_sync[1] && !cmp_last;
+  wire tripped = counting && rose && count > 6'(LATENCY);
+  wire ending  = counting && (tripped || count == 6'(CAP));
+
+  // keep the sooner trip; a tie keeps the lower M, which was tried first
+  wire better   = tripped && (!found || count < best_count);
+  wire finished = ending && last_trial;
+
+  // next state
+  state_t      state_next;
+  logic [1:0]  trial_next, held_next, best_next;
+  logic [5:0]  count_next, best_count_next;
+  logic        found_next, stopped_next;
+  logic [9:0]  frame_next;
+
+  assign state_next = state_t'(testing  ? TESTING :
+                               starting ? SETTLING :
+                               settled  ? COUNTING :
+                               finished ? HOLDING :
+                               ending   ? SETTLING : state);
+
+  assign count_next = testing ? 6'd0 :
+                      settled ? 6'd1 :
+                      (settling || counting && !ending) ? count + 1'b1 : 6'd0;
+
+  assign trial_next      = (testing || starting) ? 2'd0 : ending ? trial + 1'b1 : trial;
+  assign found_next      = (testing || starting) ? 1'b0 : found || better;
+  assign best_next       = better ? trial : best;
+  assign best_count_next = better ? count : best_count;
+  assign held_next       = finished ? (better ? trial : found ? best : held) : held;
+  assign stopped_next    = finished ? !(found || better) : stopped;
+  assign frame_next      = (testing || in_test || frame_end) ? 10'd0 : frame + 1'b1;
 
   // reset into the hold state at M = 2, so the first search starts on the next edge
   always_ff @(posedge clk or negedge rst_n)
@@ -81,91 +129,43 @@ module mppt (
       state      <= HOLDING;
       trial      <= 2'd0;
       held       <= 2'd1;
-      count      <= '0;
-      best_count <= '0;
+      count      <= 6'd0;
+      best_count <= 6'd0;
       best       <= 2'd0;
       found      <= 1'b0;
       stopped    <= 1'b0;
       frame      <= 10'(FRAME - 1);
-    end else if (testing) begin
-      state <= SETTLING;
-      trial <= 2'd0;
-      count <= '0;
-      found <= 1'b0;
-      frame <= '0;
     end else begin
-      frame <= (frame == 10'(FRAME - 1)) ? '0 : frame + 1'b1;
-      case (state)
-        SETTLING: begin
-          if (count == 6'(SETTLE - 1)) begin
-            state <= COUNTING;
-            count <= 6'd1;
-          end else count <= count + 1'b1;
-        end
-
-        // count cycles since the release, the synchroniser's latency included
-        COUNTING: begin
-          if (ending) begin
-            if (better) begin
-              found      <= 1'b1;
-              best_count <= count;
-              best       <= trial;
-            end
-            count <= '0;
-            if (trial == 2'd3) begin
-              state   <= HOLDING;
-              stopped <= !(found || better);
-              if (better) held <= trial;
-              else if (found) held <= best;
-            end else begin
-              trial <= trial + 1'b1;
-              state <= SETTLING;
-            end
-          end else count <= count + 1'b1;
-        end
-
-        HOLDING: begin
-          if (frame == 10'(FRAME - 1)) begin
-            state <= SETTLING;
-            trial <= 2'd0;
-            count <= '0;
-            found <= 1'b0;
-          end
-        end
-
-        default: state <= HOLDING;
-      endcase
+      state      <= state_next;
+      trial      <= trial_next;
+      held       <= held_next;
+      count      <= count_next;
+      best_count <= best_count_next;
+      best       <= best_next;
+      found      <= found_next;
+      stopped    <= stopped_next;
+      frame      <= frame_next;
     end
 
-  // drive the ladder and the sensor
-  wire searching = (state != HOLDING);
-  always_comb begin
-    // take RUN itself too, since an async clear sees no edge when RUN starts low
-    if (!run || !rst_n) begin
-      ser     = links(2'd1);
-      sns     = 1'b0;
-      tst     = 1'b0;
-      rst_int = 1'b1;
-      stop    = 1'b0;
-    end else if (testing) begin
-      ser     = links(msel);
-      sns     = sensing;
-      tst     = sensing;
-      rst_int = 1'b1;
-      stop    = 1'b0;
-    end else if (searching) begin
-      ser     = links(trial);
-      sns     = 1'b1;
-      tst     = 1'b0;
-      rst_int = (state == SETTLING);
-      stop    = 1'b0;
+  // Decode the outputs from the next state into registers, so that they change together on
+  // the clock edge, with no decode hazard into the level shifters and no added cycle. RUN
+  // clears them at once through the reset synchroniser.
+  wire test_next      = (state_next == TESTING);
+  wire searching_next = (state_next == SETTLING) || (state_next == COUNTING);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ser     <= links(2'd1);
+      sns     <= 1'b0;
+      rst_int <= 1'b1;
+      tst     <= 1'b0;
+      stop    <= 1'b0;
     end else begin
-      ser     = links(held);
-      sns     = 1'b0;
-      tst     = 1'b0;
-      rst_int = 1'b1;
-      stop    = stopped;
+      ser     <= test_next ? links(forced) : searching_next ? links(trial_next) : links(held_next);
+      sns     <= test_next ? sensing : searching_next;
+      rst_int <= !(state_next == COUNTING);
+      tst     <= test_next && sensing;
+      stop    <= (state_next == HOLDING) && stopped_next;
     end
-  end
 
 endmodule

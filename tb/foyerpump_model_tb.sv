@@ -21,6 +21,9 @@ module foyerpump_model_tb;
 
   foyerpump_model dut (.*);
 
+  // directed cases on a second copy of the logic, with a stimulus comparator
+  mppt_directed directed ();
+
   always #(PERIOD / 2) clk = ~clk;
 
   int failures = 0;
@@ -114,9 +117,11 @@ module foyerpump_model_tb;
   endtask
 
   // follow a frame from its first search cycle to the next search start
+  int trial_trip[4];  // cycles from the release to each trial's trip, 0 for none
+
   task automatic follow_frame(output int settled, output bit stopped, output real hold_current,
                               output bit tripped);
-    int search_cycles, frame_cycles, held_cycles, averaged, released, trip_cycle;
+    int search_cycles, frame_cycles, held_cycles, averaged, released, trip_cycle, trial;
     logic [3:1] held_ser;
     string trips;
     real total;
@@ -127,6 +132,8 @@ module foyerpump_model_tb;
     tripped = 0;
     released = 0;
     trip_cycle = 0;
+    trial = 0;
+    trial_trip = '{0, 0, 0, 0};
     trips = "";
     while (sns === 1'b1 && search_cycles <= SEARCH_MAX) begin
       if (stop !== 1'b0) fail("stop high during the search");
@@ -140,6 +147,8 @@ module foyerpump_model_tb;
         if (cmp === 1'b1 && trip_cycle == 0) trip_cycle = released;
       end else if (released > 0) begin
         trips = {trips, trip_text(trip_cycle)};
+        if (trial < 4) trial_trip[trial] = trip_cycle;
+        trial++;
         released = 0;
         trip_cycle = 0;
       end
@@ -148,7 +157,12 @@ module foyerpump_model_tb;
       search_cycles++;
       frame_cycles++;
     end
-    if (released > 0) trips = {trips, trip_text(trip_cycle)};
+    if (released > 0) begin
+      trips = {trips, trip_text(trip_cycle)};
+      if (trial < 4) trial_trip[trial] = trip_cycle;
+      trial++;
+    end
+    expect_int("trials in the search", trial, 4);
     checks++;
     if (search_cycles > SEARCH_MAX) fail($sformatf("search longer than %0d cycles", SEARCH_MAX));
 
@@ -203,23 +217,51 @@ module foyerpump_model_tb;
       checks++;
       fixed_current[m-1] = total / AVERAGE_CYCLES;
 
-      // route the copy to the pad
+      // route the copy to the pad, three edges through the synchroniser and the output register
       tsense = 1;
-      tick(4);
+      tick(5);
       expect_int($sformatf("M with tsense high, MSEL %0d", m - 1), stages(ser), m);
       expect_bit("tst with tsense high", tst, 1'b1);
       expect_bit("sns with tsense high", sns, 1'b1);
       checks++;
       if (!(ipad > 0.0)) fail($sformatf("no pad current with tsense high at M %0d", m));
       tsense = 0;
-      tick(4);
+      tick(3);
       expect_bit("tst after tsense falls", tst, 1'b0);
+      tick(1);
       checks++;
       if (ipad != 0.0) fail("pad current after tsense falls");
     end
     test = 0;
     $display("%s: fixed M 1 to 4 give %.3f, %.3f, %.3f, %.3f uA", where, fixed_current[0] * 1e6,
              fixed_current[1] * 1e6, fixed_current[2] * 1e6, fixed_current[3] * 1e6);
+  endtask
+
+  // Check the M that the search kept against the trips that the testbench saw. The testbench
+  // samples CMP half a cycle away from the logic, so a trip may read one count apart: the
+  // exact M is checked only where the soonest trip leads every other by more than a count.
+  task automatic judge_search(input int settled);
+    int soonest, leader, close;
+    soonest = 0;
+    leader = 0;
+    for (int m = 1; m <= 4; m++)
+      if (trial_trip[m-1] > 0 && (soonest == 0 || trial_trip[m-1] < soonest)) begin
+        soonest = trial_trip[m-1];
+        leader = m;
+      end
+    checks++;
+    if (leader == 0) begin
+      fail("no trial tripped");
+      return;
+    end
+    close = 0;
+    for (int m = 1; m <= 4; m++) if (trial_trip[m-1] > 0 && trial_trip[m-1] <= soonest + 1) close++;
+    if (close == 1) begin
+      if (settled != leader) fail($sformatf("settled M %0d, but M %0d trips more than a count sooner", settled, leader));
+      else $display("%s: settled M %0d trips more than a count ahead of the rest", where, settled);
+    end else if (trial_trip[settled-1] == 0 || trial_trip[settled-1] > soonest + 1)
+      fail($sformatf("settled M %0d is not within a count of the soonest trip (M %0d)", settled, leader));
+    else $display("%s: settled M %0d is within a count of the soonest trip", where, settled);
   endtask
 
   // compare the settled M with the best fixed M
@@ -252,7 +294,7 @@ module foyerpump_model_tb;
   endtask
 
   string params_path, vcd_path;
-  real voc_points[5] = '{1.0, 1.2, 1.5, 1.8, 2.0};
+  real voc_points[6] = '{1.0, 1.1, 1.2, 1.5, 1.8, 2.0};
   initial begin
     int settled, kept;
     bit stopped, tripped;
@@ -266,6 +308,11 @@ module foyerpump_model_tb;
     if (fd == 0) $fatal(1, "cannot read the model parameters %s", params_path);
     $fclose(fd);
     $display("model parameters from %s", params_path);
+
+    // directed cases first
+    directed.run_cases();
+    failures += directed.failures;
+    checks += directed.checks;
 
     // hold RUN low from power-up
     where = "power-up";
@@ -281,6 +328,7 @@ module foyerpump_model_tb;
       expect_bit("stop after the first search", stopped, 1'b0);
       follow_frame(settled, stopped, hold_current, tripped);
       expect_bit("stop after the second search", stopped, 1'b0);
+      judge_search(settled);
       sweep_fixed();
       judge_tracking(settled, hold_current);
     end

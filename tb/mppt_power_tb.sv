@@ -10,8 +10,9 @@ module mppt_power_tb;
   wire [3:1] ser;
   wire sns, rst_int, tst, stop;
 
-  // cycles from the integrator's release to the comparator's trip, for M = 1 to 4
-  int trip_after[4] = '{6, 5, 8, 10};
+  // Cycles from the integrator's release to the comparator's trip, for M = 1 to 4. M = 3 trips
+  // soonest, so that the check below tells a working search from one stuck at the reset M = 2.
+  int trip_after[4] = '{9, 8, 6, 10};
 
   mppt dut (
       .clk(clk),
@@ -65,8 +66,8 @@ module mppt_power_tb;
     $dumpflush;
     $display("search cycles = %0d", searched);
     $display("held M = %0d, stop = %b", stages(ser), stop);
-    if (stages(ser) != 2 || stop !== 1'b0 || searched < 60 || searched > 192)
-      $fatal(1, "the routed netlist did not keep M = 2 after a search");
+    if (stages(ser) != 3 || stop !== 1'b0 || searched < 60 || searched > 192)
+      $fatal(1, "the routed netlist did not keep M = 3 after a search");
     $finish;
   end
 endmodule
