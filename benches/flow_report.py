@@ -10,6 +10,7 @@ from report_reading import fail, finite, read_text
 
 STAGE = pathlib.Path("sky130hd") / "mppt" / "base"
 CORNERS = ("slow", "fast")
+WIRING = {"slow": "max", "fast": "min"}
 
 
 def route_violations(folder):
@@ -45,6 +46,11 @@ def worst_slack(folder, corner):
         values[key] = value.strip()
     if values.get("corner") != corner:
         fail(f"{path} is not the {corner} corner's report")
+
+    # the slow corner must be timed with maximum RC and the fast one with minimum RC
+    rules = f"rules.openrcx.sky130A.{WIRING[corner]}.calibre"
+    if values.get("parasitics") != rules:
+        fail(f"{path} names parasitics '{values.get('parasitics')}', expected {rules}")
     missing = [key for key in ("setup_slack_ns", "hold_slack_ns") if key not in values]
     if missing:
         fail(f"{path} has no {', '.join(missing)}")

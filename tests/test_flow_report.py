@@ -32,20 +32,24 @@ def figures(result):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in result.stdout.splitlines()}
 
 
-def write_slack(folder, corner, lines):
-    (folder / f"slack_{corner}.rpt").write_text("".join(line + "\n" for line in lines))
+WIRING = {"slow": "max", "fast": "min"}
+
+
+def write_slack(folder, corner, lines, wiring=None):
+    rules = f"parasitics rules.openrcx.sky130A.{wiring or WIRING[corner]}.calibre"
+    (folder / f"slack_{corner}.rpt").write_text("".join(line + "\n" for line in [*lines, rules]))
 
 
 def test_routed_design_reads_its_hold_slacks(folder):
     values = figures(run(folder))
-    assert values == {"route_violations": 0, "slack_slow_ns": pytest.approx(1.6949), "slack_fast_ns": pytest.approx(0.1023)}
+    assert values == {"route_violations": 0, "slack_slow_ns": pytest.approx(1.7405), "slack_fast_ns": pytest.approx(0.2096)}
 
 
 def test_negative_setup_is_kept_with_its_sign(folder):
     write_slack(folder, "fast", ["corner fast", "setup_slack_ns -0.2500", "hold_slack_ns 0.8000"])
     values = figures(run(folder))
     assert values["slack_fast_ns"] == pytest.approx(-0.25)
-    assert values["slack_slow_ns"] == pytest.approx(1.6949)
+    assert values["slack_slow_ns"] == pytest.approx(1.7405)
 
 
 @pytest.mark.parametrize("setup, hold, worst", [(0.3, 2.0, 0.3), (2.0, 0.3, 0.3), (-0.4, -1.2, -1.2), (-1.2, -0.4, -1.2)])
@@ -55,6 +59,17 @@ def test_worse_of_setup_and_hold(folder, setup, hold, worst):
     values = figures(run(folder))
     assert values["slack_slow_ns"] == pytest.approx(worst)
     assert values["slack_fast_ns"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("corner, wiring", [("slow", "min"), ("slow", "nom"), ("fast", "max"), ("fast", "nom")])
+def test_wrong_parasitics_fail(folder, corner, wiring):
+    write_slack(folder, corner, [f"corner {corner}", "setup_slack_ns 1.0", "hold_slack_ns 0.5"], wiring)
+    assert run(folder).returncode != 0
+
+
+def test_missing_parasitics_line_fails(folder):
+    (folder / "slack_fast.rpt").write_text("corner fast\nsetup_slack_ns 1.0\nhold_slack_ns 0.5\n")
+    assert run(folder).returncode != 0
 
 
 def test_listed_violations_are_counted(folder):
