@@ -8,6 +8,9 @@ foyerpump tracking
 * edge stops the co-simulation with a time reversal.
 .param t_test={288.25*period}
 .param t_step={24*period}
+* The logic moves M on the third rising edge after a test pin changes (two synchroniser flops
+* and the output register), 2.25 periods later, so each averaged window ends 2 periods late.
+.param t_latency={2*period}
 
 * storage cell ramped from empty, so EN and RUN reset the logic
 vcell cell 0 pwl(0 0 1m {vdd})
@@ -39,10 +42,11 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .csparam vdd={vdd}
 .csparam t_test={t_test}
 .csparam t_step={t_step}
+.csparam t_latency={t_latency}
 .csparam period={period}
 .save i(vcell) v(vbuf) v(vin) v(xtop.xcontrol.run) v(xtop.xcontrol.xlogic.raw_ser1) v(xtop.xcontrol.xlogic.raw_ser2) v(xtop.xcontrol.xlogic.raw_ser3)
 + v(xtop.xcontrol.xlogic.raw_sns) v(xtop.xcontrol.xlogic.raw_rst) v(xtop.xcontrol.xlogic.raw_tst) v(xtop.xcontrol.xlogic.raw_stop)
-.tran 1u {t_test+4*t_step}
+.tran 1u {t_test+4*t_step+t_latency}
 
 .include tracking_measure.inc
 .end

@@ -36,7 +36,7 @@ let p_hold = vdd*i_hold
 let best = -1
 let m = 1
 while m le 4
-  let t_end = t_test + m*t_step
+  let t_end = t_test + m*t_step + t_latency
   let t_begin = t_end - window
   meas tran i_fixed avg i(vcell) from=$&t_begin to=$&t_end
   let p_fixed = vdd*i_fixed

@@ -6,9 +6,11 @@ tracking measurement on known signals
 .param period={1/60k}
 .param t_test={288.25*period}
 .param t_step={24*period}
+.param t_latency={2*period}
 .csparam vdd={vdd}
 .csparam t_test={t_test}
 .csparam t_step={t_step}
+.csparam t_latency={t_latency}
 .csparam period={period}
 
 .subckt known_logic
@@ -34,9 +36,11 @@ xtop known_top
 
 * cell current: hold, then M = 1 to 4 in turn
 vcell cell 0 0
-icell 0 cell pwl(0 @IHOLD@ {t_test} @IHOLD@ {t_test+10u} @I1@ {t_test+t_step} @I1@ {t_test+t_step+10u} @I2@
-+ {t_test+2*t_step} @I2@ {t_test+2*t_step+10u} @I3@ {t_test+3*t_step} @I3@ {t_test+3*t_step+10u} @I4@ {t_test+4*t_step} @I4@)
+icell 0 cell pwl(0 @IHOLD@ {t_test+t_latency} @IHOLD@ {t_test+t_latency+10u} @I1@
++ {t_test+t_step+t_latency} @I1@ {t_test+t_step+t_latency+10u} @I2@
++ {t_test+2*t_step+t_latency} @I2@ {t_test+2*t_step+t_latency+10u} @I3@
++ {t_test+3*t_step+t_latency} @I3@ {t_test+3*t_step+t_latency+10u} @I4@ {t_test+4*t_step+t_latency} @I4@)
 
-.tran 10u {t_test+4*t_step}
+.tran 10u {t_test+4*t_step+t_latency}
 .include @MEASURE@
 .end
