@@ -8,7 +8,7 @@ that activity. You run it all with:
 
     make flow
 
-It takes about three minutes on two cores. `make test` and `make signoff` run it first.
+It takes about two minutes on two cores. `make test` and `make signoff` run it first.
 
 ## Flow settings
 
@@ -32,39 +32,50 @@ most closely are used:
 | slow | `ss_n40C_1v28` | The nearest slow file below 1.33 V. At these supplies the cells are slowest when cold, so -40 C bounds 0 C. |
 | fast | `ff_n40C_1v56` | The nearest fast file above 1.47 V |
 
-The cold-is-slow claim was checked on the routed design. The worst setup slack is 9990.3 ns at
-`ss_n40C_1v28`, 9995.3 ns at `ss_n40C_1v40` and 9996.8 ns at `ss_100C_1v40`. Beyond the window at the
-fast end, `ff_n40C_1v65` and `ff_100C_1v65` still give a worst hold slack of 0.059 and 0.055 ns.
+The cold-is-slow claim was checked on the routed design with maximum RC. The worst setup slack is
+5.23 ns at `ss_n40C_1v28`, 7.76 ns at `ss_n40C_1v40` and 8.48 ns at `ss_100C_1v40`. Beyond the window
+at the fast end, `ff_n40C_1v65` and `ff_100C_1v65` still give a worst hold slack of 0.174 and 0.172 ns
+with minimum RC. These runs used copies of `flow/slack.tcl` with the Liberty changed.
 
 ## Constraints
 
-`flow/mppt.sdc` holds the clock, the port delays and the derate. Every input except the clock feeds a
-synchroniser (`cmp`, `test`, `tsense`) or is quasi-static (`msel`), and every output drives a level
-shifter. Both sides get a delay of 20% of the period at most and 0 at least, an inverter as the input
-driver and 5 fF of output load. RUN clears the two-flop reset synchroniser at any time, so paths from
-`run` are false. The derate is 0.95 early and 1.05 late, and the clock uncertainty 0.1 ns.
+`flow/mppt.sdc` holds the clock, the port constraints and the derate. Every input except the clock is
+asynchronous to it. CMP, TEST, TSENSE and both MSEL bits enter two-flop synchronisers, and RUN clears
+the reset synchroniser. Each input's delay to its first flip-flop is bounded by `set_max_delay
+-ignore_clock_latency 10`, and its hold check is dropped with `set_false_path -hold`, because a hold
+check means nothing on an asynchronous input. No path is fully false. A 10 ns bound keeps the bits of
+MSEL and the test pins within a small part of the period of each other. The inputs also carry an input
+delay of 0, so that `check_setup` finds every endpoint constrained, and an inverter as the driver.
+
+Every output is a flip-flop into a level shifter, with an output delay of 20% of the period at most
+and 0 at least and 5 fF of load. The derate is 0.95 early and 1.05 late, and the clock uncertainty
+0.1 ns.
 
 ## Slack and route reports
 
-`flow/slack.tcl` opens `6_final.odb` with `6_final.spef` in a fresh session for each corner, loads that
-corner's Liberty alone, reads the SDC with the clock propagated, and writes
-`build/flow/slack_slow.rpt` and `build/flow/slack_fast.rpt`. Each holds the worst setup and the worst
-hold slack, recovery and removal included. The full paths are in `slack_slow.log` and
-`slack_fast.log`.
+`flow/slack.tcl` opens `6_final.odb` in a fresh session for each corner and loads that corner's
+Liberty alone. The flow's own `6_final.spef` is nominal, so the script extracts the wiring afresh with
+the PDK's OpenRCX rules for the corner's RC: `rules.openrcx.sky130A.max.calibre` at the slow corner and
+`rules.openrcx.sky130A.min.calibre` at the fast one. It writes `build/flow/mppt_rcmax.spef` and
+`build/flow/mppt_rcmin.spef`, reads the SDC with the clock propagated and the SPEF, and writes
+`build/flow/slack_slow.rpt` and `build/flow/slack_fast.rpt`. Each names its Liberty and its rules
+file and holds the worst setup and the worst hold slack, recovery and removal included. The full
+paths and the output of `check_setup` are in `slack_slow.log` and `slack_fast.log`.
 
 The flow bench, `benches/flow_report.py build/flow`, reads those two reports and the detailed route's
 count, both the metric `detailedroute__route__drc_errors` in `5_2_route.json` and the entries of
 `5_route_drc.rpt` (the larger is taken). It prints `route_violations`, `slack_slow_ns` and
 `slack_fast_ns`, the worse of setup and hold at each corner. It never runs the flow, and it fails when a
-report, an entry or a number is missing or unreadable.
+report, an entry or a number is missing or unreadable, or when a corner's report names the wrong
+rules file.
 
 ## Switching activity and power
 
 `tb/mppt_power_tb.sv` runs the routed netlist (`6_final.v`) in Icarus on the kit's cell models
 (`-DFUNCTIONAL -DUNIT_DELAY=#1`). RUN is released between clock edges, and the testbench dumps
-`build/flow/mppt_search.vcd` over the next 1024 cycles, one search and its hold. The comparator trips 6, 5,
-8 and 10 cycles after the integrator's release for M = 1 to 4, so the search must keep M = 2, and the
-testbench stops with an error if it does not.
+`build/flow/mppt_search.vcd` over the next 1024 cycles, one search and its hold. The comparator trips 9, 8,
+6 and 10 cycles after the integrator's release for M = 1 to 4, so the search must keep M = 3, which
+differs from the reset value M = 2, and the testbench stops with an error if it does not.
 
 `flow/power.tcl` then reads the routed design with its parasitics and the VCD, once for each Liberty,
 and writes `build/flow/power_LIBERTY.rpt`. The kit has no typical Liberty at 1.40 V, so the logic's
@@ -80,33 +91,35 @@ one for one, so the logic's share of the controller current is that current.
 
 ## Results
 
-All figures are from `make flow` at this revision.
+All figures are from `make flow` on the final RTL and constraints (1 min 39 s of wall time and
+130 s of CPU time, NUM_CORES = 2).
 
 | Figure | Value |
 |---|---|
 | Detailed-route violations | 0 |
-| Worst slack, slow (setup / hold) | 9990.334 / 1.695 ns |
-| Worst slack, fast (setup / hold) | 9998.480 / 0.102 ns |
-| Cells after synthesis | 196 (2031 um²) |
-| Standard cells after route | 216, 41 of them flip-flops, with 77 taps and 599 fill cells |
-| Design area | 2470 um² (39% of the core) |
+| Worst slack, slow with maximum RC (setup / hold) | 5.2303 / 1.7405 ns |
+| Worst slack, fast with minimum RC (setup / hold) | 9.3637 / 0.2096 ns |
+| Cells after synthesis | 171 (2233 um²) |
+| Standard cells after route | 193, 53 of them flip-flops, with 77 taps and 584 fill cells |
+| Design area | 2638 um² (42% of the core) |
 | Die | 100 x 100 um |
 
-The worst hold path at the fast corner runs from `cmp` into the comparator's first synchroniser stage,
-behind the delay buffer that the flow put on that input.
+The worst setup path at each corner is an asynchronous input (TEST at the slow corner, TSENSE at the
+fast one) into its first synchroniser flop, against the 10 ns bound.
 
 | Liberty | Internal | Switching | Leakage | Logic current at 1.4 V |
 |---|---|---|---|---|
-| `ss_n40C_1v40` | 88.4 nW | 23.2 nW | 0.05 nW | 79.7 nA |
-| `tt_025C_1v80` | 190.7 nW | 42.7 nW | 1.05 nW | 101.4 nA |
-| `tt_100C_1v80` | 195.1 nW | 43.3 nW | 322.0 nW | 281.9 nA |
+| `ss_n40C_1v40` | 89.8 nW | 24.8 nW | 0.04 nW | 81.9 nA |
+| `tt_025C_1v80` | 204.4 nW | 46.0 nW | 1.17 nW | 108.9 nA |
+| `tt_100C_1v80` | 208.4 nW | 46.6 nW | 359.4 nW | 309.9 nA |
 
-The controller bench takes 0.1014 uA, from `tt_025C_1v80`, within the logic's 120 nA in the architecture's budget (Controller current).
-The clock tree draws 62% of the power at `ss_n40C_1v40`.
+The controller bench takes 0.1089 uA, from `tt_025C_1v80`, within the logic's 120 nA in the
+architecture's budget (Controller current). Before the outputs were registered and the test pins and
+MSEL synchronised, the logic had 41 flip-flops and drew 101.4 nA. The clock tree draws 56% of the power
+at `ss_n40C_1v40`.
 
-Note that leakage dominates when hot. At 100 C it adds 179 nA; a log-linear interpolation between the
-25 C and 100 C files puts it near 18 nA at 70 C. The controller's limit applies at typical only, so this
-figure is not judged.
+Note that leakage dominates when hot. At 100 C it adds 199 nA. The controller's limit applies at
+typical only, so this figure is not judged.
 
 ## Controller current
 

@@ -1,0 +1,146 @@
+# Search logic
+
+The search logic (`rtl/mppt.sv`, module `mppt`) runs from VLOG on the patch's 60 kHz clock. RUN clears
+a two-flop reset synchroniser, and the logic leaves reset on a clock edge in the hold state at M = 2,
+so its first search starts on the next edge. You run its Icarus benches with `make logic`, and the flow
+note describes how it is placed and routed.
+
+## States
+
+| State | Outputs | Leaves for |
+|---|---|---|
+| SETTLING | M of the trial, SNS high, integrator in reset | COUNTING after 16 cycles |
+| COUNTING | M of the trial, SNS high, integrator released | SETTLING for the next M, or HOLDING after M = 4, on a trip or at count 32 |
+| HOLDING | M held, SNS low, integrator in reset, STOP if no trial tripped | SETTLING at the end of the 1024-cycle frame |
+| TESTING | M = MSEL + 1, SNS and TST equal to TSENSE, integrator in reset | SETTLING on the first edge after TEST falls |
+
+TEST moves the logic into TESTING from any state, so a trial that TEST interrupts is dropped and the
+search starts again from M = 1 once TEST falls. The frame counter restarts with that search.
+
+## Trip rule
+
+The count starts at 1 on the release edge and includes the synchroniser's two cycles. A trial trips
+only when the synchronised CMP rises between two samples that were both taken at or after the release
+edge. For the first two counts the synchroniser still holds samples from the settling cycles, so no
+trip is taken there. A comparator that is high at the release therefore never trips, and a search in
+which it stays high ends with STOP. The earliest trip is count 3 and the last is count 32. The lowest
+count wins, and a tie keeps the lower M, which was tried first.
+
+## Registers and timing
+
+Every output comes straight from a flip-flop. The output registers take the value decoded from the
+next state, so they change on the same edge as the state and add no cycle to the search. Nothing
+between two trials can pass through M = 1 or M = 4 on the way. While RUN is low the reset
+synchroniser holds the output registers at their reset values (M = 2, SNS and TST low, integrator in
+reset, STOP low), and the level shifters force the same values.
+
+CMP, TEST, TSENSE and both MSEL bits each pass a two-flop synchroniser. A test pin therefore reaches
+the outputs on exactly the third rising edge after it changes, which is 2.25 periods after a change a
+quarter cycle after a falling edge. The tracking deck ends its forced-M windows 2 periods later than
+the pin changes for this reason.
+
+| Register | Bits | Reset |
+|---|---|---|
+| reset_sync | 2 | 0 (asynchronous, from RUN) |
+| cmp_sync, cmp_last, test_sync, tsense_sync, msel_first, msel_sync | 12 | 0 |
+| state | 2 | HOLDING |
+| trial, held, best | 6 | 0, 1, 0 |
+| count, best_count | 12 | 0 |
+| found, stopped | 2 | 0 |
+| frame | 10 | 1023 |
+| ser, sns, rst_int, tst, stop | 7 | 010, 0, 1, 0, 0 |
+
+Every decision in the next-state logic is a conditional operator, and the stage-count decode is a
+plain bit mapping, so an unknown register or input gives unknown outputs in simulation instead of a
+chosen branch. No case default or if statement picks a value for an unknown state (see the note on
+X-optimistic code).
+
+A sleep mode will add a state, an output and a synchronised input. The next-state terms are written
+one register at a time with the test entry first, so a new state takes one more term in each.
+
+## Benches
+
+| Bench | Run by | What it holds |
+|---|---|---|
+| Reset test, RTL (`tb/mppt_reset_tb.sv`) | `make logic`, row logic_reset | No unknown output at any clock edge, a quarter cycle after it, or on any output change, from power-up through a 1024-cycle frame whose search never trips, a test-mode entry in the next search, the search after it and RUN falling again |
+| Reset test, routed netlist | `make logic`, row logic_reset | The same testbench on `6_final.v` from `make flow`, with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`) |
+| Testbench around the model (`tb/foyerpump_model_tb.sv`) | `make logic`, row logic_bench | The directed cases below, then the model at Voc 1.0, 1.1, 1.2, 1.5, 1.8 and 2.0 V, a search with no trip, and RUN low with STOP high |
+
+The directed cases (`tb/mppt_directed.sv`) drive a second copy of the logic from a stimulus
+comparator that rises a set number of edges after each trial's release. Every wait has a limit. Each
+search checks the M held, STOP, the search's length to the cycle, the order of the trials, and that
+STOP and TST stay low while it runs. The cases are:
+
+- M = 1 and M = 2 ahead, M = 4 one count ahead of M = 3, ties between M = 3 and M = 4 and between
+  M = 1 and M = 2.
+- Only M = 4 tripping, at the cap's last count, M = 2 at the last count with M = 1 one count past it,
+  and one count past the cap, which gives STOP and keeps M. The next search that trips clears STOP.
+- A comparator held high in every trial (STOP, M kept), held high at M = 1 only, rising just before
+  the release edge at M = 1, and the earliest trip (count 3).
+- A whole frame from search start to search start, before and after test mode.
+- TEST raised in the hold and in the middle of a count, TSENSE and MSEL changed in test mode, and TEST
+  falling. Each change must leave the outputs alone for two edges and reach them on the third, so a
+  search starts within 3 cycles of TEST falling.
+- TSENSE raised without TEST, which must change nothing, and RUN falling in a search.
+
+Around the model, the testbench notes the cycle at which each trial's CMP rises. It samples on the
+falling edge and the logic on the rising edge, so a trip may read one count apart. Where the soonest
+trip leads every other M by more than a count, the M held must be exactly that one (Voc 1.1 and 1.2 V
+at the model's typical parameters), and elsewhere it must be within a count of the soonest. The M held
+must also deliver at least 85% of the best fixed M.
+
+## Mutants
+
+`tools/logic_mutants.py` makes single edits of `rtl/mppt.sv`, each in a copy, and runs the judged
+bench and the RTL reset test on it. It first checks that the unchanged RTL passes both. The table is
+from `python3 tools/logic_mutants.py --jobs 2` on the final RTL and benches (30 mutants, 2 min 45 s of
+wall time on two cores). A mutant is caught where a figure is above 0.
+
+| Mutant | Edit | logic_bench failures | logic_reset unknown outputs |
+|---|---|---|---|
+| held_no_reset | `held` has no reset value | 1 | 10653 |
+| stopped_no_reset | `stopped` has no reset value | 0 | 0 |
+| found_no_reset | `found` has no reset value | 0 | 0 |
+| test_no_state_change | TEST does not move the state | 2764 | 0 |
+| test_no_search_restart | leaving test mode starts no search | 209 | 0 |
+| tie_keeps_higher_m | a tie keeps the higher M | 2 | 0 |
+| one_flop_synchroniser | the trip is taken from the first synchroniser flop | 18 | 0 |
+| stop_ignores_last_trial | STOP ignores a trip in the last trial | 1 | 0 |
+| trip_on_level | a trial trips on CMP's level | 6 | 0 |
+| trip_before_release | rises in the first two counts are taken | 2 | 0 |
+| trip_at_release_sample | a rise into the release edge's sample counts | 2 | 0 |
+| cap_one_short | the cap at 31 | 12 | 0 |
+| settle_one_short | 15 settling cycles | 36 | 0 |
+| count_from_zero | the count starts at 0 | 34 | 0 |
+| frame_one_short | a 1023-cycle frame | 36 | 0 |
+| no_trip_resets_m | a search with no trip sets M = 2 | 2 | 0 |
+| best_is_last_trip | the last trial that trips wins | 20 | 0 |
+| found_not_cleared | `found` is not cleared at a search start | 13 | 0 |
+| trial_not_cleared_by_test | TEST does not clear the trial | 0 | 0 |
+| frame_not_cleared_after_test | the frame does not restart after test mode | 1 | 0 |
+| links_swapped | two series links swapped | 921 | 0 |
+| tsense_ignored | SNS low in test mode | 52 | 0 |
+| tst_without_test | TST follows TSENSE outside test mode | 127 | 0 |
+| integrator_free_in_hold | the integrator is released in the hold and in test mode | 1542 | 0 |
+| release_a_cycle_late | RST decoded from the present state | 19 | 0 |
+| stop_in_search | STOP high in the search after a search with no trip | 597 | 0 |
+| msel_unsynchronised | MSEL taken straight from the pins | 2 | 0 |
+| test_one_flop | TEST taken from the first synchroniser flop | 6 | 0 |
+| msel_ignored | test mode forces M = 1 | 1176 | 0 |
+| first_trial_never_better | the first trip does not count | 43 | 0 |
+
+In an earlier run of the same list, before the directed cases held the exact latency of each test
+pin, TSENSE without TEST, the frame after test mode and a first search with no trip,
+frame_not_cleared_after_test, tst_without_test, msel_unsynchronised and test_one_flop escaped, and
+only the reset test caught held_no_reset. Those cases were added for them.
+
+Three mutants escape every bench, because they change nothing at the outputs in any sequence:
+
+| Mutant | Why it escapes |
+|---|---|
+| stopped_no_reset | `stopped` is written at the end of the first search, and STOP stays low until then, because the first search starts on the first edge after reset |
+| found_no_reset | `found` is cleared on the first edge after reset, where the first search starts |
+| trial_not_cleared_by_test | leaving test mode clears the trial anyway |
+
+The planted fault `tests/faults/search_keeps_slowest.patch` (the search keeps the highest count) was
+regenerated against this RTL with the same slip, and the testbench catches it (`tests/test_logic.py`).
