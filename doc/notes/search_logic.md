@@ -89,6 +89,26 @@ trip leads every other M by more than a count, the M held must be exactly that o
 at the model's typical parameters), and elsewhere it must be within a count of the soonest. The M held
 must also deliver at least 85% of the best fixed M.
 
+## Whole circuit
+
+The benches reach this RTL through d_cosim (`tb/mppt_cosim.sv`, compiled into `build/mppt.vvp` by
+`make rtl`). After `make rtl layout extract`, the tracking bench was run once at tt with
+`signoff sim signoff/foyerpump.toml tracking --corner tt --at vdd=1.8 --at voc=2.0 --out build/trk`
+(schematic blocks, extracted pump_core):
+
+| Figure | Value |
+|---|---|
+| unknown_outputs | 0 |
+| m_settled | 1, STOP low |
+| p_hold_uw | 8.594 |
+| p_uw_m1 to p_uw_m4 | 8.565, 6.359, 4.384, 3.189 |
+| power_pct | 100.34% |
+| Time | 9 min 51 s of wall time, 587 s of CPU time |
+
+d_cosim printed one warning, "output scheduled with impossible delay (-9.02e-09) at 1.002e-08", when
+the logic's outputs left their unknown start values as RUN first reached it. It did not stop the run,
+and the outputs were at the rails when the first trial started.
+
 ## Mutants
 
 `tools/logic_mutants.py` makes single edits of `rtl/mppt.sv`, each in a copy, and runs the judged
