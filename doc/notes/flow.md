@@ -110,11 +110,13 @@ fast one) into its first synchroniser flop, against the 10 ns bound.
 | Liberty | Internal | Switching | Leakage | Logic current at 1.4 V |
 |---|---|---|---|---|
 | `ss_n40C_1v40` | 89.8 nW | 24.8 nW | 0.04 nW | 81.9 nA |
-| `tt_025C_1v80` | 204.4 nW | 46.0 nW | 1.17 nW | 108.9 nA |
+| `tt_025C_1v80` | 204.4 nW | 46.0 nW | 1.17 nW | 108.8 nA |
 | `tt_100C_1v80` | 208.4 nW | 46.6 nW | 359.4 nW | 309.9 nA |
 
-The controller bench takes 0.1089 uA, from `tt_025C_1v80`, within the logic's 120 nA in the
-architecture's budget (Controller current). Before the outputs were registered and the test pins and
+The controller bench takes 0.1088 uA, from `tt_025C_1v80`, within the logic's 120 nA in the
+architecture's budget (Controller current). With this report, `signoff sim signoff/foyerpump.toml
+controller --corner tt --out build/ctl` (schematic blocks, 8 min of wall time) gave analog_ua
+0.1805 uA and current_ua 0.2894 uA. Before the outputs were registered and the test pins and
 MSEL synchronised, the logic had 41 flip-flops and drew 101.4 nA. The clock tree draws 56% of the power
 at `ss_n40C_1v40`.
 
