@@ -113,7 +113,7 @@ and the outputs were at the rails when the first trial started.
 
 `tools/logic_mutants.py` makes single edits of `rtl/mppt.sv`, each in a copy, and runs the judged
 bench and the RTL reset test on it. It first checks that the unchanged RTL passes both. The table is
-from `python3 tools/logic_mutants.py --jobs 2` on the final RTL and benches (30 mutants, 2 min 45 s of
+from `python3 tools/logic_mutants.py --jobs 2` on the final RTL and benches (30 mutants, 2 min 57 s of
 wall time on two cores). A mutant is caught where a figure is above 0.
 
 | Mutant | Edit | logic_bench failures | logic_reset unknown outputs |
