@@ -53,7 +53,12 @@ xreplica1 rep sgate t4 vbuf sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 
 xreplica2 rep sgate t4 vbuf sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xreplica3 rep sgate t4 vbuf sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xsensor rep sgate ph1 ph2 sns rst tst vint ipad vbn vbp vbuf 0 sensor
+xsensor rep sgate ph1 ph2 sns rst tst vint ipad sample g vbn vbp vbuf 0 sensor
+
+* stability probe in the loop's break, zero in operation
+* Tian's double injection: the control block sets their AC magnitudes to measure the loop gain at g.
+vprobe g sample dc 0 ac 0
+iprobe 0 g dc 0 ac 0
 
 .control
 * Phase-2 output currents, twice the trial averages of the tester bench at tt (0.965 uA at
@@ -68,14 +73,14 @@ foreach current 1.93u 0.965u 9.72u
   let offset = v(rep) - v(vbuf)
   let copy = -i(vpad)
   echo "case $current: T4 - VBUF $&drop V, VBUF - SGATE $&gate V, REP - VBUF $&offset V, copy $&copy A"
-  alter @v.xsensor.vprobe[acmag]=1
-  alter @i.xsensor.iprobe[acmag]=0
+  alter vprobe acmag=1
+  alter iprobe acmag=0
   ac dec 20 10 1g
-  wrdata v_loop_$current v(xsensor.sample) v(xsensor.g)
-  alter @v.xsensor.vprobe[acmag]=0
-  alter @i.xsensor.iprobe[acmag]=1
+  wrdata v_loop_$current v(sample) v(g)
+  alter vprobe acmag=0
+  alter iprobe acmag=1
   ac dec 20 10 1g
-  wrdata i_loop_$current i(v.xsensor.vprobe)
+  wrdata i_loop_$current i(vprobe)
 end
 .endc
 .end

@@ -46,7 +46,7 @@ rtester tester ipad 1k
 xpump vin rep sgate clock en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
 vaux vbuf aux 0
 xbias vbn vbp aux 0 bias
-xsensor rep sgate ph1 ph2 sns rst tst vint ipad vbn vbp aux 0 sensor
+xsensor rep sgate ph1 ph2 sns rst tst vint ipad sense_hold sense_hold vbn vbp aux 0 sensor
 
 * driver current of the pump
 * A second pump_core with VIN at VBUF/(M+1) lifts T4 to VBUF in phase 2 and passes no

@@ -27,6 +27,6 @@ xshift_tst tst_log RUN VSS TST VLOG VBUF VSS lvlshift
 xshift_stop stop_log RUN VSS STOP VLOG VBUF VSS lvlshift
 
 * sense path
-xsensor REP SGATE PH1 PH2 SNS RST TST VINT IPAD VBN VBP VBUF VSS sensor
+xsensor REP SGATE PH1 PH2 SNS RST TST VINT IPAD SENSE_HOLD SENSE_HOLD VBN VBP VBUF VSS sensor
 xcomparator VINT VREF CMP VBN VBP VBUF VSS comparator
 .ends

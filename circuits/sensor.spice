@@ -1,5 +1,5 @@
 * Output current sensor
-.subckt sensor REP SGATE PH1 PH2 SNS RST TST VINT IPAD VBN VBP VBUF VSS
+.subckt sensor REP SGATE PH1 PH2 SNS RST TST VINT IPAD SAMPLE G VBN VBP VBUF VSS
 
 * mode and phase gates
 xtst_n TSTB TST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -31,10 +31,8 @@ xload_out OUT MIRROR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.
 * hold switch, closed in phase 2
 xhold_switch SAMPLE HOLDB OUT VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* stability probe at zero in operation
-* Tian's double injection: a testbench sets their AC magnitudes to measure the loop gain at G.
-vprobe G SAMPLE dc 0 ac 0
-iprobe VSS G dc 0 ac 0
+* The loop is broken between SAMPLE and G, which the level above joins, so that a testbench can
+* put its stability probe between them.
 
 * hold capacitor, 0.5 pF to VBUF for a 200 kHz crossover
 xhold G VBUF sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -47,7 +47,7 @@ xshift_stop low high low stop vlog shift_supply 0 lvlshift
 
 * sensor with SNS low
 vrep rep 0 {vdd}
-xsensor rep sgate low high low high low vint ipad vbn vbp sensor_supply 0 sensor
+xsensor rep sgate low high low high low vint ipad sense_hold sense_hold vbn vbp sensor_supply 0 sensor
 vpad pad_source 0 0.9
 rpad pad_source ipad 1k
 
