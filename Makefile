@@ -15,9 +15,11 @@ build/mppt.vvp: rtl/mppt.sv tb/mppt_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-# draw pump_core
+# draw pump_core, the sensor and the comparator
 layout:
 	python3 layout/pump_core.py build/gds/pump_core.gds
+	python3 layout/sensor.py build/gds/sensor.gds
+	python3 layout/comparator.py build/gds/comparator.gds
 
 # extract it and merge its parallel units for simulation
 extract: layout
@@ -54,14 +56,19 @@ test: flow pytest signoff
 pytest: rtl
 	python3 -m pytest -v tests
 
-# Run the drawn core's configuration beside the whole circuit's, since it is short and the whole
-# circuit's run sets CI's time; its log is printed once both have finished.
+# Run the drawn blocks' configurations beside the whole circuit's, since they are short and the
+# whole circuit's run sets CI's time; their logs are printed once all have finished.
 signoff: rtl extract flow
 	signoff run signoff/pump_core.toml > build/pump_core_signoff.log 2>&1 & core=$$!; \
+	{ status=0; \
+	  signoff run signoff/sensor.toml > build/sensor_signoff.log 2>&1 || status=1; \
+	  signoff run signoff/comparator.toml > build/comparator_signoff.log 2>&1 || status=1; \
+	  exit $$status; } & blocks=$$!; \
 	whole=0; signoff run $(CONFIG) || whole=$$?; \
 	drawn=0; wait $$core || drawn=$$?; \
-	cat build/pump_core_signoff.log; \
-	test $$whole -eq 0 -a $$drawn -eq 0
+	sense=0; wait $$blocks || sense=$$?; \
+	cat build/pump_core_signoff.log build/sensor_signoff.log build/comparator_signoff.log; \
+	test $$whole -eq 0 -a $$drawn -eq 0 -a $$sense -eq 0
 
 # gm/ID tables on the kit
 gmid:

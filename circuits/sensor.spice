@@ -24,9 +24,13 @@ xtail TAIL VBN TAIL_ON VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12
 * weak inversion near 15 nA/um, small gate on REP
 xin_ref MIRROR VBUF TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_rep OUT REP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* end dummies of the drawn A B B A pair, off, on the diode side
+xin_dummy MIRROR VSS MIRROR VSS sky130_fd_pr__nfet_01v8 w=1 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * lvt loads leave the pair 0.3 V of drain voltage at ss_cold
 xload MIRROR MIRROR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_out OUT MIRROR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* end dummies of the loads, drawn A B B A in halves of w = 0.5
+xload_dummy MIRROR VBUF MIRROR VBUF sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 mult=2 m=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * hold switch, closed in phase 2
 xhold_switch SAMPLE HOLDB OUT VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
