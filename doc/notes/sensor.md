@@ -52,6 +52,8 @@ lengthens the weaker trials most, so it keeps their order, but it lengthens the 
 | TST | 0/VBUF | steers the copy to IPAD |
 | VINT | 0 to 1.2 V | integrator node, to the comparator |
 | IPAD | 0.5 to 1.2 V | copy into the tester |
+| SAMPLE | | hold switch output, joined to G by the level above |
+| G | | cascode gate and hold capacitor, joined to SAMPLE by the level above |
 | VBN | | bias, 10 nA per unit nfet w = 1 l = 4 |
 | VBP | | bias, 10 nA per unit pfet w = 1 l = 4 |
 
@@ -73,6 +75,7 @@ slope of about 36 mV per e-fold (n = 1.4) at tt.
 | xtail | nfet 6/4 | six bias units, 60 nA while SNS is high |
 | xin_ref, xin_rep | nfet 2/1 | weak inversion near 15 nA/um, small gate on REP |
 | xload, xload_out | pfet_lvt 1/1 | leave the pair 0.3 V of drain voltage at ss_cold |
+| xin_dummy, xload_dummy | nfet 1/1, pfet_lvt 0.5/1, m = 2 each | end dummies of the drawn pair and loads, off (note on the sensor and comparator layout) |
 | xhold | MIM 16 x 16 | 0.5 pF, loop crossover near 200 kHz |
 | xcascode | pfet_lvt 10/2 | fits the OTA's output range at ss_cold and leaks under 4 nA at ff_hot |
 | xcint | MIM 38.7 x 38.7 | 3.0 pF, sense window below |
@@ -120,19 +123,22 @@ comparator's delay and the reset switch's charge are not in these counts.
 
 ## Results
 
-All figures are from the schematic.
+Figures are from the schematic unless a run says extracted.
 
-**Loop margin.** The loop gain is measured at G by Tian's double injection, with vprobe and iprobe at
-G, both zero in operation. benches/sensor_loop.sp holds phase 2 with the drawn array and replica (see
-the note on the sensor loop bench) and a current source into T4 at 1.93 uA (the lowest trial), 0.965 uA
-(the tail of its phase) and 9.72 uA (M = 1 at Voc 2.0 V), and prints the worst margin. Run:
-`signoff sim signoff/foyerpump.toml sensor_loop --corner tt,ss_cold,ff_hot`.
+**Loop margin.** The loop is broken between the ports SAMPLE and G, which the level above joins.
+benches/sensor_loop.sp puts a zero-valued voltage probe between them and a zero-valued current probe
+into G, and measures the loop gain at G by Tian's double injection. It holds phase 2 with the drawn
+array and replica (see the note on the sensor loop bench) and a current source into T4 at 1.93 uA (the
+lowest trial), 0.965 uA (the tail of its phase) and 9.72 uA (M = 1 at Voc 2.0 V), and prints the worst
+margin. Runs: `signoff sim signoff/sensor.toml sensor_loop --corner tt,ss_cold,ff_hot --schematic` for
+the schematic and `signoff run signoff/sensor.toml` for the extracted sensor
+(sensor_phase_margin_extracted).
 
-| Corner | pm_deg (worst) | Margin at 0.965 / 1.93 / 9.72 uA | Crossover | T4 - VBUF at 0.965 / 1.93 / 9.72 uA | VBUF - SGATE |
-|---|---|---|---|---|---|
-| tt | 88.52 | 88.5 / 89.7 / 91.0 deg | 205 to 230 kHz | 0.079 / 0.103 / 0.164 V | 0.156 V |
-| ss_cold | 88.46 | 88.5 / 89.8 / 91.4 deg | 188 to 204 kHz | 0.084 / 0.107 / 0.166 V | 0.296 V |
-| ff_hot | 92.47 | 103.5 / 97.0 / 92.5 deg | 163 to 241 kHz | 0.043 / 0.064 / 0.126 V | 0.037 V |
+| Corner | pm_deg (worst) | Margin at 0.965 / 1.93 / 9.72 uA | Crossover | T4 - VBUF at 0.965 / 1.93 / 9.72 uA | VBUF - SGATE | Extracted pm_deg |
+|---|---|---|---|---|---|---|
+| tt | 88.34 | 88.3 / 89.5 / 90.8 deg | 205 to 230 kHz | 0.079 / 0.103 / 0.164 V | 0.156 V | 85.05 |
+| ss_cold | 88.29 | 88.3 / 89.6 / 91.2 deg | 188 to 204 kHz | 0.084 / 0.107 / 0.166 V | 0.296 V | 85.50 |
+| ff_hot | 92.27 | 103.4 / 96.8 / 92.3 deg | 162 to 241 kHz | 0.043 / 0.064 / 0.126 V | 0.037 V | 89.66 |
 
 At ss_cold the units keep 4.5 Vt across them at the lowest trial's mean current. At ff_hot a unit
 leaks more at VSG = 0 than the reference carries, so SGATE sits only 37 mV below VBUF and the units
