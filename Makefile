@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot datasheet-plots tracking test pytest signoff gmid clean logic logic-vcd flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep
+.PHONY: all rtl layout extract sensor-netlist plot datasheet-plots tracking test pytest signoff gmid clean logic logic-vcd flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep
 
 all: tracking
 
@@ -21,10 +21,15 @@ layout:
 	python3 layout/sensor.py build/gds/sensor.gds
 	python3 layout/comparator.py build/gds/comparator.gds
 
-# extract it and merge its parallel units for simulation
-extract: layout
+# extract pump_core and the sensor and merge their parallel units for simulation
+extract: layout sensor-netlist
 	signoff extract signoff/pump_core.toml pump_core -D merged=""
 	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f
+
+# the sensor's 40 gate reference units become one device with m, as in the schematic
+sensor-netlist: layout
+	signoff extract signoff/sensor.toml sensor
+	python3 tools/merge_parallel.py build/extracted/sensor.spice build/extracted/sensor_merged.spice --ground VSS --ground-below 1f
 
 # picture of the layout for the notes
 plot: layout

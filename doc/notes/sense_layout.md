@@ -127,21 +127,33 @@ carries about 12 fF of wiring and dummy junctions beside the gain device's gate,
 10 nA. The offset is read on a 1 mV/us ramp, so the extra delay also reads as about 3.5 mV of offset.
 The delay stays under a quarter of a clock period and lengthens every trial of a search alike.
 
-**Whole circuit.** With `make rtl layout extract` done, the whole-circuit configuration simulates the
-extracted pump_core, sensor and comparator. At tt:
+**Whole circuit.** The whole-circuit configuration simulates the sensor's extraction merged as
+pump_core's is (`make extract` runs `tools/merge_parallel.py` on it), so the 40 gate reference units
+become one device with m and mult as in the schematic: 39 devices and 85 capacitors instead of Magic's
+91 and 177. `signoff/sensor.toml` judges Magic's own netlist. signoff extracts the comparator itself.
+With `make rtl layout extract` done, at tt:
 
 | Run | Netlists | Result |
 |---|---|---|
-| `signoff sim signoff/foyerpump.toml sensor_loop --corner tt` | extracted sensor | pm_deg 85.05 |
+| `signoff sim signoff/foyerpump.toml sensor_loop --corner tt` | merged extracted sensor | pm_deg 84.78 |
+| the same with Magic's own sensor netlist | extracted sensor | pm_deg 85.05 |
 | the same with the sensor's and comparator's layout keys taken out | schematic sensor | pm_deg 88.34 |
-| `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0 -j 2` | extracted pump_core and sensor | copy_error_pct 0.567% at Voc 1.2 V (M = 1 to 4: -0.46 / 0.01 / 0.17 / 0.57%), 0.318% at Voc 2.0 V (0.21 / 0.14 / 0.22 / 0.32%) |
+| `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0 -j 2` | extracted pump_core, merged extracted sensor | copy_error_pct 0.566% at Voc 1.2 V (M = 1 to 4: -0.46 / 0.00 / 0.09 / 0.57%), 0.325% at Voc 2.0 V (0.20 / 0.14 / 0.21 / 0.33%) |
+| the same with Magic's own sensor netlist | extracted pump_core and sensor | 0.567% at Voc 1.2 V, 0.318% at Voc 2.0 V |
 | the same with the sensor's and comparator's layout keys taken out | extracted pump_core, schematic sensor | 0.479% at Voc 1.2 V (-0.48 / -0.16 / -0.04 / 0.20%), 0.403% at Voc 2.0 V (0.23 / 0.11 / 0.15 / 0.40%) |
 | `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0 -j 2 --schematic` | all schematic | 1.624% at Voc 1.2 V, 0.566% at Voc 2.0 V |
 
-The two tester runs at Voc 1.2 and 2.0 V took 72 s of wall time and 138 s of CPU with the extracted
-sensor, and 67 s and 126 s with the schematic sensor, so the extracted sensor adds about 10% to a
-tester run. Its netlist has 91 devices (the 40 reference units and 4 all-VBUF dummies one by one) and
-177 capacitors.
+The two tester runs at Voc 1.2 and 2.0 V took 74 s of wall time and 138 s of CPU with the merged
+sensor, 72 s and 138 s with Magic's netlist, and 67 s and 126 s with the schematic sensor, on a machine
+that other runs shared. The model bench (`signoff sim signoff/foyerpump.toml model --corner tt --at
+voc=2.0`) reads C_int as 3.019 pF from the merged netlist and met its three rows (model_agreement
+1.08%, model_net_power 82.26%, model_window_tracking 100%) in 93 s.
+
+**Planted integrator fault.** The model takes C_int from the sensor's extracted netlist, so the
+integrator fault (tests/faults/integrator_first_size.patch) sets the old 4.5 pF size in the layout
+script as well as in the schematic, and its build is `make sensor-netlist`. In a patched copy of the
+project, `make sensor-netlist` followed by `signoff sim signoff/foyerpump.toml model --corner tt --at
+voc=2.0` read model_window_tracking 0% (the row asks at least 85%). Only tt was run.
 
 ## Failures met
 
