@@ -37,9 +37,10 @@ PORTS = ["INP", "INN", "OUT", "VBN", "VBP", "VBUF", "VSS"]
 
 # Rails: peak current (A), track width (um) and the drop allowed at that peak (V). Both carry the
 # output inverter's edge into the logic input, about 0.1 mA at ff_hot (nfet 0.42/0.5 fully on).
+# The comments give the drawn length and IR drop that the last drawing printed.
 RAILS = {
-    "VSS": (0.1e-3, 0.6, 0.003),
-    "VBUF": (0.1e-3, 0.6, 0.003),
+    "VSS": (0.1e-3, 0.6, 0.003),     # 44.7 um, 0.93 mV
+    "VBUF": (0.1e-3, 0.6, 0.003),    # 18.6 um, 0.39 mV
 }
 
 

@@ -76,10 +76,11 @@ PORTS = ["REP", "SGATE", "PH1", "PH2", "SNS", "RST", "TST", "VINT", "IPAD", "SAM
 # are ff_hot figures of the kit's devices fully on. VSS takes the reset switch (nfet 1/0.15, 0.5 mA
 # from 1.2 V) and a NAND pull-down (0.23 mA), VBUF the three NAND pull-ups (pfet 0.42/0.15, 0.12 mA
 # each) and both park devices when SNS falls, and VINT the reset current itself.
+# The comments give the drawn length and IR drop that the last drawing printed.
 RAILS = {
-    "VSS": (0.7e-3, 2.0, 0.010),
-    "VBUF": (0.4e-3, 2.0, 0.010),
-    "VINT": (0.5e-3, 1.0, 0.020),
+    "VSS": (0.7e-3, 2.0, 0.010),     # 151.4 um, 6.62 mV
+    "VBUF": (0.4e-3, 2.0, 0.010),    # 298.9 um, 7.47 mV
+    "VINT": (0.5e-3, 1.0, 0.020),    # 157.4 um, 9.84 mV
 }
 
 
