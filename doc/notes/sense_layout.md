@@ -135,7 +135,7 @@ With `make rtl layout extract` done, at tt:
 
 | Run | Netlists | Result |
 |---|---|---|
-| `signoff sim signoff/foyerpump.toml sensor_loop --corner tt` | merged extracted sensor | pm_deg 84.78 |
+| `signoff sim signoff/foyerpump.toml sensor_loop --corner tt,ss_cold,ff_hot` | merged extracted sensor | pm_deg 84.78 (tt), 85.27 (ss_cold), 89.60 (ff_hot) |
 | the same with Magic's own sensor netlist | extracted sensor | pm_deg 85.05 |
 | the same with the sensor's and comparator's layout keys taken out | schematic sensor | pm_deg 88.34 |
 | `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0 -j 2` | extracted pump_core, merged extracted sensor | copy_error_pct 0.566% at Voc 1.2 V (M = 1 to 4: -0.46 / 0.00 / 0.09 / 0.57%), 0.325% at Voc 2.0 V (0.20 / 0.14 / 0.21 / 0.33%) |
@@ -148,6 +148,12 @@ sensor, 72 s and 138 s with Magic's netlist, and 67 s and 126 s with the schemat
 that other runs shared. The model bench (`signoff sim signoff/foyerpump.toml model --corner tt --at
 voc=2.0`) reads C_int as 3.019 pF from the merged netlist and met its three rows (model_agreement
 1.08%, model_net_power 82.26%, model_window_tracking 100%) in 93 s.
+
+The main job, `signoff sim signoff/foyerpump.toml tracking --corner tt --at vdd=1.8 --at voc=2.0`,
+settled on M = 1 with power_pct 100.16% (hold power 8.600 uW) on the extracted pump_core, sensor and
+comparator, and on M = 1 with 100.25% (8.594 uW) with the sensor and comparator as schematics. The runs
+took 626 s of wall time and 617 s of CPU, against 584 s and 577 s, so the two drawn blocks add about 7%
+to a whole-circuit run.
 
 **Planted integrator fault.** The model takes C_int from the sensor's extracted netlist, so the
 integrator fault (tests/faults/integrator_first_size.patch) sets the old 4.5 pF size in the layout
