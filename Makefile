@@ -28,7 +28,7 @@ extract: layout sensor-netlist
 
 # the sensor's 40 gate reference units become one device with m, as in the schematic
 sensor-netlist: layout
-	signoff extract signoff/sensor.toml sensor
+	signoff extract signoff/sensor.toml sensor -D merged=""
 	python3 tools/merge_parallel.py build/extracted/sensor.spice build/extracted/sensor_merged.spice --ground VSS --ground-below 1f
 
 # picture of the layout for the notes

@@ -96,14 +96,17 @@ own. VSS is the only net on the substrate taps.
 | Area (signoff's CELL.area_um2) | 10,944 um² (215.0 x 50.9 um) | 676 um² (34.7 x 19.5 um) |
 | DRC, KLayout and Magic | no error | no error |
 | LVS | 38 devices and 15 ports match | match |
-| Wiring capacitance (CELL.wiring_fF) | 746 fF | |
+| Wiring capacitance (CELL.wiring_fF) | 779 fF (merged netlist), 746 fF (Magic's) | |
 
 The sensor's area is set by its strips (122 um below and 148 um above) and by C_int. The gate
 reference alone takes 2 x 57 um of strip.
 
-**Sensor loop margin.** `signoff run signoff/sensor.toml` (extracted) against
-`signoff sim signoff/sensor.toml sensor_loop --corner tt,ss_cold,ff_hot --schematic`. Margins at
-T4 currents of 0.965, 1.93 and 9.72 uA:
+**Sensor loop margin.** signoff/sensor.toml judges the extraction merged by `make extract` (see
+Whole circuit below), and its pex check holds the merged netlist to the schematic. The row
+sensor_phase_margin_extracted read 84.78 deg at tt, 85.27 at ss_cold and 89.60 at ff_hot in
+`signoff run signoff/sensor.toml`. The table compares Magic's own netlist (an earlier run of the same
+command, before the merge) with `signoff sim signoff/sensor.toml sensor_loop --corner tt,ss_cold,ff_hot
+--schematic`, at T4 currents of 0.965, 1.93 and 9.72 uA:
 
 | Corner | Extracted pm_deg | Extracted margins | Crossover | Schematic pm_deg | Schematic margins |
 |---|---|---|---|---|---|
@@ -111,7 +114,8 @@ T4 currents of 0.965, 1.93 and 9.72 uA:
 | ss_cold | 85.50 | 85.5 / 87.4 / 89.6 deg | 164 to 180 kHz | 88.29 | 88.3 / 89.6 / 91.2 deg |
 | ff_hot | 89.66 | 98.8 / 92.7 / 89.7 deg | 149 to 219 kHz | 92.27 | 103.4 / 96.8 / 92.3 deg |
 
-The wiring on G and OUT lowers the crossover by about 10% and the margin by about 3 degrees.
+The wiring on G and OUT lowers the crossover by about 10% and the margin by about 3 degrees. Merging
+moves couplings below 1 fF to VSS and costs another 0.3 degrees at tt.
 
 **Comparator trip.** `signoff run signoff/comparator.toml` (extracted) against
 `signoff sim signoff/comparator.toml comparator_trip --corner tt,ss_cold,ff_hot --schematic`:
@@ -122,7 +126,7 @@ The wiring on G and OUT lowers the crossover by about 10% and the margin by abou
 | ss_cold | 3.90 | 3.09 | 0.49 | 1.70 |
 | ff_hot | -1.70 | 3.02 | -4.75 | 1.59 |
 
-The extracted comparator is about 1.4 us slower on the fast ramp. The first stage's output (first)
+The extracted comparator is 1.4 to 1.5 us slower on the fast ramp. The first stage's output (first)
 carries about 12 fF of wiring and dummy junctions beside the gain device's gate, and the stage runs on
 10 nA. The offset is read on a 1 mV/us ramp, so the extra delay also reads as about 3.5 mV of offset.
 The delay stays under a quarter of a clock period and lengthens every trial of a search alike.
@@ -130,8 +134,10 @@ The delay stays under a quarter of a clock period and lengthens every trial of a
 **Whole circuit.** The whole-circuit configuration simulates the sensor's extraction merged as
 pump_core's is (`make extract` runs `tools/merge_parallel.py` on it), so the 40 gate reference units
 become one device with m and mult as in the schematic: 39 devices and 85 capacitors instead of Magic's
-91 and 177. `signoff/sensor.toml` judges Magic's own netlist. signoff extracts the comparator itself.
-With `make rtl layout extract` done, at tt:
+91 and 177. signoff/sensor.toml signs off on the same merged netlist. signoff extracts the comparator
+itself. The runs below were made at tt with `make rtl layout extract` done. Runs marked "Magic's own
+sensor netlist" were made before the merge, and runs marked "layout keys taken out" used a copy of
+signoff/foyerpump.toml in build/ without the sensor's and comparator's [[cell]] entries.
 
 | Run | Netlists | Result |
 |---|---|---|

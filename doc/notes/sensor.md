@@ -131,14 +131,14 @@ into G, and measures the loop gain at G by Tian's double injection. It holds pha
 array and replica (see the note on the sensor loop bench) and a current source into T4 at 1.93 uA (the
 lowest trial), 0.965 uA (the tail of its phase) and 9.72 uA (M = 1 at Voc 2.0 V), and prints the worst
 margin. Runs: `signoff sim signoff/sensor.toml sensor_loop --corner tt,ss_cold,ff_hot --schematic` for
-the schematic and `signoff run signoff/sensor.toml` for the extracted sensor
-(sensor_phase_margin_extracted).
+the schematic and `signoff run signoff/sensor.toml` for the extracted sensor with its parallel units
+merged (sensor_phase_margin_extracted).
 
 | Corner | pm_deg (worst) | Margin at 0.965 / 1.93 / 9.72 uA | Crossover | T4 - VBUF at 0.965 / 1.93 / 9.72 uA | VBUF - SGATE | Extracted pm_deg |
 |---|---|---|---|---|---|---|
-| tt | 88.34 | 88.3 / 89.5 / 90.8 deg | 205 to 230 kHz | 0.079 / 0.103 / 0.164 V | 0.156 V | 85.05 |
-| ss_cold | 88.29 | 88.3 / 89.6 / 91.2 deg | 188 to 204 kHz | 0.084 / 0.107 / 0.166 V | 0.296 V | 85.50 |
-| ff_hot | 92.27 | 103.4 / 96.8 / 92.3 deg | 162 to 241 kHz | 0.043 / 0.064 / 0.126 V | 0.037 V | 89.66 |
+| tt | 88.34 | 88.3 / 89.5 / 90.8 deg | 205 to 230 kHz | 0.079 / 0.103 / 0.164 V | 0.156 V | 84.78 |
+| ss_cold | 88.29 | 88.3 / 89.6 / 91.2 deg | 188 to 204 kHz | 0.084 / 0.107 / 0.166 V | 0.296 V | 85.27 |
+| ff_hot | 92.27 | 103.4 / 96.8 / 92.3 deg | 162 to 241 kHz | 0.043 / 0.064 / 0.126 V | 0.037 V | 89.60 |
 
 At ss_cold the units keep 4.5 Vt across them at the lowest trial's mean current. At ff_hot a unit
 leaks more at VSG = 0 than the reference carries, so SGATE sits only 37 mV below VBUF and the units
