@@ -35,6 +35,10 @@ UPPER = [
 
 PORTS = ["INP", "INN", "OUT", "VBN", "VBP", "VBUF", "VSS"]
 
+# OUT runs between quiet tracks in both channels, since its coupling to second acts as Miller
+# feedback on the 20 nA second stage
+ORDERS = (["VSS", "OUT", "VBN"], ["VSS", "OUT", "VBUF"])
+
 # Rails: peak current (A), track width (um) and the drop allowed at that peak (V). Both carry the
 # output inverter's edge into the logic input, about 0.1 mA at ff_hot (nfet 0.42/0.5 fully on).
 # The comments give the drawn length and IR drop that the last drawing printed.
@@ -50,7 +54,7 @@ def build(path):
     widths = {net: width for net, (_, width, _) in RAILS.items()}
 
     # place both strips and route their channels
-    lower, upper, _ = two_strips(cell, LOWER, UPPER, FINGER, FINGER, widths, unused=["VBP"])
+    lower, upper, _ = two_strips(cell, LOWER, UPPER, FINGER, FINGER, widths, unused=["VBP"], orders=ORDERS)
 
     # label the ports on met2
     for net in PORTS:

@@ -301,21 +301,24 @@ def join_tracks(cell, x, y_low, y_high):
     rect(cell, MET3, x - 0.25, y_low, x + 0.25, y_high)
 
 
-def two_strips(cell, lower_groups, upper_groups, lower_finger, upper_finger, widths, unused=(), row_y=1.5):
+def two_strips(cell, lower_groups, upper_groups, lower_finger, upper_finger, widths, unused=(), orders=((), ()),
+               row_y=1.5):
     """Place an upright strip, a mirrored strip above it and a channel for each between them.
 
     Every net in both channels is joined by a met3 strap, each at least 0.85 um from the others.
-    Nets in unused get a track stub for their port only. Returns the track centres and spans of
-    each channel, the straps' x and the x after the longer strip."""
+    Nets in unused get a track stub for their port only. Each channel's tracks start with the nets
+    of its entry in orders, then its rails. Returns the track centres and spans of each channel and
+    the x after the longer strip."""
     lower, lower_end = place_strip(cell, 1.0, row_y, lower_groups, lower_finger)
     rails = [net for net in widths if net in [t[2] for t in lower]]
-    lower_track, edge = stack_tracks(rails + [t[2] for t in lower], row_y + lower_finger + 1.5, widths)
+    lower_track, edge = stack_tracks(list(orders[0]) + rails + [t[2] for t in lower], row_y + lower_finger + 1.5,
+                                     widths)
 
     # draw the upper strip upright, then mirror it above its channel
     upright = gdstk.Cell("upright")
     upper, upper_end = place_strip(upright, 1.0, row_y, upper_groups, upper_finger)
     rails = [net for net in widths if net in [t[2] for t in upper]]
-    upper_track, top = stack_tracks(rails + [t[2] for t in upper] + list(unused), edge, widths)
+    upper_track, top = stack_tracks(list(orders[1]) + rails + [t[2] for t in upper] + list(unused), edge, widths)
     axis = (top + row_y + upper_finger + 1.5) / 2
     mirror_into(cell, upright, axis)
     upper = [(x, 2 * axis - y, net) for x, y, net in upper]

@@ -41,9 +41,9 @@ MIM corner) by a quarter of a cycle of the 4.4 that the sense window leaves unde
 
 | Corner | offset_mv, extracted | delay_us, extracted | offset_mv, schematic | delay_us, schematic |
 |---|---|---|---|---|
-| tt | 3.47 | 3.50 | -0.08 | 1.99 |
-| ss_cold | 3.90 | 3.09 | 0.49 | 1.70 |
-| ff_hot | -1.70 | 3.02 | -4.75 | 1.59 |
+| tt | 3.32 | 3.43 | -0.08 | 1.99 |
+| ss_cold | 3.76 | 3.02 | 0.49 | 1.70 |
+| ff_hot | -1.84 | 2.97 | -4.75 | 1.59 |
 
 The schematic figures are from `signoff sim signoff/comparator.toml comparator_trip --corner
 tt,ss_cold,ff_hot --schematic`. The extracted comparator is slower because of the wiring on the first

@@ -122,14 +122,17 @@ moves couplings below 1 fF to VSS and costs another 0.3 degrees at tt.
 
 | Corner | Extracted offset_mv | Extracted delay_us | Schematic offset_mv | Schematic delay_us |
 |---|---|---|---|---|
-| tt | 3.47 | 3.50 | -0.08 | 1.99 |
-| ss_cold | 3.90 | 3.09 | 0.49 | 1.70 |
-| ff_hot | -1.70 | 3.02 | -4.75 | 1.59 |
+| tt | 3.32 | 3.43 | -0.08 | 1.99 |
+| ss_cold | 3.76 | 3.02 | 0.49 | 1.70 |
+| ff_hot | -1.84 | 2.97 | -4.75 | 1.59 |
 
-The extracted comparator is 1.4 to 1.5 us slower on the fast ramp. The first stage's output (first)
+The extracted comparator is 1.3 to 1.4 us slower on the fast ramp. The first stage's output (first)
 carries about 12 fF of wiring and dummy junctions beside the gain device's gate, and the stage runs on
-10 nA. The offset is read on a 1 mV/us ramp, so the extra delay also reads as about 3.5 mV of offset.
-The delay stays under a quarter of a clock period and lengthens every trial of a search alike.
+10 nA. The offset is read on a 1 mV/us ramp, so the extra delay also reads as about 3.4 mV of offset.
+The delay stays under a quarter of a clock period and lengthens every trial of a search alike. In the
+first drawing OUT's track lay beside second's in both channels, and their 1.6 fF of coupling worked as
+Miller feedback on the 20 nA second stage (delay 3.50 us at tt). OUT now runs between VSS and a quiet
+track, which took 0.07 us off at tt.
 
 **Whole circuit.** The whole-circuit configuration simulates the sensor's extraction merged as
 pump_core's is (`make extract` runs `tools/merge_parallel.py` on it), so the 40 gate reference units
