@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract plot datasheet-plots tracking test pytest signoff gmid clean logic logic-vcd flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep
+.PHONY: all rtl layout extract sensor-netlist plot datasheet-plots tracking test pytest signoff gmid clean logic logic-vcd flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep
 
 all: tracking
 
@@ -15,13 +15,15 @@ build/mppt.vvp: rtl/mppt.sv tb/mppt_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-# draw pump_core
+# draw pump_core, the sensor and the comparator
 layout:
 	python3 layout/pump_core.py build/gds/pump_core.gds
+	python3 layout/sensor.py build/gds/sensor.gds
+	python3 layout/comparator.py build/gds/comparator.gds
 
-# Extract it and merge its parallel units for simulation. The sense nets keep their small couplings,
-# since the copy rests on them.
-extract: layout
+# Extract pump_core and the sensor and merge their parallel units for simulation. The sense nets
+# keep their small couplings, since the copy rests on them.
+extract: layout sensor-netlist
 	signoff extract signoff/pump_core.toml pump_core -D merged=""
 	python3 tools/merge_parallel.py build/extracted/pump_core.spice build/extracted/pump_core_merged.spice --ground VSS --ground-below 1f \
 	  --keep REP,SGATE,sense_drain
@@ -35,6 +37,11 @@ core-rc: layout
 	python3 tools/rail_bounce.py deck $(CORE_RC)/pump_core.spice benches/pump_eff.sp $(CORE_RC)/pump_eff_rc.sp
 	signoff sim tools/pump_core_rc.toml pump_eff --corner tt --out $(CORE_RC)/sim 2>&1 | tee $(CORE_RC)/sim.log
 	python3 tools/rail_bounce.py report $(CORE_RC)/sim $(CORE_RC)/pump_core.spice | tee $(CORE_RC)/rails.log
+
+# the sensor's 40 gate reference units become one device with m, as in the schematic
+sensor-netlist: layout
+	signoff extract signoff/sensor.toml sensor -D merged=""
+	python3 tools/merge_parallel.py build/extracted/sensor.spice build/extracted/sensor_merged.spice --ground VSS --ground-below 1f
 
 # picture of the layout for the notes
 plot: layout
@@ -66,14 +73,19 @@ test: flow pytest signoff
 pytest: rtl
 	python3 -m pytest -v tests
 
-# Run the drawn core's configuration beside the whole circuit's, since it is short and the whole
-# circuit's run sets CI's time; its log is printed once both have finished.
+# Run the drawn blocks' configurations beside the whole circuit's, since they are short and the
+# whole circuit's run sets CI's time; their logs are printed once all have finished.
 signoff: rtl extract flow
 	signoff run signoff/pump_core.toml > build/pump_core_signoff.log 2>&1 & core=$$!; \
+	{ status=0; \
+	  signoff run signoff/sensor.toml > build/sensor_signoff.log 2>&1 || status=1; \
+	  signoff run signoff/comparator.toml > build/comparator_signoff.log 2>&1 || status=1; \
+	  exit $$status; } & blocks=$$!; \
 	whole=0; signoff run $(CONFIG) || whole=$$?; \
 	drawn=0; wait $$core || drawn=$$?; \
-	cat build/pump_core_signoff.log; \
-	test $$whole -eq 0 -a $$drawn -eq 0
+	sense=0; wait $$blocks || sense=$$?; \
+	cat build/pump_core_signoff.log build/sensor_signoff.log build/comparator_signoff.log; \
+	test $$whole -eq 0 -a $$drawn -eq 0 -a $$sense -eq 0
 
 # gm/ID tables on the kit
 gmid:

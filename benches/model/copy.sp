@@ -16,7 +16,7 @@ rtst high tst 1k
 rrst high rst 1k
 xpump vin rep sgate clk en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
 xbias vbn vbp vbuf 0 bias
-xsensor rep sgate ph1 ph2 sns rst tst vint ipad vbn vbp vbuf 0 sensor
+xsensor rep sgate ph1 ph2 sns rst tst vint ipad sense_hold sense_hold vbn vbp vbuf 0 sensor
 vtester tester 0 0.9
 rtester tester ipad 1k
 .ends
