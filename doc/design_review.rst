@@ -4,8 +4,11 @@ Design review
 The plan of foyerpump was reviewed before design work against the requirements alone, and each finding
 below was shown with a concrete failing case (DR1 to DR13). A second review of the plan added the cases
 R1 to R3, and a review of the first whole circuit, made by reading its netlists and by running the
-tracking bench at Voc values that its rows did not cover, added DR14 to DR20. Each row names the test or
-run that covers the finding and its status with the design as it stands. Every item that is not met is
+tracking bench at Voc values that its rows did not cover, added DR14 to DR20. A review of the drawn core,
+the model and the logic, which also ran the logic benches against single-edit mutants and pump_eff on an
+RC extraction, added DR21 to DR32, and a review of the plan for the sleep mode and the remaining layouts
+added DR33 to DR37. Each row names the test or run that covers the finding and its status with the
+design as it stands. Every item that is not met is
 also on the pending list (``signoff/pending``).
 
 .. list-table::
@@ -182,3 +185,134 @@ also on the pending list (``signoff/pending``).
      - The sense path is a matched pair of diode-connected devices, which conduct one way only.
      - tester_copy at Voc 1.2 V for each M.
      - Met. tester_copy at Voc 1.2 V, every M.
+   * - DR21
+     - medium
+     - The strip of switches was placed by a running x that ended at 72% of the width, and the output
+       switch reached C4 over 253 um of 0.3 um met2.
+     - Each switch group starts under the capacitor that it serves, the output and sense group under C4
+       beside the sense array, and the script asserts it.
+     - The layout note's placement and IR table; ``make core-rc``.
+     - Fixed. The script asserts the placement, and pump_efficiency_extracted reads 91.85 / 91.82 / 91.73% at tt / ss_cold / ff_hot on the redrawn core (``signoff run signoff/pump_core.toml``). The core grew to 0.475 mm², which is on the pending list.
+   * - DR22
+     - low
+     - The VIN reservoir sat at the far end of a 650 um VIN track and rose 0.24 V above the port at the
+       phase edges.
+     - The reservoir sits where VIN enters, beside the input switches, on a 12 um VIN bus.
+     - vin_min_v and vin_max_v; ``make core-rc``.
+     - Fixed. In the RC run VIN's wire stays within -3.2 to +8.3 mV of its port (before -8.3 to +221 mV), and VIN at the switch end spans 0.765 to 0.999 V.
+   * - DR23
+     - medium
+     - VSS and VBUF were single 0.3 um tracks shared by switches and logic; VSS swung from -0.20 to
+       +0.11 V inside the core.
+     - Switch and logic branches of VSS and VBUF joined only at the port, every rail sized from its
+       phase-edge peak (up to 7 mA), the IR table written beside the drawing and asserted (10 mV on a
+       switch path, 2 mV on a logic rail).
+     - The IR table in the layout note; ``make core-rc`` before and after.
+     - Fixed. The RC run's rail wires stay within -1.5 to +4.7 mV (VSS) and -6.5 to +2.7 mV (VBUF) of their ports; the larger excursions left sit at small logic devices' contacts (+40 mV at one driver's source), not on a rail.
+   * - DR24
+     - medium
+     - CI extracts capacitance only, so wiring resistance reached no row.
+     - Wiring resistance made negligible by construction and estimate; one pump_eff run on an RC
+       extraction recorded before and after each redraw; the datasheet says that extracted figures
+       carry wiring capacitance only.
+     - ``make core-rc`` (outside CI, 18 minutes on one core); the datasheet's source column.
+     - Covered. The RC run gave 92.15% before and 91.98% after the redraw at tt, against 91.85% on the C-only extraction.
+   * - DR25
+     - high
+     - A trial read the synchronised CMP as a level, so a comparator stuck high tripped every trial at
+       count 1 and STOP never rose.
+     - A trial trips only on a rise seen after the release; a CMP high at the release is no trip.
+     - logic_bench case with CMP held high.
+     - Fixed. The held-high case gives STOP in the judged bench (failures 0).
+   * - DR26
+     - medium
+     - X-optimistic code hid a register without reset, and the reset test covered 20 cycles with all
+       inputs low.
+     - Every decision is a conditional operator and the links decode is a bit mapping; the reset test
+       runs a whole frame with a no-trip search and a test-mode entry, on the RTL and on the routed
+       netlist, and checks every output at every edge.
+     - logic_reset.
+     - Fixed. unknown_outputs is 0 on the RTL and on the routed netlist, and the mutant that deletes the held register's reset is caught.
+   * - DR27
+     - medium
+     - Leaving test mode was never checked, and the check that claimed it waited without a limit.
+     - Bounded waits; TEST raised in the hold and mid-count; a search starts within 3 cycles of TEST
+       falling.
+     - logic_bench.
+     - Fixed. The directed cases run in the judged bench, and deleting the state change on TEST is caught.
+   * - DR28
+     - medium
+     - The judged bench missed a tie kept by the higher M, a one-flop synchroniser and a STOP that ignored
+       the last trial.
+     - The judged bench holds the directed cases and checks the exact M where the model separates the
+       candidates by more than a count (Voc 1.1 and 1.2 V).
+     - logic_bench, with the mutants tried in the search logic note.
+     - Fixed. Of 30 single-edit mutants 27 are caught, all five that this review named among them. The three that escape change no output, and are listed in the note.
+   * - DR29
+     - medium
+     - The judged fast hold slack was an asynchronous input's, RUN was a full false path, and one nominal
+       SPEF served both corners.
+     - Asynchronous inputs bounded by set_max_delay -ignore_clock_latency with their hold checks
+       dropped, no full false path, maximum RC at the slow corner and minimum RC at the fast one.
+     - flow_slack_slow, flow_slack_fast, flow_routing.
+     - Met. Slack is 1.74 ns slow and 0.21 ns fast, with no route violation (``make flow``); the flow bench fails if a corner's report names the wrong RC rules.
+   * - DR30
+     - medium
+     - The model's sensor half (copy ratio, trial drop, C_int, comparator delay) entered no compared
+       figure, and its copy read 8 to 9% below the transistors' at Voc 1.0 V.
+     - The model bench runs pump_core, the reference and the sensor in test mode with TSENSE high at Voc
+       1.0 and 2.0 V for M = 1 to 4 and compares the pad currents. It prints the trial timings at Voc
+       1.0 V, and the tracking bench prints its own.
+     - Own row model_copy_agreement at every corner; trial_cycles figures of both benches.
+     - Open. Seven of the eight points agree within 4% at tt, but M = 1 at Voc 1.0 V reads 32.3% high after three recorded attempts at the trial drop (model note, pending list). The trial timings at Voc 1.0 V agree within 0.1 cycle with the tracking bench's.
+   * - DR31
+     - medium
+     - model_window_tracking judged four Voc values and printed 100 while the sweep held 92.7% at Voc
+       1.45 V; the sweep ran by hand at tt only, without trial counts.
+     - The bench runs the whole sweep from Voc 1.0 to 2.0 V in 0.05 V steps at every corner, judges the
+       worst point and writes the table with each trial's timing.
+     - model_window_tracking; ``doc/model_sweep.csv`` from ``make model-sweep``.
+     - Met. The worst point of the sweep at tt is 100% on the merged design (``make model``); before the sensor and comparator were drawn and the logic's outputs registered it was 92.68% at Voc 1.45 V.
+   * - DR32
+     - low
+     - The net-power figure took the logic's share from an estimated inverter load and counted the bias
+       twice during trials.
+     - The controller deck runs the regulator unloaded and the bench adds the post-route report's share;
+       the trial deck gives the reference a supply of its own.
+     - model_net_power.
+     - Fixed. The logic's share comes from the report (108.8 nA at tt after the registered outputs), and i_sensor_on fell from 149 to 122 nA with the reference apart. model_net_power reads 82.30% at tt.
+   * - DR33
+     - high
+     - Asleep at ff_hot the detector, the lvt charge diode, the disabled regulator's lvt pass device and
+       a clocked logic held in reset would draw about 200 nA against 150.
+     - Standard-Vt switches driven by SLP in the regulator's pass path and the charge diode's path, the
+       logic's clock stopped in reset, and a line-by-line leakage budget.
+     - sleep_current_corners at ff_hot; the start-up note.
+     - Not built. The sleep mode is on the pending list.
+   * - DR34
+     - high
+     - Drawing the sensor and the regulator would remove the probes that their stability benches alter,
+       or fail LVS if kept.
+     - Each loop's break point is a pair of ports that the level above joins, and the bench puts its
+       probe between them.
+     - sensor_phase_margin, sensor_phase_margin_extracted, regulation_phase_margin.
+     - Met for the sensor. Its break is the port pair SAMPLE and G, and sensor_phase_margin_extracted reads 84.8 / 85.3 / 89.6 deg at tt / ss_cold / ff_hot on the merged extraction (``signoff run signoff/sensor.toml``). The regulator is not drawn yet and keeps its probe inside, which is on the pending list.
+   * - DR35
+     - medium
+     - A search made while OV is high finds no trip, so a full cell would sleep and wake every few frames.
+     - OV enters the logic through a synchroniser, and a search with OV high during a trial raises
+       neither SLEEP nor STOP.
+     - Logic bench case; a whole-circuit case with the cell above OV.
+     - Not built. The sleep mode is on the pending list.
+   * - DR36
+     - medium
+     - A part asleep at a Voc between the highest no-trip Voc and V_wake would never wake.
+     - A divider of CLK clears the sleep latch every 64 frames.
+     - Logic bench case for the periodic wake; the model's sweep from Voc 0.5 V.
+     - Not built. The sleep mode is on the pending list.
+   * - DR37
+     - medium
+     - New rows and drawn blocks could push CI past what two cores finish in 120 minutes.
+     - A table of CPU-minutes for each row and fault in the CPU note, kept with each landing.
+     - The CPU note's table; CI's wall and CPU figures.
+     - @DR37@

@@ -56,9 +56,12 @@ which would otherwise pull the TEG pin below ground.
 **Search.** Each frame is 1024 clock cycles and starts with a search. For each M from 1 to 4 the logic
 sets M, raises SNS and holds the integrator in reset for 16 cycles, then releases it on a clock edge and
 counts cycles until the synchronised comparator output rises, up to 32 cycles including the
-synchroniser's two. The M with the lowest count wins, and a tie keeps the lower M. If no trial trips,
+synchroniser's two. A trial trips only on a rise seen after the release, so a comparator that is already
+high counts as no trip. The M with the lowest count wins, and a tie keeps the lower M. If no trial trips,
 the output is too small to measure, so the logic raises STOP, which stops the pump until the next
-search, and keeps M. For the rest of the frame the pump runs at the chosen M with the sensor off.
+search, and keeps M. For the rest of the frame the pump runs at the chosen M with the sensor off. Every
+output that crosses into the buffer's domain comes straight from a flip-flop, so no code between trials
+passes through another M.
 
 **Sensing.** While SNS is high, the wide output switch is off, and the output flows from the top of the
 ladder through 400 diode-connected lvt units into the buffer. Four replica units with the same gate and
@@ -72,7 +75,8 @@ Voc 1.0 V, the bottom of the window.
 
 **Test mode.** TEST forces M = MSEL + 1 and holds the integrator in reset. With TSENSE high the
 sensor is on and its copy flows out of IPAD into the tester. With TSENSE low the pump runs at the
-forced M exactly as in the hold state.
+forced M exactly as in the hold state. TEST, TSENSE and MSEL pass two-flop synchronisers, so a change
+on them reaches the outputs on the third clock edge, and a search starts within 3 cycles of TEST falling.
 
 ## Pins
 
@@ -96,8 +100,8 @@ forced M exactly as in the hold state.
 | startup | `circuits/startup.spice` | Charge diode, EN and RUN detector, OV comparator |
 | bias | `circuits/bias.spice` | Self-biased 10 nA reference with start-up |
 | ldo | `circuits/ldo.spice` | 1.4 V logic supply, PMOS pass device, 111 pF output capacitor |
-| sensor | `circuits/sensor.spice` | Regulated cascode on REP, steering, integrator |
-| comparator | `circuits/comparator.spice` | Two-stage subthreshold comparator |
+| sensor | `circuits/sensor.spice`, `layout/sensor.py` | Regulated cascode on REP, steering, integrator; the hold loop's break is the port pair SAMPLE and G, which the top joins |
+| comparator | `circuits/comparator.spice`, `layout/comparator.py` | Two-stage subthreshold comparator, input pair in a cross-quad |
 | lvlshift | `circuits/lvlshift.spice` | VLOG to VBUF shifter with a forced value while RUN is low |
 | mppt | `rtl/mppt.sv`, `flow/` | Search logic, run in the benches through ngspice's d_cosim and Icarus, placed and routed by the stock OpenROAD flow |
 | model | `model/` | Real-number model of the pump, the sensor and the comparator around the search logic itself |
@@ -124,9 +128,12 @@ Run the project's own tests and the whole sign-off run:
 
     make test
 
-`make layout` draws pump_core into `build/gds/pump_core.gds`, `make extract` extracts it and writes the
-merged netlist that the benches simulate, and `make plot` redraws `doc/pump_core_layout.png`. `make test`
-does the first two before the sign-off runs.
+`make layout` draws pump_core, the sensor and the comparator into `build/gds/`, `make extract` extracts
+pump_core and the sensor and writes the merged netlists that the benches simulate (signoff extracts the
+comparator itself), and `make plot` redraws `doc/pump_core_layout.png`. `make test` does the first two
+before the sign-off runs, which cover the whole circuit and each drawn block's own configuration.
+`make core-rc` extracts pump_core with wiring resistance and runs pump_eff on it at tt outside CI,
+printing the rails' largest excursions from their ports (about 18 minutes on one core).
 
 `make gmid` prints the gm/ID tables that the blocks were sized from. `make sweeps` runs the longer
 cases kept out of CI (tracking at a 1.6 V buffer and at Voc 1.0 V at ss_cold and ff_hot, the whole
@@ -134,10 +141,11 @@ circuit at Voc 0.5 V, start-up at low Voc and over a whole frame, and the contro
 frame), and `make crossings` runs each block's shortest bench at the crossings of the operating ranges.
 `make flow` takes the search logic through the stock OpenROAD flow and writes its slack, route and
 power reports into `build/flow`. `make model` runs the model bench at tt, and `make model-sweep`
-records the model's sweep from Voc 1.0 to 2.0 V in `doc/model_sweep.csv`. `make datasheet-plots`
+copies the sweep from Voc 1.0 to 2.0 V that the bench writes into `doc/model_sweep.csv`. `make datasheet-plots`
 redraws the datasheet's plots. `make test` runs the flow first, because the flow and controller
 benches read its reports.
-`make logic` runs the search logic's reset test and its testbench around the model in Icarus. `make
+`make logic` runs the search logic's reset test over a whole frame, on the RTL and on the routed netlist
+(so `make flow` must run first), and its testbench around the model in Icarus. `make
 logic-vcd` runs the same testbench and writes one frame of the logic's activity at Voc 1.2 V, a search
 and its hold, to `build/logic/mppt_frame.vcd`. The power report itself takes its activity from a
 gate-level run of the routed netlist that `make flow` makes.

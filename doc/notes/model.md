@@ -158,12 +158,12 @@ STOP, the search's length in cycles, each trial's cycles from release to the com
 hold power, the frame power with the search, the controller power, the hold and frame power as shares
 of the best fixed M, and the hold power and the net frame power as shares of Voc²/4R.
 
-The recorded sweep (tt parameters of the run above) never raises STOP. The search keeps the best M
-except at Voc 1.40 and 1.45 V, where it keeps M = 2 while M = 1 is best (96.4% and 92.7% of the best
-fixed M), because the trial drop still favours the higher M just above the hold crossover, which
-lies between 1.35 and 1.40 V. Over a whole frame the search costs 8.7% of the best fixed M at Voc 1.0 V, where the trials
-run longest, and about 4% at Voc 2.0 V. The net power is 30.8% of Voc²/4R at Voc 1.0 V, 52.1% at
-1.2 V and 82.4% at 2.0 V.
+The recorded sweep (`make model-sweep` on the drawn sensor and comparator with the registered logic
+outputs) never raises STOP and keeps the best fixed M at every point: M = 2 up to Voc 1.35 V and M = 1
+above. Over a whole frame the search costs 8.6% of the best fixed M at Voc 1.0 V, where the trials
+run longest, and 4.0% at Voc 2.0 V. The net power is 31.34% of Voc²/4R at Voc 1.0 V,
+52.26% at 1.2 V and 82.30% at 2.0 V. An earlier sweep on the schematic sensor and comparator kept
+M = 2 at Voc 1.40 and 1.45 V, where M = 1 is best (96.4% and 92.7%).
 
 ## Planted fault
 
@@ -187,14 +187,14 @@ model_window_tracking failed there, and it passed on the clean design at all thr
 ## Copy against the transistors
 
 With TSENSE high the model's pad current is compared with pump_core, the reference and the sensor on
-transistors (`make model`, tt, schematic sensor, extracted pump_core):
+transistors (`make model`, tt, extracted pump_core, sensor and comparator, registered logic outputs):
 
 | Voc | M = 1 | M = 2 | M = 3 | M = 4 |
 |---|---|---|---|---|
-| 1.0 V, model / transistors (nA) | 2.34 / 1.86 | 8.92 / 8.78 | 8.47 / 8.30 | 6.99 / 6.86 |
-| 2.0 V, model / transistors (nA) | 48.38 / 47.58 | 38.72 / 38.29 | 28.90 / 28.53 | 22.42 / 22.14 |
+| 1.0 V, model / transistors (nA) | 2.26 / 1.71 | 8.77 / 8.52 | 8.32 / 8.03 | 6.83 / 6.56 |
+| 2.0 V, model / transistors (nA) | 48.25 / 47.24 | 38.57 / 38.00 | 28.74 / 28.26 | 22.24 / 21.89 |
 
-Seven points agree within 2%. M = 1 at Voc 1.0 V does not, and model_copy_agreement is on the pending
+Seven points agree within 4%. M = 1 at Voc 1.0 V does not (32.3%), and model_copy_agreement is on the pending
 list. There the stack barely clears the buffer, so the output is a small difference of large terms.
 The tester bench at Voc 1.0 V (`signoff sim signoff/foyerpump.toml tester --corner tt --at voc=1.0`)
 shows that the transistors' copy itself holds (copy error -0.2%, and -11 to +7% over its 10 mismatch
@@ -207,9 +207,14 @@ against 0.29 uA out of T4, drivers included). The gap is therefore in the trial 
 | 2 | mean current of the last phase 2 | log law, no negative drop | 2.35 | 26.1 |
 | 3 | mean current of the last phase 2 | log law with the triode factor | 2.34 | 26.1 |
 
-The model keeps the third form, which is the physical one. The transistors' figure lies between the end
+The attempts were run on the schematic sensor and comparator before they were drawn; on the merged
+design the third form reads 32.3%. The model keeps the third form, which is the physical one. The transistors' figure lies between the end
 and the mean readings. The likely cause left is SGATE's recovery after each phase-2 edge, which lifts
 the array's gates through their capacitance while a 30 nA follower pulls them back, so the array
 drops more early in the phase than its DC law says. A drop law taken from a pumped trial would carry
 the compared figure into the parameters, so it is not used. At Voc 1.0 V M = 1 never trips, in the
-model or on transistors, so the gap does not change the search's choice there.
+model or on transistors, so the gap does not change the search's choice there. The trial timings agree
+closely: at Voc 1.0 V the model's M = 2 and M = 3 trials trip 25.15 and 26.83 cycles after their
+release, and the whole circuit's 25.07 and 26.84 (`signoff sim signoff/foyerpump.toml tracking
+--corner tt --at vdd=1.8 --at voc=1.0`, extracted pump_core before its redraw, schematic sensor and
+comparator). M = 4 is reset at the cap in both.
