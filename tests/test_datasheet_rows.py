@@ -43,6 +43,7 @@ def test_worst_is_nearest_the_limit_in_either_order(tmp_path, order):
     assert "| 60.5 | ss_cold |" in gain and "| 92.2 |" in gain
     assert "extracted pump_core" in gain
     assert "| 0.78 | ff_hot |" in trip
+    assert "schematic blocks, extracted pump_core, sensor and comparator" in trip
 
 
 def test_row_without_values_reads_not_measured(tmp_path):

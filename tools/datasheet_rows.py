@@ -13,8 +13,10 @@ import pathlib
 import sys
 import tomllib
 
-# benches whose deck holds the drawn pump_core; the rest simulate schematic blocks only
-WITH_CORE = {"tracking", "pump_eff", "startup", "tester", "controller"}
+# drawn blocks in each bench's deck; the rest simulate schematic blocks only
+WHOLE = ("pump_core", "sensor", "comparator")
+DRAWN_IN = {"tracking": WHOLE, "startup": WHOLE, "controller": WHOLE, "tester": ("pump_core", "sensor"),
+            "pump_eff": ("pump_core",), "sensor_loop": ("sensor",)}
 SOURCES = {"model": "model in Icarus, parameters from block runs", "logic": "Icarus",
            "flow": "OpenROAD flow reports"}
 
@@ -45,11 +47,13 @@ def source(row, netlists):
     bench = row["figure"].split(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]
+    if bench not in DRAWN_IN:
+        return "schematic"
+    blocks = DRAWN_IN[bench]
+    drawn = blocks[0] if len(blocks) == 1 else ", ".join(blocks[:-1]) + " and " + blocks[-1]
     if netlists == {"configured"}:
-        return "extracted pump_core"
-    if bench in WITH_CORE:
-        return "schematic blocks, extracted pump_core"
-    return "schematic"
+        return f"extracted {drawn}"
+    return f"schematic blocks, extracted {drawn}"
 
 
 def limit_text(row):
