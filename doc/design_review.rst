@@ -149,7 +149,7 @@ also on the pending list (``signoff/pending``).
        OV actions), merged parallel units in the extracted core, the cost measured again.
      - The CPU note, and the whole CI run on 8 cores. The controller deck now runs the search and 64
        hold cycles and sums the frame from them, with the whole frame kept as ``make controller-frame``.
-     - Missed. The last clean-clone CI run took 69 minutes on 8 cores with one ngspice thread a run (68 with two; 100 before the tracking deck lost 48 cycles and the wrong-M fault moved to the logic bench), over the 60-minute limit (pending, cpu_time).
+     - Met. The clean-clone CI run with the drawn sensor and comparator took 31 min 36 s on an otherwise idle 8-core machine and 168.5 CPU-minutes. The architecture's CI budget records 27 minutes and 154 CPU-minutes on an idle machine for the design before these changes, so the earlier runs of 68 and 69 minutes most likely met a loaded machine.
        Eight runs side by side each take about twice as long as one alone, and the tracking deck's forced-M windows cannot be shortened (CPU note).
    * - DR19
      - low
@@ -315,4 +315,4 @@ also on the pending list (``signoff/pending``).
      - New rows and drawn blocks could push CI past what two cores finish in 120 minutes.
      - A table of CPU-minutes for each row and fault in the CPU note, kept with each landing.
      - The CPU note's table; CI's wall and CPU figures.
-     - @DR37@
+     - Covered. The CPU note holds the table. The clean-clone CI run took 31 min 36 s and 168.5 CPU-minutes, 11.5 under the budget, and a whole-circuit row costs about 9 CPU-minutes a corner, so the sleep rows must share one transient.

@@ -26,15 +26,18 @@ buffer, 1.6 to 1.8 V) and takes a 60 kHz clock and a 1.2 V bandgap reference fro
 
 The datasheet (`doc/datasheet.md`) is the user guide. It gives every row of the specification and of
 the project's own, with its typical and worst figure, where the worst occurs and whether it comes from
-the model, the schematic blocks or the extracted pump_core.
+the model, the schematic blocks or the extracted pump_core, sensor and comparator.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 7a7f1ef) took 69 minutes on 8 cores and
-ended SIGNOFF PASS for both configurations: every row of the specification is met, including
-tracking at every corner (100.0 to 100.5%), pump efficiency on the extracted core (92.0% at worst),
-the model's agreement with the transistors (3.3% at worst), the logic's bench and reset test, and the
-flow's routing and slack. All four planted faults were caught: the replica on the array's drain (LVS),
-the output switch on the wrong phase (pump_efficiency), the search keeping the slowest M
-(logic_bench) and the integrator's first size (model_window_tracking).
+The last `.ci/run` on a clean clone with an empty HOME (commit d0d19d0) took 31 min 36 s and 168.5
+CPU-minutes on an otherwise idle 8-core machine. pump_core, the sensor and the comparator each ended
+SIGNOFF PASS on their own configurations, with zero DRC errors, an LVS match and their rows met on the
+extracted blocks. The whole circuit ended SIGNOFF OPEN: every row of the specification is met,
+including tracking at every corner (100.4 to 101.3%), pump efficiency on the extracted core (91.7% at
+worst), the model's agreement with the transistors (3.4% at worst), the logic's bench and reset test,
+and the flow's routing and slack. The open item is the project's own model_copy_agreement, whose
+model reads M = 1 at Voc 1.0 V 32% high at tt. All four planted faults were caught: the replica on
+the array's drain (LVS), the output switch on the wrong phase (pump_efficiency), the search keeping
+the slowest M (logic_bench) and the integrator's first size (model_window_tracking).
 
 `signoff/pending` lists every row that is not met yet, every part of the specification that is not
 built yet, and the reason for each. CI prints it.

@@ -76,53 +76,63 @@ and every input may swing to VBUF.
 
 ## Results
 
-The table comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
-clone with an empty HOME (commit 443f9ee, SIGNOFF PASS for both), written by
-`tools/datasheet_rows.py` from that run's `spec/values.csv`. The later clean-clone run at commit
-7a7f1ef, which changed only the thread count of each ngspice run, ended SIGNOFF PASS for both too, and
-the same script gave the same table from it. Typical is the tt figure at each Voc or
-buffer voltage of the row, worst is the figure nearest the limit over every corner, Voc, buffer voltage
-and mismatch sample. Source says what was simulated: the whole circuit and the pump benches use the
-schematic blocks with the merged C-only extraction of the drawn pump_core, and the model rows use the
+The table comes from the whole `signoff run` of every configuration that `.ci/run` made on a clean
+clone with an empty HOME (commit d0d19d0), written by `tools/datasheet_rows.py` from that run's
+`spec/values.csv`. The whole circuit's configuration ended SIGNOFF OPEN, with model_copy_agreement
+missed at tt and on the pending list, and pump_core, sensor and comparator each ended SIGNOFF PASS.
+Typical is the tt figure at each Voc or buffer voltage of the row, worst is the figure nearest the
+limit over every corner, Voc, buffer voltage and mismatch sample. Source says what was simulated:
+the drawn blocks are their C-only extractions, with parallel units merged for pump_core and the
+sensor, so they carry wiring capacitance but no wiring resistance, and the model rows use the
 real-number model with parameters from block runs at the same corner. Rows after tracking_reset are
 the project's own, from the design review.
 
 | Row | Limit | Unit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|---|
-| tracking_typical | ≥ 85 | % | 100, 100.3 | 100 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core |
-| tracking | ≥ 85 | % | 100, 100.3 | 100 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core |
-| pump_efficiency | ≥ 55 | % | 92.21 | 92.01 | ff_hot vdd=1.8 voc=2.0 | extracted pump_core |
-| startup_enable | ≥ 0.75, ≤ 1.05 | V | 0.8966 | 0.8502 | ff_hot voc=2.0 | schematic blocks, extracted pump_core |
-| startup_reach | ≥ 1.5 | V | 1.831 | 1.802 | ss_cold voc=2.0 | schematic blocks, extracted pump_core |
+| tracking_typical | ≥ 85 | % | 101.2, 100.4 | 100.4 | tt vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking | ≥ 85 | % | 101.2, 100.4 | 100.4 | tt vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| pump_efficiency | ≥ 55 | % | 91.85 | 91.73 | ff_hot vdd=1.8 voc=2.0 | extracted pump_core |
+| startup_enable | ≥ 0.75, ≤ 1.05 | V | 0.8967 | 0.8503 | ff_hot voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| startup_reach | ≥ 1.5 | V | 1.833 | 1.806 | ss_cold voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
 | enable_mismatch | ≥ 0.75, ≤ 1.05 | V | see worst | 0.863 | tt sample 3 | schematic |
-| controller_current | ≤ 0.8 | uA | 0.282 | 0.282 | tt | schematic blocks, extracted pump_core |
+| controller_current | ≤ 0.8 | uA | 0.2902 | 0.2902 | tt | schematic blocks, extracted pump_core, sensor and comparator |
 | regulation_vout | ≥ 1.33, ≤ 1.47 | V | 1.377, 1.383 | 1.371 | ss_cold vdd=1.6 | schematic |
 | regulation_mismatch | ≥ 1.33, ≤ 1.47 | V | see worst | 1.357 | tt vdd=1.6 sample 3 | schematic |
 | regulation_phase_margin | ≥ 50 | deg | 72.74, 67.17 | 67.17 | tt vdd=1.8 | schematic |
-| sensor_phase_margin | ≥ 50 | deg | 88.52 | 88.46 | ss_cold | schematic |
-| tester_copy | ≤ 15 | % | 0.476, 0.421 | 7.163 | ff_hot voc=1.2 | schematic blocks, extracted pump_core |
-| tester_copy_mismatch | ≤ 15 | % | see worst | 5.513 | tt voc=1.2 sample 3 | schematic blocks, extracted pump_core |
+| sensor_phase_margin | ≥ 50 | deg | 84.78 | 84.78 | tt | schematic blocks, extracted sensor |
+| tester_copy | ≤ 15 | % | 0.458, 0.153 | 8.74 | ff_hot voc=1.2 | schematic blocks, extracted pump_core and sensor |
+| tester_copy_mismatch | ≤ 15 | % | see worst | 9.883 | tt voc=1.2 sample 3 | schematic blocks, extracted pump_core and sensor |
 | bias_startup | ≥ 90 | % | 100 | 100 | tt | schematic |
-| model_agreement | ≤ 10 | % | 1.081 | 3.257 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
-| model_net_power (stretch) | ≥ 40 | % | 82.4 | 80.67 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
+| model_agreement | ≤ 10 | % | 1.388 | 3.356 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
+| model_net_power (stretch) | ≥ 40 | % | 82.3 | 80.69 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
 | logic_bench | ≤ 0 |  | 0 | 0 | tt | Icarus |
 | logic_reset | ≤ 0 |  | 0 | 0 | tt | Icarus |
 | flow_routing | ≤ 0 |  | 0 | 0 | tt | OpenROAD flow reports |
-| flow_slack_slow | ≥ 0 | ns | 1.695 | 1.695 | tt | OpenROAD flow reports |
-| flow_slack_fast | ≥ 0 | ns | 0.1023 | 0.1023 | tt | OpenROAD flow reports |
-| tracking_reset | ≤ 0 |  | 0, 0 | 0 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core |
+| flow_slack_slow | ≥ 0 | ns | 1.74 | 1.74 | tt | OpenROAD flow reports |
+| flow_slack_fast | ≥ 0 | ns | 0.2096 | 0.2096 | tt | OpenROAD flow reports |
+| tracking_reset | ≤ 0 |  | 0, 0 | 0 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core, sensor and comparator |
 | release_window | ≥ 1.4, ≤ 1.58 | V | 1.51 | 1.521 | ss_cold | schematic |
 | release_mismatch | ≥ 1.4, ≤ 1.58 | V | see worst | 1.54 | tt sample 6 | schematic |
 | enable_fast_ramp | ≥ 0.75, ≤ 1.05 | V | 0.8978 | 0.8478 | ff_hot | schematic |
-| tracking_low_buffer | ≥ 85 | % | 100.2, 100.1 | 100.1 | tt vdd=1.6 voc=2.0 | schematic blocks, extracted pump_core |
-| tracking_bottom_voc | ≥ 85 | % | 99.94 | 99.94 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core |
-| tracking_mid_voc | ≥ 85 | % | 100.1 | 100.1 | tt vdd=1.8 voc=1.5 | schematic blocks, extracted pump_core |
-| model_window_tracking | ≥ 85 | % | 100 | 100 | tt voc=2.0 | model in Icarus, parameters from block runs |
+| tracking_low_buffer | ≥ 85 | % | 100.9, 100.4 | 100.4 | tt vdd=1.6 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_bottom_voc | ≥ 85 | % | 103.3 | 103.3 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_mid_voc | ≥ 85 | % | 100.5 | 100.5 | tt vdd=1.8 voc=1.5 | schematic blocks, extracted pump_core, sensor and comparator |
+| model_window_tracking | ≥ 85 | % | 100 | 92.21 | ss_cold voc=2.0 | model in Icarus, parameters from block runs |
+| model_copy_agreement | ≤ 10 | % | 32.34 | 32.34 | tt voc=2.0 | model in Icarus, parameters from block runs |
 
-The drawn core passes its own configuration: zero DRC errors, an LVS match, and
-pump_efficiency_extracted of 92.21, 92.18 and 92.01% at tt, ss_cold and ff_hot. The controller's
-0.282 uA is 0.181 uA of analog current from transistors and 0.101 uA of logic current from the
-post-route power report (Liberty ss_n40C_1v40 and tt_025C_1v80 scaled to 1.4 V, the larger taken).
+Each drawn block passes its own configuration with zero DRC errors in KLayout and Magic and an LVS
+match (same run):
+
+| Block | Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| pump_core | pump_efficiency_extracted | 91.85% | 91.82% | 91.73% | ≥ 55% |
+| sensor | sensor_phase_margin_extracted | 84.78 deg | 85.27 deg | 89.60 deg | ≥ 50 deg |
+| comparator | comparator_offset_extracted (the project's own) | 3.32 mV | 3.76 mV | -1.84 mV | within ±12 mV |
+
+The comparator's offset is read on a 1 mV/us ramp, so it holds the extracted delay too (3.43 us at
+tt against 1.99 us on the schematic). The controller's 0.290 uA is 0.181 uA of analog current from
+transistors and 0.109 uA of logic current from the post-route power report (Liberty ss_n40C_1v40 and
+tt_025C_1v80 scaled to 1.4 V, the larger taken).
 
 ## Plots
 
@@ -174,31 +184,35 @@ Below the sense window (Voc under about 1.0 V) no trial trips and the logic stop
 
 | Part | Area | How it was obtained |
 |---|---|---|
-| pump_core (drawn) | 428,543 um² | signoff's area of the drawn cell (`signoff run signoff/pump_core.toml`) |
+| pump_core (drawn) | 475,230 um² | signoff's area of the drawn cell (`signoff run signoff/pump_core.toml`) |
 | mppt logic | 2,470 um² of cells in a 100 x 100 um block | the stock OpenROAD flow's report (`make flow`) |
 | ldo | about 97,000 um² | estimated from the devices, mostly the 111 pF output capacitor and the divider |
 | startup | about 47,000 um² | estimated from the devices, mostly the detector's poly resistors |
 | bias | about 8,800 um² | estimated from the devices |
-| sensor | about 3,600 um² | estimated from the devices, mostly C_int |
-| comparator, 7 level shifters | under 1,000 um² | estimated from the devices |
-| Total | about 0.59 mm² | |
+| sensor (drawn) | 10,944 um² | signoff's area of the drawn cell (`signoff run signoff/sensor.toml`) |
+| comparator (drawn) | 676 um² | signoff's area of the drawn cell (`signoff run signoff/comparator.toml`) |
+| 7 level shifters | under 500 um² | estimated from the devices |
+| Total | about 0.65 mm² | |
 
 The estimates come from `tools/block_area.py`, which counts each MIM plate with a 2 um border, each
 MOSFET's gate grown by its diffusion and contacts and tripled for wells, taps and wiring, and each
-poly resistor with its heads. They are not drawn areas. The plan's budget is 0.40 mm² for the core
+poly resistor with its heads. They are not drawn areas. The drawn sensor is three times its estimate,
+because its two strips face wiring channels and C_int is one 38.7 um MIM unit. The plan's budget is 0.40 mm² for the core
 and 0.5 mm² for the whole IP.
 
 ## Views
 
-Each block is one hand-written SPICE subcircuit. Only pump_core is drawn. The model is one
+Each block is one hand-written SPICE subcircuit. pump_core, the sensor and the comparator are drawn,
+and every whole-circuit bench simulates their extractions, which carry wiring capacitance only
+(`make core-rc` shows pump_core's wiring resistance outside CI). The model is one
 real-number SystemVerilog model of the pump, the sensor and the search, which instantiates the search
 logic itself.
 
 | Block | Schematic | Layout | Model | Benches |
 |---|---|---|---|---|
-| pump_core | circuits/pump_core.spice | layout/pump_core.py (C-only extraction merged by tools/merge_parallel.py) | model/ (pump) | pump_eff, tester, tracking, startup, controller, model |
-| sensor | circuits/sensor.spice | schematic only | model/ (sensor) | sensor_loop, tester, tracking |
-| comparator | circuits/comparator.spice | schematic only | model/ (trip against VREF) | comparator_trip (crossings), tracking |
+| pump_core | circuits/pump_core.spice | layout/pump_core.py (C-only extraction merged by tools/merge_parallel.py), signoff/pump_core.toml | model/ (pump) | pump_eff, tester, tracking, startup, controller, model |
+| sensor | circuits/sensor.spice | layout/sensor.py (C-only extraction merged by tools/merge_parallel.py), signoff/sensor.toml | model/ (sensor) | sensor_loop, tester, tracking, model |
+| comparator | circuits/comparator.spice | layout/comparator.py (C-only extraction), signoff/comparator.toml | model/ (trip against VREF) | comparator_trip, tracking |
 | startup | circuits/startup.spice | schematic only | none | enable_trip, startup |
 | bias | circuits/bias.spice | schematic only | none | bias_start, regulation |
 | ldo | circuits/ldo.spice | schematic only | none | regulation, controller |

@@ -153,3 +153,42 @@ and everything else under 6. Eight at a time, that is 50.5 minutes even if no co
 the flow, the project's tests and the planted faults add about 9, so the run as it stands cannot come
 in under 60 minutes by ordering alone: the work itself must shrink by a fifth or more, most of it in
 the tracking deck (61% of the work).
+
+## Cost of each row
+
+The whole of `.ci/run` on a clean clone with an empty HOME, with pump_core redrawn, the sensor and
+the comparator drawn, the logic's outputs registered and the model's new runs, took 31 min 36 s of
+wall time and 168.5 CPU-minutes of user time (`/usr/bin/time -v`) on an otherwise idle 8-core
+machine. That is within the 60-minute limit and the budget of about 180 CPU-minutes that two cores
+finish in CI's 120 minutes, with 11.5 CPU-minutes of room. The whole-circuit configuration's rows
+took 1,412 s of wall time and its planted faults 309 s.
+
+Each run's cost below is its span from the deck's writing to its log's last line in that run's
+folders. With one ngspice thread a run and at most eight runs on eight cores this is close to its
+CPU time. Runs that serve several rows are counted once, against the first row.
+
+| Rows | Bench and runs | CPU-minutes |
+|---|---|---|
+| tracking_typical, tracking at tt, tracking_reset | tracking, tt at Voc 1.2 and 2.0 V | 18.6 |
+| tracking at ss_cold and ff_hot | tracking, 4 runs | 37.9 |
+| tracking_low_buffer | tracking, tt at VBUF 1.6 V, 2 runs | 18.1 |
+| tracking_bottom_voc | tracking, tt at Voc 1.0 V | 8.9 |
+| tracking_mid_voc | tracking, tt at Voc 1.5 V | 8.8 |
+| startup_enable, startup_reach | startup, 3 corners | 20.6 |
+| tester_copy, tester_copy_mismatch | tester, 6 corner runs and 20 mismatch samples, M = 1 to 4 in one transient each | 25.5 |
+| model_agreement, model_net_power, model_window_tracking, model_copy_agreement | model, 3 corners | 8.0 |
+| controller_current | controller, tt | 7.2 |
+| regulation_vout, regulation_mismatch, regulation_phase_margin | regulation, 26 runs | 2.4 |
+| pump_efficiency | pump_eff, 3 corners | 0.7 |
+| enable_mismatch, release_window, release_mismatch, enable_fast_ramp | enable_trip, 13 runs | 0.5 |
+| sensor_phase_margin, bias_startup, logic_bench, logic_reset, flow rows | sensor_loop, bias_start, logic, flow | 0.3 |
+| integrator_first_size (fault) | model bench of a patched copy, 3 corners | about 8 |
+| output_switch_wrong_phase, search_keeps_slowest (faults) | pump_eff and logic of patched copies | about 1 |
+| pump_core, sensor and comparator configurations | DRC, LVS, extraction and their rows | about 1.5 |
+| flow and project tests | `make flow`, pytest (198 tests) | about 4 |
+
+The model bench's new runs (the copy deck at Voc 1.0 and 2.0 V and the whole Voc sweep) raised its
+cost from about 1.6 to 2.7 CPU-minutes a corner. The drawn sensor and comparator added about 7% to a
+whole-circuit run in a side-by-side comparison on a loaded machine (tracking at tt, Voc 2.0 V, 617 s
+against 577 s of CPU). The ten tracking runs still take 58% of the work, so a new whole-circuit
+row costs about 9 CPU-minutes for each corner, and the sleep rows must share one transient.

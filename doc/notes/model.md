@@ -136,19 +136,20 @@ model`, with the flow run before it), of which the two transistor decks take abo
 
 ## Results
 
-Each row is one `signoff sim` of the bench at Voc 2.0 V and the corner's buffer voltage (schematic
-sensor, bias, comparator, ldo, start-up and shifters, extracted pump_core).
+Each row is one run of the bench at Voc 2.0 V and the corner's buffer voltage in the clean-clone CI
+run at commit d0d19d0 (extracted pump_core, sensor and comparator; schematic bias, ldo, start-up and
+shifters).
 
-| Corner | VBUF | P_model M = 1 / 2 / 3 / 4 (uW) | P_transistor M = 1 / 2 / 3 / 4 (uW) | power_error_pct | net_power_pct | window_tracking_pct |
-|---|---|---|---|---|---|---|
-| tt | 1.8 V | 9.132 / 6.936 / 4.999 / 3.754 | 9.124 / 6.914 / 4.960 / 3.714 | 1.081 (M = 4) | 82.40 | 100.00 |
-| ss_cold | 1.6 V | 8.917 / 6.544 / 4.722 / 3.557 | 8.935 / 6.560 / 4.681 / 3.529 | 0.874 | 81.21 | 100.00 |
-| ff_hot | 1.8 V | 9.105 / 6.811 / 4.782 / 3.510 | 9.096 / 6.861 / 4.875 / 3.629 | 3.257 (M = 4) | 80.67 | 100.00 |
+| Corner | VBUF | P_model M = 1 / 2 / 3 / 4 (uW) | P_transistor M = 1 / 2 / 3 / 4 (uW) | power_error_pct | net_power_pct | window_tracking_pct | copy_agreement_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 1.8 V | 9.114 / 6.918 / 4.978 / 3.732 | 9.086 / 6.881 / 4.926 / 3.681 | 1.388 (M = 4) | 82.30 | 100.00 | 32.34 (Voc 1.0 V, M = 1) |
+| ss_cold | 1.6 V | 8.895 / 6.526 / 4.687 / 3.534 | 8.904 / 6.535 / 4.651 / 3.499 | 0.997 | 81.16 | 92.21 (Voc 1.30 V) | 5.02 (Voc 1.0 V, M = 1) |
+| ff_hot | 1.8 V | 9.089 / 6.786 / 4.753 / 3.481 | 9.071 / 6.836 / 4.849 / 3.602 | 3.356 (M = 4) | 80.69 | 98.25 | 8.68 (Voc 1.0 V, M = 1) |
 
-At every corner the search settles at M = 2 at Voc 1.0 and 1.2 V and at M = 1 at 1.5 and 2.0 V, and
-never raises STOP. At ff_hot the drivers' charge grows faster with M than at tt (3.4 to 5.4 pC
-against 3.1 to 3.7 pC), and the model's M = 4 power comes out 3.3% low. The window_tracking row of
-ss_cold was printed by the bench before the row was added to the configuration.
+At ss_cold the search keeps M = 2 at Voc 1.25 and 1.30 V, where M = 1 is best (96.2% and 92.2% of the
+best fixed M), because the trial drop still favours the higher M just above the hold crossover. At
+ff_hot the drivers' charge grows faster with M than at tt, and the model's M = 4 power comes out 3.4%
+low.
 
 ## Voc sweep
 
