@@ -25,12 +25,13 @@ module model_run;
   endfunction
 
   // sums over whole cycles, taken just after each rising edge publishes the last cycle
-  real sum_iout, sum_vin, sum_control;
+  real sum_iout, sum_vin, sum_control, sum_ipad;
   int cycles;
   task automatic clear;
     sum_iout = 0;
     sum_vin = 0;
     sum_control = 0;
+    sum_ipad = 0;
     cycles = 0;
   endtask
   task automatic add_cycles(input int count);
@@ -40,20 +41,6 @@ module model_run;
       sum_iout += iout;
       sum_vin += vin;
       sum_control += model.control_current;
-      cycles++;
-    end
-  endtask
-
-  // pad current over whole cycles
-  real sum_ipad;
-  task automatic clear_pad;
-    sum_ipad = 0;
-    cycles = 0;
-  endtask
-  task automatic add_pad_cycles(input int count);
-    repeat (count) begin
-      @(posedge clk);
-      #1;
       sum_ipad += ipad;
       cycles++;
     end
@@ -101,8 +88,8 @@ module model_run;
       $display("model_run: M = %0d forced, copy to the pad", m);
       repeat (settle) @(posedge clk);
       #1;
-      clear_pad();
-      add_pad_cycles(average);
+      clear();
+      add_cycles(average);
       $display("forced_ipad_m%0d = %.6e", m, sum_ipad / cycles);
     end
     tsense = 0;
