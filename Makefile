@@ -141,9 +141,12 @@ model: extract flow
 	  > tests/cases/model_params_tt.txt; \
 	exit $$status
 
-# the model's Voc sweep from 1.0 to 2.0 V, which the model bench at tt writes
-model-sweep: model
-	cp $(MODEL_RUN)/model_sweep.csv doc/model_sweep.csv
+# the model's Voc sweep from 1.0 to 2.0 V, which the model bench at tt writes; kept, as the
+# parameters are, where a row of the run misses
+model-sweep:
+	status=0; $(MAKE) -s model || status=$$?; \
+	cp $(MODEL_RUN)/model_sweep.csv doc/model_sweep.csv; \
+	exit $$status
 
 # longer runs kept out of CI; each leaves its figures in build/sweeps
 sweeps: tracking-low-buffer controller-frame startup-frame startup-low-voc tracking-low-voc tracking-bottom-voc
