@@ -5,10 +5,10 @@ vcell cell 0 pwl(0 0 1m {vdd})
 rcell cell buf 10
 
 * reference under test
-xramp vbn_ramp vbp_ramp buf 0 bias
+xramp 0 buf vbn_ramp vbp_ramp buf 0 bias
 
 * started copy, kicked by 50 nA into VBN after the ramp
-xkick vbn_kick vbp_kick buf 0 bias
+xkick 0 buf vbn_kick vbp_kick buf 0 bias
 ikick 0 vbn_kick pulse(0 50n 1.2m 1u 1u 20u 1)
 
 * unit mirror loads

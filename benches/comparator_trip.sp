@@ -16,7 +16,7 @@ rint intsource vint 1k
 cint vint 0 4.5p
 
 * block under test, loaded by the logic's input bridge
-xbias vbn vbp buf 0 bias
+xbias 0 buf vbn vbp buf 0 bias
 xdut vint vref cmp vbn vbp buf 0 comparator
 ccmp cmp 0 10f
 

@@ -13,8 +13,8 @@ vclock clocksource 0 pulse(0 {vdd} 2u 10n 10n 8.31u 16.67u)
 rclock clocksource clock 1k
 
 * blocks under test
-xbias vbn vbp buf 0 bias
-xldo vref vbn vbp vlog buf 0 ldo
+xbias 0 buf vbn vbp buf 0 bias
+xldo vref vbn vbp 0 vlog buf 0 ldo
 
 * logic load
 * The 1.4 pF capacitor stands for the logic's switched capacitance, so the inverter draws

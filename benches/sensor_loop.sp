@@ -3,7 +3,7 @@ sensor loop phase margin
 * storage cell and reference current
 vcell cell 0 {vdd}
 rcell cell vbuf 10
-xbias vbn vbp vbuf 0 bias
+xbias 0 vbuf vbn vbp vbuf 0 bias
 
 * phase 2 held, copy into the tester
 vph1 ph1_src 0 0

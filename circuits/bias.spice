@@ -1,6 +1,6 @@
 * Nanoamp bias reference
 
-.subckt bias VBN VBP VBUF VSS
+.subckt bias SLP SLPB VBN VBP VBUF VSS
 
 * beta multiplier core
 * Unit diode and 8x ratio device in weak inversion, so R sets I = n Vt ln(8) / R (about 10 nA with 10 MOhm).
@@ -27,6 +27,14 @@ xmp_out VBP VBP VBUF VBUF sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 * KICK to ground, so the start-up path draws only picoamps in operation.
 xmp_leak KICK VBUF VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn_sense KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmn_kick GATEP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_kick GATEP KICK KICK_FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sleep
+* SLP pulls VBN to ground and GATEP to VBUF, so the core and every mirror off it stop. KICK then
+* rises to VBUF, so the kick device is cut at its source instead of fighting GATEP's pull-up; on
+* a wake it pulls GATEP down at once and the core restarts within a few cycles.
+xmn_sleep_core VBN SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake
+xmp_sleep_mirror GATEP SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake
+xmn_kick_enable KICK_FOOT SLPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; in series with the kick, which only needs nA
 
 .ends bias

@@ -1,6 +1,6 @@
 * Logic supply regulator
 
-.subckt ldo VREF VBN VBP VLOG VBUF VSS
+.subckt ldo VREF VBN VBP SLP VLOG VBUF VSS
 
 * tail, three unit sinks (30 nA)
 xmn_tail_1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,7 +27,12 @@ xmp_diode_other OTHER OTHER VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.5
 * pass device
 * Weak inversion up to 400 nA, so its VSG tracks the GATE diode, and small enough that
 * the gate pole stays well above the crossover.
-xmp_pass VLOG GATE VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_pass VLOG GATE PASS_SOURCE VBUF sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* sleep header
+* The lvt pass device leaks about 110 nA at VSG = 0 at ff_hot, so a standard-Vt header in series
+* cuts the path while SLP is high. The reference stops in sleep too, so the pair and the bleed are off.
+xmp_header PASS_SOURCE SLP VBUF VBUF sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a few mV at the 1 uA edge peak, pA off
 
 * output capacitor, 4 x 27.8 pF MIM
 xc_out_1 VLOG VSS sky130_fd_pr__cap_mim_m3_1 w=118 l=118

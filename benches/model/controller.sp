@@ -18,8 +18,8 @@ vvin vin_source 0 {vdd/2}
 rvin vin_source vin 100k
 
 * references and the logic supply, unloaded: the logic's own current comes from the post-route report
-xbias vbn vbp bias_supply 0 bias
-xldo vref vbn vbp vlog ldo_supply 0 ldo
+xbias 0 bias_supply vbn vbp bias_supply 0 bias
+xldo vref vbn vbp 0 vlog ldo_supply 0 ldo
 
 * comparator with the integrator reset, and a second one on a slow trial's ramp
 xcomparator low vref cmp vbn vbp comparator_supply 0 comparator

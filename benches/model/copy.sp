@@ -15,7 +15,7 @@ rsns high sns 1k
 rtst high tst 1k
 rrst high rst 1k
 xpump vin rep sgate clk en ov stop ser1 ser2 ser3 sns ph1 ph2 vbuf 0 pump_core
-xbias vbn vbp vbuf 0 bias
+xbias 0 vbuf vbn vbp vbuf 0 bias
 xsensor rep sgate ph1 ph2 sns rst tst vint ipad sense_hold sense_hold vbn vbp vbuf 0 sensor
 vtester tester 0 0.9
 rtester tester ipad 1k

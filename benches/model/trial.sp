@@ -23,7 +23,7 @@ vfs1 ts1 bs1 {vcap}
 vfs2 ts2 bs2 {vcap}
 vfs3 ts3 bs3 {vcap}
 vfs4 ts4 bs4 {vcap}
-xbias vbn vbp bias_supply 0 bias
+xbias 0 bias_supply vbn vbp bias_supply 0 bias
 xsensor rep sgate ph1 ph2 high high high vint ipad sense_hold sense_hold vbn vbp sensor_supply 0 sensor
 vpad pad_source 0 0.9
 rpad pad_source ipad 1k

@@ -192,3 +192,18 @@ cost from about 1.6 to 2.7 CPU-minutes a corner. The drawn sensor and comparator
 whole-circuit run in a side-by-side comparison on a loaded machine (tracking at tt, Voc 2.0 V, 617 s
 against 577 s of CPU). The ten tracking runs still take 58% of the work, so a new whole-circuit
 row costs about 9 CPU-minutes for each corner, and the sleep rows must share one transient.
+
+## KLU on the whole-circuit decks
+
+KLU was tried again on the deck of CI's costliest row, with the drawn sensor and comparator and the
+extracted pump_core. Two copies of the project at commit cece5e0 ran side by side on the same
+machine, which helpers' simulations also loaded, one with `.option klu` added to the deck:
+
+| Run | Without KLU | With KLU | Figures |
+|---|---|---|---|
+| `signoff sim signoff/foyerpump.toml tracking --corner tt --at voc=1.2` (Voc 1.2 V at VBUF 1.8 and 1.6 V, two runs) | 995 s of user time | 785 s | the same to four or five digits (power_pct 101.179, trial counts within 0.004 cycles) |
+| `signoff sim signoff/foyerpump.toml tester --corner tt --samples 0` (Voc 1.2 and 2.0 V) | 103 s | 79 s | the same (copy_error_pct 0.458 and 0.153) |
+
+That is 21 to 24% less CPU, against 6% in the earlier trial on an idle machine. The transient decks of
+the whole circuit (tracking, start-up, controller, sleep, sleep entry and the search above OV) and the
+tester now set `.option klu`. The AC benches of the regulator and the sensor keep ngspice's own solver.
