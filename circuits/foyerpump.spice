@@ -15,7 +15,7 @@ xstartup VIN VREF EN RUN OV VBUF VSS startup
 xldo VREF VBN VBP VLOG VBUF VSS ldo
 
 * search logic on VLOG
-xlogic CLK RUN CMP TEST TSENSE MSEL1 MSEL0 ser1_log ser2_log ser3_log sns_log rst_log tst_log stop_log VLOG VSS mppt
+xlogic CLK RUN CMP OV TEST TSENSE MSEL1 MSEL0 ser1_log ser2_log ser3_log sns_log rst_log tst_log stop_log sleep_log VLOG VSS mppt
 
 * shift to VBUF; the forced values hold M = 2 with the sensor off until RUN
 xshift_ser1 ser1_log RUN VSS SER1 VLOG VBUF VSS lvlshift

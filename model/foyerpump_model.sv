@@ -2,11 +2,12 @@
 `timescale 1ns / 1ps
 
 module foyerpump_model (
-    input  logic       clk, run, test, tsense,
+    input  logic       clk, run, ov, test, tsense,
     input  logic [1:0] msel,
     input  real        voc,       // V, TEG open-circuit voltage
     output logic [3:1] ser,
-    output logic       sns, rst_int, tst, stop, cmp,
+    output logic       sns, rst_int, tst, stop, sleep, cmp,
+    output logic       slp,       // wake block's latch, high while asleep
     output real        vin,       // V, pump input node
     output real        iout,      // A, average output current into VBUF over the last clock cycle
     output real        ipad);     // A, copy current at the pad while tst is high, else 0
@@ -27,6 +28,24 @@ module foyerpump_model (
   // controller current from the buffer
   real i_controller, i_sensor_idle, i_sensor_on;
   real control_current;  // A, over the last clock cycle
+
+  // wake block
+  real v_wake, i_sleep;
+  int wake_delay_cycles;
+  localparam int PERIODIC_WAKE = 65536;
+
+  typedef enum int {
+    NO_WAKE,
+    WAKE_VIN,
+    WAKE_PERIODIC,
+    WAKE_EN,
+    WAKE_TEST
+  } wake_t;
+
+  wake_t wake_cause = NO_WAKE;
+  int asleep_cycles = 0;
+  int ready_cycles = 0;  // cycles since the last wake
+  int wakes = 0;
 
   // read every parameter at time 0
   initial begin
@@ -52,10 +71,13 @@ module foyerpump_model (
     i_controller = lookup("i_controller");
     i_sensor_idle = lookup("i_sensor_idle");
     i_sensor_on = lookup("i_sensor_on");
+    v_wake = lookup("v_wake");
+    i_sleep = lookup("i_sleep");
+    wake_delay_cycles = int'(lookup("wake_delay_cycles"));
+    if (wake_delay_cycles < 1 || real'(wake_delay_cycles) != lookup("wake_delay_cycles"))
+      $fatal(1, "model: wake_delay_cycles must be a whole number of cycles above 0");
+    ready_cycles = wake_delay_cycles;
   end
-
-  // search logic, unchanged
-  mppt search (.clk, .run, .cmp, .test, .tsense, .msel, .ser, .sns, .rst_int, .tst, .stop);
 
   // Ladder
   // A series link i joins the top of capacitor i to the bottom of capacitor i+1, so capacitor i
@@ -211,6 +233,10 @@ module foyerpump_model (
     v_mean = voc - (voc - v_start) * tau / duration * (1 - $exp(-duration / tau));
   endtask
 
+  function automatic real controller_current();
+    return slp ? i_sleep : i_controller + (sns ? i_sensor_on : i_sensor_idle);
+  endfunction
+
   // Clock
   // CLK high is phase 1. Each phase is worked out at its start, with the length that the same
   // phase had in the last cycle, so the pump starts once a whole clock period has been seen.
@@ -245,6 +271,7 @@ module foyerpump_model (
     q_control = 0;
     v_int = 0;
     cmp = 0;
+    slp = 0;
     vin = 0;
     iout = 0;
     ipad = 0;
@@ -271,10 +298,10 @@ module foyerpump_model (
 
     // phase 1
     if (timed) begin
-      if (stop) halted(t_high, v_mean);
+      if (stop || ov || slp) halted(t_high, v_mean);
       else phase_one(t_high, v_mean);
       v_sum += v_mean * t_high;
-      q_control += (i_controller + (sns ? i_sensor_on : i_sensor_idle)) * t_high;
+      q_control += controller_current() * t_high;
     end
   end
 
@@ -287,13 +314,13 @@ module foyerpump_model (
     if (timed) begin
       // phase 2, and the drivers' charge for the whole cycle
       q_ladder = 0;
-      if (stop) halted(t_low, v_mean);
+      if (stop || ov || slp) halted(t_low, v_mean);
       else begin
         phase_two(t_low, sns, v_mean, q_ladder);
         q_buffer -= q_drive[stages];
       end
       v_sum += v_mean * t_low;
-      q_control += (i_controller + (sns ? i_sensor_on : i_sensor_idle)) * t_low;
+      q_control += controller_current() * t_low;
 
       // the replica's share leaves the buffer's path while SNS is high
       q_copy = (sns && q_ladder > 0) ? copy_ratio * q_ladder : 0.0;
@@ -318,5 +345,48 @@ module foyerpump_model (
       end
     end
   end
+
+  // Wake block
+  // SLEEP sets the latch, which then holds the logic in reset with its clock stopped and halts
+  // the pump. EN low (run here) and TEST high clear it, and TEST high blocks it. While it is set,
+  // VIN above v_wake or PERIODIC_WAKE clock cycles clear it. After a wake the logic stays in
+  // reset for wake_delay_cycles more cycles, the wake block's READY delay.
+  wire logic_run = run && !slp && ready_cycles >= wake_delay_cycles;
+  wire logic_clock = clk && !slp;
+
+  // The latch sets a nanosecond after SLEEP rises, so that a testbench can see SLEEP and STOP
+  // before the reset that the latch applies takes them down again.
+  always @(posedge sleep)
+    if (logic_run && !test) slp <= #1 1'b1;
+
+  // clear on EN low or TEST high at once
+  always @(negedge run or posedge test)
+    if (slp) begin
+      slp = 1'b0;
+      wake_cause = wake_t'(run ? WAKE_TEST : WAKE_EN);
+      wakes++;
+      // EN low restarts the part, and RUN alone times the logic's release after it
+      if (!run) ready_cycles = wake_delay_cycles;
+    end
+
+  // wake by VIN or by the divider at each clock edge
+  always @(posedge clk)
+    if (slp) begin
+      asleep_cycles++;
+      if (v_node > v_wake || asleep_cycles >= PERIODIC_WAKE) begin
+        wake_cause = wake_t'((v_node > v_wake) ? WAKE_VIN : WAKE_PERIODIC);
+        slp = 1'b0;
+        wakes++;
+      end
+    end else asleep_cycles = 0;
+
+  // count the READY delay on falling edges, so that the logic never leaves reset on its own clock edge
+  always @(negedge clk)
+    if (slp) ready_cycles = 0;
+    else if (ready_cycles < wake_delay_cycles) ready_cycles++;
+
+  // search logic, unchanged
+  mppt search (.clk(logic_clock), .run(logic_run), .cmp, .ov, .test, .tsense, .msel, .ser, .sns, .rst_int, .tst,
+               .stop, .sleep);
 
 endmodule

@@ -5,11 +5,13 @@ module model_run;
   localparam real PERIOD = 1e9 / 60e3;
   localparam int FRAME = 1024;
 
-  logic clk = 0, run = 0, test = 0, tsense = 0;
+  localparam int PERIODIC_WAKE = 65536;
+
+  logic clk = 0, run = 0, ov = 0, test = 0, tsense = 0;
   logic [1:0] msel = 0;
   real voc = 2.0;
   logic [3:1] ser;
-  logic sns, rst_int, tst, stop, cmp;
+  logic sns, rst_int, tst, stop, sleep, slp, cmp;
   real vin, iout, ipad;
 
   int settle = 200;
@@ -56,7 +58,8 @@ module model_run;
     if (recording && sns && !rst_int) trial_cycles[stages(ser)] = ($realtime - released) / PERIOD;
 
   initial begin
-    int sensing_cycles, hold_cycles, frame_stages, frame_stop;
+    int sensing_cycles, hold_cycles, frame_stages, frame_stop, period, awake_cycles, wake_cause;
+    bit asleep, asleep_again, woken;
     real frame_iout, frame_control, hold_iout, hold_control;
 
     if ($value$plusargs("voc=%f", voc)) $display("model_run: Voc %.3f V", voc);
@@ -94,37 +97,106 @@ module model_run;
     end
     tsense = 0;
 
-    // release the search, skip the first frame, then average one whole frame from a search start
+    // Release the search. Where the first search trips, skip its frame and average the next whole
+    // frame from a search start. Where it sleeps, average from its entry to the next entry, or to
+    // the end of the frame after the woken search where that search trips.
     $display("model_run: search");
     test = 0;
-    @(posedge sns);
-    @(negedge sns);
-    @(posedge sns);
-    #1;
     for (int m = 1; m <= 4; m++) trial_cycles[m] = -1;
     recording = 1;
+
+    // SNS stays high from test mode with TSENSE into the first search, so find the search's end
+    repeat (4) @(posedge clk);
+    #1;
+    if (!sns) @(posedge sns);
+    @(negedge sns);
+    #2;
+    asleep = slp;
+    wake_cause = 0;
+    asleep_again = 0;
     frame_iout = 0;
     frame_control = 0;
     hold_iout = 0;
     hold_control = 0;
     sensing_cycles = 0;
     hold_cycles = 0;
-    for (int n = 0; n < FRAME; n++) begin
-      @(posedge clk);
+    period = 0;
+    if (!asleep) begin
+      @(posedge sns);
+      @(negedge sns);
+      @(posedge sns);
       #1;
-      frame_iout += iout;
-      frame_control += model.control_current;
+      for (int m = 1; m <= 4; m++) trial_cycles[m] = -1;
+      for (int n = 0; n < FRAME; n++) begin
+        @(posedge clk);
+        #1;
+        frame_iout += iout;
+        frame_control += model.control_current;
 
-      // the hold, once the held M has run for 16 cycles
-      if (sns) sensing_cycles++;
-      else if (n >= sensing_cycles + 16) begin
-        hold_iout += iout;
-        hold_control += model.control_current;
-        hold_cycles++;
+        // the hold, once the held M has run for 16 cycles
+        if (sns) sensing_cycles++;
+        else if (n >= sensing_cycles + 16) begin
+          hold_iout += iout;
+          hold_control += model.control_current;
+          hold_cycles++;
+        end
+        if (n == FRAME - 2) begin
+          frame_stages = stages(ser);
+          frame_stop = stop;
+        end
       end
-      if (n == FRAME - 2) begin
-        frame_stages = stages(ser);
-        frame_stop = stop;
+      period = FRAME;
+    end else begin
+      $display("model_run: asleep after the first search");
+      frame_stages = 0;
+      frame_stop = 0;
+      woken = 0;
+      awake_cycles = 0;
+      while (period < PERIODIC_WAKE + 4 * FRAME) begin
+        @(posedge clk);
+        #1;
+        frame_iout += iout;
+        frame_control += model.control_current;
+        period++;
+
+        // the cycles asleep, the search after the wake, and what follows it
+        if (slp && !woken) begin
+          hold_iout += iout;
+          hold_control += model.control_current;
+          hold_cycles++;
+        end else if (!woken) begin
+          woken = 1;
+          wake_cause = model.wake_cause;
+          $display("model_run: woken after %0d cycles asleep", hold_cycles);
+        end else if (slp) begin
+          asleep_again = 1;
+          break;
+        end else begin
+          if (sns) sensing_cycles++;
+          else if (sensing_cycles > 0) awake_cycles++;
+          if (awake_cycles >= FRAME) break;
+        end
+      end
+      if (!woken) $fatal(1, "model_run: no wake within %0d cycles", period);
+      if (!asleep_again && awake_cycles < FRAME) $fatal(1, "model_run: the woken search neither slept nor held");
+
+      // a woken search that trips keeps the part awake, so its next frame gives the figures
+      if (!asleep_again) begin
+        frame_iout = 0;
+        frame_control = 0;
+        @(posedge sns);
+        #1;
+        for (int n = 0; n < FRAME; n++) begin
+          @(posedge clk);
+          #1;
+          frame_iout += iout;
+          frame_control += model.control_current;
+          if (n == FRAME - 2) begin
+            frame_stages = stages(ser);
+            frame_stop = stop;
+          end
+        end
+        period = FRAME;
       end
     end
     recording = 0;
@@ -133,8 +205,13 @@ module model_run;
     $display("search_m = %0d", frame_stages);
     $display("search_stop = %0d", frame_stop);
     $display("search_cycles = %0d", sensing_cycles);
-    $display("frame_iout = %.6e", frame_iout / FRAME);
-    $display("frame_control = %.6e", frame_control / FRAME);
+    $display("sleeps = %0d", asleep);
+    $display("wake_cause = %0d", wake_cause);
+    $display("sleeps_again = %0d", asleep_again);
+    $display("asleep_cycles = %0d", asleep ? hold_cycles : 0);
+    $display("period_cycles = %0d", period);
+    $display("frame_iout = %.6e", frame_iout / period);
+    $display("frame_control = %.6e", frame_control / period);
     $display("hold_iout = %.6e", hold_iout / hold_cycles);
     $display("hold_control = %.6e", hold_control / hold_cycles);
     $display("vbuf = %.6e", model.vbuf);
@@ -144,7 +221,7 @@ module model_run;
   // a run that stalls is an error, never a result
   initial begin
     #10;
-    #(PERIOD * (4 + 8 * (settle + average + 10) + 4 * FRAME));
+    #(PERIOD * (4 + 8 * (settle + average + 10) + 8 * FRAME + PERIODIC_WAKE));
     $fatal(1, "model_run: time-out");
   end
 

@@ -5,6 +5,7 @@ module mppt (
     input  logic       clk,
     input  logic       run,
     input  logic       cmp,
+    input  logic       ov,
     input  logic       test,
     input  logic       tsense,
     input  logic [1:0] msel,
@@ -12,7 +13,8 @@ module mppt (
     output logic       sns,
     output logic       rst_int,
     output logic       tst,
-    output logic       stop
+    output logic       stop,
+    output logic       sleep
 );
 
   localparam int FRAME = 1024;
@@ -42,14 +44,15 @@ module mppt (
     else reset_sync <= {reset_sync[0], 1'b1};
   wire rst_n = reset_sync[1];
 
-  // synchronise the comparator and the test pins
-  logic [1:0] cmp_sync, test_sync, tsense_sync;
+  // synchronise the comparator, OV and the test pins
+  logic [1:0] cmp_sync, ov_sync, test_sync, tsense_sync;
   logic [1:0] msel_first, msel_sync;
   logic       cmp_last;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       cmp_sync     <= 2'b00;
       cmp_last     <= 1'b0;
+      ov_sync      <= 2'b00;
       test_sync    <= 2'b00;
       tsense_sync  <= 2'b00;
       msel_first   <= 2'b00;
@@ -57,11 +60,13 @@ module mppt (
     end else begin
       cmp_sync     <= {cmp_sync[0], cmp};
       cmp_last     <= cmp_sync[1];
+      ov_sync      <= {ov_sync[0], ov};
       test_sync    <= {test_sync[0], test};
       tsense_sync  <= {tsense_sync[0], tsense};
       msel_first   <= msel;
       msel_sync    <= msel_first;
     end
+  wire overvoltage = ov_sync[1];
   wire testing = test_sync[1];
   wire sensing = tsense_sync[1];
   wire [1:0] forced = msel_sync;
@@ -75,6 +80,7 @@ module mppt (
   logic [1:0]  best;
   logic        found;
   logic        stopped;
+  logic        ov_seen;
   logic [9:0]  frame;
 
   // decode the state
@@ -98,11 +104,15 @@ module mppt (
   wire better   = tripped && (!found || count < best_count);
   wire finished = ending && last_trial;
 
+  // OV halts the pump, so a search that saw it in any trial proves nothing by finding no trip
+  wire ov_trial = (settling || counting) && overvoltage;
+  wire spoiled  = ov_seen || ov_trial;
+
   // next state
   state_t      state_next;
   logic [1:0]  trial_next, held_next, best_next;
   logic [5:0]  count_next, best_count_next;
-  logic        found_next, stopped_next;
+  logic        found_next, stopped_next, ov_seen_next;
   logic [9:0]  frame_next;
 
   assign state_next = state_t'(testing  ? TESTING :
@@ -120,7 +130,8 @@ module mppt (
   assign best_next       = better ? trial : best;
   assign best_count_next = better ? count : best_count;
   assign held_next       = finished ? (better ? trial : found ? best : held) : held;
-  assign stopped_next    = finished ? !(found || better) : stopped;
+  assign stopped_next    = finished ? !(found || better) && !spoiled : stopped;
+  assign ov_seen_next    = (testing || starting) ? 1'b0 : spoiled;
   assign frame_next      = (testing || in_test || frame_end) ? 10'd0 : frame + 1'b1;
 
   // reset into the hold state at M = 2, so the first search starts on the next edge
@@ -134,6 +145,7 @@ module mppt (
       best       <= 2'd0;
       found      <= 1'b0;
       stopped    <= 1'b0;
+      ov_seen    <= 1'b0;
       frame      <= 10'(FRAME - 1);
     end else begin
       state      <= state_next;
@@ -144,6 +156,7 @@ module mppt (
       best       <= best_next;
       found      <= found_next;
       stopped    <= stopped_next;
+      ov_seen    <= ov_seen_next;
       frame      <= frame_next;
     end
 
@@ -160,12 +173,14 @@ module mppt (
       rst_int <= 1'b1;
       tst     <= 1'b0;
       stop    <= 1'b0;
+      sleep   <= 1'b0;
     end else begin
       ser     <= test_next ? links(forced) : searching_next ? links(trial_next) : links(held_next);
       sns     <= test_next ? sensing : searching_next;
       rst_int <= !(state_next == COUNTING);
       tst     <= test_next && sensing;
       stop    <= (state_next == HOLDING) && stopped_next;
+      sleep   <= (state_next == HOLDING) && stopped_next;
     end
 
 endmodule

@@ -9,14 +9,17 @@ module foyerpump_model_tb;
   localparam int AVERAGE_CYCLES = 64;
   localparam real SHORTFALL = 0.15;
   localparam real VOC_NO_TRIP = 0.3;
-  localparam int TIMEOUT_CYCLES = 60000;
+  localparam real VOC_ABOVE_WAKE = 1.3;
+  localparam real VOC_BELOW_WAKE = 1.0;
+  localparam int PERIODIC_WAKE = 65536;
+  localparam int TIMEOUT_CYCLES = 200000;
   localparam int PRINTED_UNKNOWN = 20;
 
-  logic clk = 0, run = 0, test = 0, tsense = 0;
+  logic clk = 0, run = 0, ov = 0, test = 0, tsense = 0;
   logic [1:0] msel = 2'd0;
   real voc = 1.2;
   logic [3:1] ser;
-  logic sns, rst_int, tst, stop, cmp;
+  logic sns, rst_int, tst, stop, sleep, slp, cmp;
   real vin, iout, ipad;
 
   foyerpump_model dut (.*);
@@ -75,6 +78,8 @@ module foyerpump_model_tb;
     if ($isunknown(rst_int)) which = {which, " rst_int"};
     if ($isunknown(tst)) which = {which, " tst"};
     if ($isunknown(stop)) which = {which, " stop"};
+    if ($isunknown(sleep)) which = {which, " sleep"};
+    if ($isunknown(slp)) which = {which, " slp"};
     if ($isunknown(cmp)) which = {which, " cmp"};
     if (is_nan(vin)) which = {which, " vin"};
     if (is_nan(iout)) which = {which, " iout"};
@@ -94,6 +99,7 @@ module foyerpump_model_tb;
     expect_bit("stop in reset", stop, 1'b0);
     expect_bit("tst in reset", tst, 1'b0);
     expect_bit("rst_int in reset", rst_int, 1'b1);
+    expect_bit("sleep in reset", sleep, 1'b0);
   endtask
 
   // pull RUN low for a few cycles, release it and wait for the first search
@@ -137,6 +143,8 @@ module foyerpump_model_tb;
     trips = "";
     while (sns === 1'b1 && search_cycles <= SEARCH_MAX) begin
       if (stop !== 1'b0) fail("stop high during the search");
+      if (sleep !== 1'b0) fail("sleep high during the search");
+      if (slp !== 1'b0) fail("asleep during the search");
       if (tst !== 1'b0) fail("tst high during the search");
       if (ipad != 0.0) fail("pad current during the search");
       if (cmp === 1'b1) tripped = 1;
@@ -176,6 +184,7 @@ module foyerpump_model_tb;
     while (sns !== 1'b1 && frame_cycles < FRAME + 8) begin
       if (ser !== held_ser) fail($sformatf("ser moved from %b to %b during the hold", held_ser, ser));
       if (stop !== stopped) fail("stop moved during the hold");
+      if (slp !== 1'b0) fail("asleep during the hold");
       if (tst !== 1'b0) fail("tst high during the hold");
       if (ipad != 0.0) fail("pad current during the hold");
       if (held_cycles >= SETTLE_CYCLES) begin
@@ -281,6 +290,214 @@ module foyerpump_model_tb;
                      fixed_current[best-1] * 1e6));
   endtask
 
+  // SLEEP and STOP must rise on the same edge; the latch takes both down a nanosecond later
+  int sleep_rises = 0, slp_rises = 0, clock_while_asleep = 0;
+  int slp_rise_cycle = 0, slp_fall_cycle = 0;
+  always @(posedge sleep) begin
+    #0.5;
+    sleep_rises++;
+    checks++;
+    if (stop !== 1'b1) fail("SLEEP rose without STOP");
+  end
+  always @(posedge stop) begin
+    #0.5;
+    checks++;
+    if (sleep !== 1'b1) fail("STOP rose without SLEEP");
+  end
+  always @(posedge slp) begin
+    slp_rises++;
+    slp_rise_cycle = cycle;
+  end
+  always @(negedge slp) begin
+    #0.5;
+    slp_fall_cycle = cycle;
+  end
+  always @(posedge dut.logic_clock) if (slp === 1'b1) clock_while_asleep++;
+
+  // wait at most a number of cycles for SNS to reach a level
+  task automatic wait_sns(input logic level, input int limit, output int waited);
+    waited = 0;
+    while (sns !== level && waited < limit) begin
+      tick();
+      waited++;
+    end
+    checks++;
+    if (sns !== level) fail($sformatf("SNS not %b within %0d cycles", level, limit));
+  endtask
+
+  // run the next search, which must find no trip and put the part to sleep
+  task automatic enter_sleep();
+    int waited, rises, wakes;
+    rises = sleep_rises;
+    wait_sns(1'b1, FRAME + 8, waited);
+    wait_sns(1'b0, SEARCH_MAX + 2, waited);
+    tick();
+    expect_bit("asleep after a search with no trip", slp, 1'b1);
+    expect_int("SLEEP rises at the entry", sleep_rises - rises, 1);
+    expect_reset_values();
+
+    // asleep: pump halted, VIN at Voc, sleep current
+    wakes = dut.wakes;
+    tick(2);
+    checks++;
+    if (iout != 0.0) fail($sformatf("output current %.3g A asleep", iout));
+    checks++;
+    if (dut.control_current < 0.999999 * dut.i_sleep || dut.control_current > 1.000001 * dut.i_sleep)
+      fail($sformatf("controller current %.3g A asleep, expected %.3g A", dut.control_current, dut.i_sleep));
+    checks++;
+    if (vin < voc - 0.01 || vin > voc + 0.01) fail($sformatf("VIN %.3f V asleep at Voc %.3f V", vin, voc));
+    expect_int("wakes in the first cycles asleep", dut.wakes, wakes);
+    $display("%s: asleep after a search with no trip, VIN %.3f V, %.1f nA", where, vin, dut.control_current * 1e9);
+  endtask
+
+  // after a wake the logic stays in reset for the READY delay, then searches from M = 2
+  task automatic expect_release_after_wake(input int delay);
+    int waited;
+    waited = 0;
+    while (sns !== 1'b1 && waited < delay + 8) begin
+      if (waited < delay - 1) expect_reset_values();
+      tick();
+      waited++;
+    end
+    checks++;
+    if (sns !== 1'b1 || waited < delay) fail($sformatf("search started %0d cycles after the wake, READY delay %0d", waited, delay));
+    else $display("%s: search %0d cycles after the wake", where, waited);
+  endtask
+
+  // run the sleep cases on the model
+  task automatic sleep_cases();
+    int settled, kept, waited, rises, delay, asleep_rises;
+    bit stopped, tripped;
+    real hold_current;
+
+    delay = dut.wake_delay_cycles;
+    checks++;
+    if (!(VOC_BELOW_WAKE < dut.v_wake && dut.v_wake < VOC_ABOVE_WAKE))
+      fail($sformatf("v_wake %.3f V lies outside the cases' %.2f to %.2f V", dut.v_wake, VOC_BELOW_WAKE, VOC_ABOVE_WAKE));
+
+    // entry after a search with no trip
+    voc = 2.0;
+    where = $sformatf("Voc %.2f V", voc);
+    reset_and_release();
+    follow_frame(kept, stopped, hold_current, tripped);
+    voc = VOC_NO_TRIP;
+    where = $sformatf("Voc %.2f V, entry", voc);
+    enter_sleep();
+
+    // asleep below V_wake: no wake, logic clock stopped
+    tick(1000);
+    expect_bit("still asleep after 1000 cycles", slp, 1'b1);
+    expect_int("logic clock edges asleep", clock_while_asleep, 0);
+    expect_reset_values();
+
+    // wake by VIN, then a search that trips and holds
+    voc = VOC_ABOVE_WAKE;
+    where = $sformatf("Voc %.2f V, wake by VIN", voc);
+    waited = 0;
+    while (slp === 1'b1 && waited < 3) begin
+      tick();
+      waited++;
+    end
+    expect_bit("asleep after Voc rose above V_wake", slp, 1'b0);
+    expect_int("wake cause", dut.wake_cause, dut.WAKE_VIN);
+    expect_release_after_wake(delay);
+    follow_frame(settled, stopped, hold_current, tripped);
+    expect_bit("stop after the woken search", stopped, 1'b0);
+
+    // periodic wake below V_wake, into a search that trips
+    voc = VOC_NO_TRIP;
+    where = $sformatf("Voc %.2f V, periodic wake", voc);
+    enter_sleep();
+    voc = VOC_BELOW_WAKE;
+    waited = 0;
+    while (slp === 1'b1 && waited < PERIODIC_WAKE + 8) begin
+      tick();
+      waited++;
+    end
+    expect_bit("asleep after the divider's period", slp, 1'b0);
+    expect_int("cycles asleep before the periodic wake", slp_fall_cycle - slp_rise_cycle, PERIODIC_WAKE);
+    expect_int("wake cause", dut.wake_cause, dut.WAKE_PERIODIC);
+    where = $sformatf("Voc %.2f V, periodic wake", voc);
+    expect_release_after_wake(delay);
+    follow_frame(settled, stopped, hold_current, tripped);
+    expect_bit("stop after the periodic wake's search", stopped, 1'b0);
+
+    // EN low clears the latch, and RUN alone then times the release
+    voc = VOC_NO_TRIP;
+    where = $sformatf("Voc %.2f V, EN clearing", voc);
+    enter_sleep();
+    run = 0;
+    #1;
+    expect_bit("asleep with EN low", slp, 1'b0);
+    expect_int("wake cause", dut.wake_cause, dut.WAKE_EN);
+    reset_and_release();
+    enter_sleep();
+
+    // TEST raised while asleep: the part wakes and enters test mode at the forced M
+    where = $sformatf("Voc %.2f V, TEST while asleep", voc);
+    #(PERIOD / 4);
+    msel = 2'd2;
+    test = 1;
+    #1;
+    expect_bit("asleep with TEST high", slp, 1'b0);
+    expect_int("wake cause", dut.wake_cause, dut.WAKE_TEST);
+    waited = 0;
+    while (stages(ser) != 3 && waited < delay + 8) begin
+      if (waited < delay - 1) expect_reset_values();
+      tick();
+      waited++;
+    end
+    expect_int("M forced after the wake", stages(ser), 3);
+    $display("%s: test mode at M 3 %0d cycles after the wake", where, waited);
+
+    // TEST holds the part awake below the window
+    asleep_rises = slp_rises;
+    repeat (2000) begin
+      tick();
+      if (stages(ser) != 3 || stop !== 1'b0 || sleep !== 1'b0 || rst_int !== 1'b1) fail("test mode left below the window");
+    end
+    expect_int("sleep entries in test mode", slp_rises - asleep_rises, 0);
+
+    // TEST raised in the last cycle of a search with no trip: SLEEP rises, the latch stays clear
+    where = $sformatf("Voc %.2f V, TEST blocking", voc);
+    #(PERIOD / 4);
+    test = 0;
+    wait_sns(1'b1, 8, waited);
+    rises = sleep_rises;
+    asleep_rises = slp_rises;
+    tick(SEARCH_MAX - 1);
+    expect_bit("sns in the last cycle of the search", sns, 1'b1);
+    #(PERIOD / 4);
+    test = 1;
+    tick(4);
+    expect_int("SLEEP rises with TEST high", sleep_rises - rises, 1);
+    expect_int("sleep entries with TEST high", slp_rises - asleep_rises, 0);
+    expect_int("M forced with TEST high", stages(ser), 3);
+
+    // OV in a trial: no entry, then the next search sleeps
+    where = $sformatf("Voc %.2f V, OV in a trial", voc);
+    #(PERIOD / 4);
+    test = 0;
+    wait_sns(1'b1, 8, waited);
+    rises = sleep_rises;
+    tick(50);
+    ov = 1;
+    tick(10);
+    ov = 0;
+    wait_sns(1'b0, SEARCH_MAX, waited);
+    tick(100);
+    expect_bit("asleep after a search with OV", slp, 1'b0);
+    expect_bit("stop after a search with OV", stop, 1'b0);
+    expect_int("SLEEP rises after a search with OV", sleep_rises - rises, 0);
+    expect_int("reset M kept after a search with OV", stages(ser), 2);
+    where = $sformatf("Voc %.2f V, after OV", voc);
+    enter_sleep();
+
+    // leave asleep for the cases that follow
+    run = 0;
+    tick(2);
+  endtask
+
   // dump the logic alone over one frame, from the falling edge before a search starts
   task automatic dump_frame(input string path);
     where = $sformatf("VCD at Voc %.2f V", voc);
@@ -333,30 +550,8 @@ module foyerpump_model_tb;
       judge_tracking(settled, hold_current);
     end
 
-    // a search with no trip raises stop and keeps M
-    voc = 2.0;
-    where = $sformatf("Voc %.2f V", voc);
-    reset_and_release();
-    follow_frame(kept, stopped, hold_current, tripped);
-    voc = VOC_NO_TRIP;
-    where = $sformatf("Voc %.2f V, no trip", voc);
-    follow_frame(settled, stopped, hold_current, tripped);
-    expect_bit("comparator trip", tripped, 1'b0);
-    expect_bit("stop after a search with no trip", stopped, 1'b1);
-    expect_int("M after a search with no trip", settled, kept);
-
-    // the next search that trips clears stop
-    voc = 2.0;
-    where = $sformatf("Voc %.2f V after no trip", voc);
-    follow_frame(settled, stopped, hold_current, tripped);
-    expect_bit("stop after a search that trips", stopped, 1'b0);
-
-    // RUN low clears stop at once, in the hold after a search with no trip
-    voc = VOC_NO_TRIP;
-    where = $sformatf("Voc %.2f V, reset with stop high", voc);
-    tick(SEARCH_MAX + 100);
-    expect_bit("stop before the reset", stop, 1'b1);
-    reset_and_release();
+    // sleep below the window
+    sleep_cases();
 
     // dump one frame for the power report
     if ($value$plusargs("vcd=%s", vcd_path)) begin

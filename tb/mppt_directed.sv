@@ -11,10 +11,10 @@ module mppt_directed;
   localparam int NO_TRIP = 1000;
   localparam int HELD_HIGH = -1000;
 
-  logic clk = 0, run = 0, cmp = 0, test = 0, tsense = 0;
+  logic clk = 0, run = 0, cmp = 0, ov = 0, test = 0, tsense = 0;
   logic [1:0] msel = 2'd0;
   logic [3:1] ser;
-  logic sns, rst_int, tst, stop;
+  logic sns, rst_int, tst, stop, sleep;
 
   int failures = 0;
   int checks = 0;
@@ -34,6 +34,11 @@ module mppt_directed;
   // release, so that is the trial's count, and the last that counts is CAP - 3.
   int trip_after[4];
   int tried[$];
+
+  // OV stimulus: high from edge ov_from to edge ov_to of the trial of M = ov_stages, counted as
+  // trip_after is, and high throughout while ov_held is set
+  int ov_stages = 0, ov_from = 0, ov_to = 0;
+  bit ov_held = 0;
   int settle_edges = 0, released_edges = 0;
   int m, position;
   bit placed;
@@ -54,6 +59,8 @@ module mppt_directed;
       released_edges = 0;
     end
     if (placed && position == 0) tried.push_back(m);
+
+    ov <= #100 ov_held || (placed && ov_stages != 0 && m == ov_stages && position >= ov_from && position <= ov_to);
 
     if (m == 0) cmp <= #100 1'bx;
     else if (trip_after[m-1] == HELD_HIGH) cmp <= #100 1'b1;
@@ -114,9 +121,9 @@ module mppt_directed;
     cycles = 0;
     while (sns === 1'b1 && cycles <= SEARCH_MAX) begin
       checks++;
-      if (stop !== 1'b0 || tst !== 1'b0) begin
+      if (stop !== 1'b0 || tst !== 1'b0 || sleep !== 1'b0) begin
         failures++;
-        $display("FAIL directed: STOP or TST high in the search");
+        $display("FAIL directed: STOP, SLEEP or TST high in the search");
       end
       edge_step();
       cycles++;
@@ -124,10 +131,35 @@ module mppt_directed;
     last_cycles = cycles;
     expect_equal("held M", stages(ser), want_m);
     expect_bit("stop", stop, want_stop);
+    expect_bit("sleep", sleep, want_stop);
     expect_equal("search cycles", cycles, search_length(m1, m2, m3, m4));
     if (m1 != HELD_HIGH && m2 != HELD_HIGH && m3 != HELD_HIGH && m4 != HELD_HIGH)
       expect_equal("trials of M 1 to 4 in order", tried.size() == 4 && tried[0] == 1 && tried[1] == 2 &&
                    tried[2] == 3 && tried[3] == 4, 1);
+  endtask
+
+  // the same with OV high over part of one trial
+  task automatic search_ov(input string name, input int m1, m2, m3, m4, input int stages, first, last,
+                           input int want_m, input logic want_stop);
+    ov_stages = stages;
+    ov_from = first;
+    ov_to = last;
+    search(name, m1, m2, m3, m4, want_m, want_stop);
+    ov_stages = 0;
+  endtask
+
+  // OV high over the hold, falling before the synchroniser can carry it into the next search
+  task automatic ov_in_hold();
+    int waited;
+    $display("directed: OV high in the hold only");
+    trip_after = '{NO_TRIP, NO_TRIP, NO_TRIP, NO_TRIP};
+    #(PERIOD / 4);
+    ov_held = 1;
+    repeat (FRAME - SEARCH_MAX - 20) edge_step();
+    expect_bit("sns in the hold", sns, 1'b0);
+    ov_held = 0;
+    search("OV in the hold only: no trip gives STOP and SLEEP, M = 3 kept", NO_TRIP, NO_TRIP, NO_TRIP, NO_TRIP, 3,
+           1'b1);
   endtask
 
   task automatic expect_reset_values();
@@ -136,11 +168,12 @@ module mppt_directed;
     expect_bit("reset rst_int", rst_int, 1'b1);
     expect_bit("reset tst", tst, 1'b0);
     expect_bit("reset stop", stop, 1'b0);
+    expect_bit("reset sleep", sleep, 1'b0);
   endtask
 
-  // outputs as one vector: ser, sns, rst_int, tst, stop
-  function automatic logic [6:0] outputs();
-    return {ser, sns, rst_int, tst, stop};
+  // outputs as one vector: ser, sns, rst_int, tst, stop, sleep
+  function automatic logic [7:0] outputs();
+    return {ser, sns, rst_int, tst, stop, sleep};
   endfunction
 
   function automatic logic [3:1] links_for(input int m);
@@ -153,16 +186,16 @@ module mppt_directed;
     endcase
   endfunction
 
-  function automatic logic [6:0] test_outputs(input int m, input logic sensing);
-    return {links_for(m), sensing, 1'b1, sensing, 1'b0};
+  function automatic logic [7:0] test_outputs(input int m, input logic sensing);
+    return {links_for(m), sensing, 1'b1, sensing, 1'b0, 1'b0};
   endfunction
 
-  localparam logic [6:0] SEARCH_START = {3'b000, 1'b1, 1'b1, 1'b0, 1'b0};
+  localparam logic [7:0] SEARCH_START = {3'b000, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
 
   // A test pin reaches the outputs on exactly the LATENCY-th edge after it changes, through its
   // two-flop synchroniser and the output register.
-  task automatic expect_after_latency(input string what, input logic [6:0] want);
-    logic [6:0] earlier;
+  task automatic expect_after_latency(input string what, input logic [7:0] want);
+    logic [7:0] earlier;
     earlier = outputs();
     repeat (LATENCY - 1) edge_step();
     checks++;
@@ -209,6 +242,23 @@ module mppt_directed;
     search("comparator held high at M = 1 only", HELD_HIGH, 20, 18, 22, 3, 1'b0);
     search("comparator of M = 1 rising before the release edge", -1, 20, 18, 22, 3, 1'b0);
     search("earliest trip, at M = 2 just after the release edge", 1, 0, 5, 5, 2, 1'b0);
+
+    // OV in a search
+    search("OV nowhere: no trip gives STOP and SLEEP", NO_TRIP, NO_TRIP, NO_TRIP, NO_TRIP, 2, 1'b1);
+    search_ov("OV in the count of M = 3 after STOP: neither STOP nor SLEEP, M kept", NO_TRIP, NO_TRIP, NO_TRIP,
+              NO_TRIP, 3, 10, 13, 2, 1'b0);
+    search("the next search without OV sleeps again", NO_TRIP, NO_TRIP, NO_TRIP, NO_TRIP, 2, 1'b1);
+    search("a search that trips clears STOP and SLEEP", 12, 9, 14, 16, 2, 1'b0);
+    search_ov("OV for one edge in the first settling cycle", NO_TRIP, NO_TRIP, NO_TRIP, NO_TRIP, 1, -15, -15, 2,
+              1'b0);
+    search_ov("OV for one edge in the last settling cycle of M = 4", NO_TRIP, NO_TRIP, NO_TRIP, NO_TRIP, 4, 0, 0,
+              2, 1'b0);
+    search_ov("OV after count CAP - 3 of M = 4, the last that reaches the search", NO_TRIP, NO_TRIP, NO_TRIP,
+              NO_TRIP, 4, CAP - 3, CAP - 3, 2, 1'b0);
+    search_ov("OV after count CAP - 2 of M = 4 comes too late", NO_TRIP, NO_TRIP, NO_TRIP, NO_TRIP, 4, CAP - 2,
+              CAP - 2, 2, 1'b1);
+    search_ov("OV in the count of M = 2 of a search that trips", 15, 12, 9, 20, 2, 5, 8, 3, 1'b0);
+    ov_in_hold();
 
     // one frame from search start to search start
     $display("directed: frame of %0d cycles", FRAME);

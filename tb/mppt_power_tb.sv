@@ -5,10 +5,10 @@ module mppt_power_tb;
   localparam real PERIOD = 16666.7;
   localparam int FRAME = 1024;
 
-  logic clk = 0, run = 0, cmp = 0, test = 0, tsense = 0;
+  logic clk = 0, run = 0, cmp = 0, ov = 0, test = 0, tsense = 0;
   logic [1:0] msel = 2'b00;
   wire [3:1] ser;
-  wire sns, rst_int, tst, stop;
+  wire sns, rst_int, tst, stop, sleep;
 
   // Cycles from the integrator's release to the comparator's trip, for M = 1 to 4. M = 3 trips
   // soonest, so that the check below tells a working search from one stuck at the reset M = 2.
@@ -18,6 +18,7 @@ module mppt_power_tb;
       .clk(clk),
       .run(run),
       .cmp(cmp),
+      .ov(ov),
       .test(test),
       .tsense(tsense),
       .msel(msel),
@@ -25,7 +26,8 @@ module mppt_power_tb;
       .sns(sns),
       .rst_int(rst_int),
       .tst(tst),
-      .stop(stop)
+      .stop(stop),
+      .sleep(sleep)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -65,8 +67,8 @@ module mppt_power_tb;
     #(PERIOD / 4);
     $dumpflush;
     $display("search cycles = %0d", searched);
-    $display("held M = %0d, stop = %b", stages(ser), stop);
-    if (stages(ser) != 3 || stop !== 1'b0 || searched < 60 || searched > 192)
+    $display("held M = %0d, stop = %b, sleep = %b", stages(ser), stop, sleep);
+    if (stages(ser) != 3 || stop !== 1'b0 || sleep !== 1'b0 || searched < 60 || searched > 192)
       $fatal(1, "the routed netlist did not keep M = 3 after a search");
     $finish;
   end

@@ -5,10 +5,10 @@ module mppt_reset_tb;
   localparam real PERIOD = 16666.7;
   localparam int FRAME = 1024;
 
-  logic clk = 0, run, cmp = 0, test = 0, tsense = 0;
+  logic clk = 0, run, cmp = 0, ov = 0, test = 0, tsense = 0;
   logic [1:0] msel = 2'b10;
   wire [3:1] ser;
-  wire sns, rst_int, tst, stop;
+  wire sns, rst_int, tst, stop, sleep;
   int unknown = 0;
   int samples = 0;
   bit watching = 0;
@@ -19,6 +19,7 @@ module mppt_reset_tb;
       .clk(clk),
       .run(run),
       .cmp(cmp),
+      .ov(ov),
       .test(test),
       .tsense(tsense),
       .msel(msel),
@@ -26,17 +27,18 @@ module mppt_reset_tb;
       .sns(sns),
       .rst_int(rst_int),
       .tst(tst),
-      .stop(stop)
+      .stop(stop),
+      .sleep(sleep)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
   // count every output bit that is X or Z, printing the first few
   task automatic check(input string when);
-    logic [6:0] outputs;
-    outputs = {ser, sns, rst_int, tst, stop};
+    logic [7:0] outputs;
+    outputs = {ser, sns, rst_int, tst, stop, sleep};
     samples++;
-    for (int bit_index = 0; bit_index < 7; bit_index++)
+    for (int bit_index = 0; bit_index < 8; bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
         unknown++;
         if (unknown <= 20) $display("unknown output bit %0d %s, %s at %0.3f us", bit_index, when, phase,
@@ -52,7 +54,7 @@ module mppt_reset_tb;
     end
 
   // catch an unknown output between the samples too
-  always @(ser, sns, rst_int, tst, stop)
+  always @(ser, sns, rst_int, tst, stop, sleep)
     if (watching) check("on an output change");
 
   task automatic cycles(input int count);
@@ -75,7 +77,7 @@ module mppt_reset_tb;
     $display("RUN released, one frame with a search that never trips");
     run = 1;
     cycles(FRAME);
-    $display("M %b, stop %b at the end of the frame", ser, stop);
+    $display("M %b, stop %b, sleep %b at the end of the frame", ser, stop, sleep);
 
     // enter test mode in the next search, steer the copy to the pad, then leave
     phase = "test mode";
@@ -91,8 +93,12 @@ module mppt_reset_tb;
 
     // the search that follows test mode, into its hold
     phase = "after test mode";
-    $display("search after test mode");
-    cycles(250);
+    $display("search after test mode, with OV high in its first trial");
+    cycles(5);
+    ov = 1;
+    cycles(10);
+    ov = 0;
+    cycles(235);
 
     // RUN low again
     phase = "RUN low";
