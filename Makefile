@@ -4,7 +4,7 @@ SHELL := /bin/bash
 CONFIG := signoff/foyerpump.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl layout extract sensor-netlist plot datasheet-plots tracking test pytest signoff gmid clean logic logic-vcd flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep
+.PHONY: all rtl layout extract sensor-netlist plot datasheet-plots tracking test pytest signoff gmid clean logic logic-vcd flow sweeps tracking-low-buffer startup-low-voc tracking-low-voc crossings startup-frame tracking-bottom-voc controller-frame model model-sweep model-sweep-params
 
 all: tracking
 
@@ -141,12 +141,16 @@ model: extract flow
 	  > tests/cases/model_params_tt.txt; \
 	exit $$status
 
-# the model's Voc sweep from 1.0 to 2.0 V, which the model bench at tt writes; kept, as the
+# the model's Voc sweep from 0.5 to 2.0 V, which the model bench at tt writes; kept, as the
 # parameters are, where a row of the run misses
 model-sweep:
 	status=0; $(MAKE) -s model || status=$$?; \
 	cp $(MODEL_RUN)/model_sweep.csv doc/model_sweep.csv; \
 	exit $$status
+
+# the same sweep in Icarus alone, on the parameter file that make model last kept (about a minute)
+model-sweep-params:
+	python3 benches/model_bench.py --sweep-only $(MODEL_PARAMS) --out build/model_sweep/model_sweep.csv
 
 # longer runs kept out of CI; each leaves its figures in build/sweeps
 sweeps: tracking-low-buffer controller-frame startup-frame startup-low-voc tracking-low-voc tracking-bottom-voc

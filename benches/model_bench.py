@@ -18,12 +18,22 @@ MODEL_SOURCES = [ROOT / "model" / "model_parameters.sv", ROOT / "rtl" / "mppt.sv
                  ROOT / "model" / "foyerpump_model.sv", ROOT / "model" / "model_run.sv"]
 R_TEG = 100e3
 VREF = 1.2
-SWEEP = [round(1.0 + 0.05 * step, 2) for step in range(21)]
+SWEEP = [round(0.5 + 0.05 * step, 2) for step in range(31)]
+WINDOW_LOW = 1.0
 COPY_VOC = [1.0, 2.0]
+WAKE_DELAY_CYCLES = 32
 
 
 def progress(text):
     print(f"model: {text}", flush=True)
+
+
+def sleep_deck(folder):
+    """Text of the wake block's deck, which must exist"""
+    path = folder / "sleep.sp"
+    if not path.is_file():
+        raise measure.MeasureError(f"no sleep deck {path}; the model takes V_wake and the sleep current from it")
+    return path.read_text()
 
 
 def environment(name):
@@ -73,6 +83,14 @@ class Bench:
         for output in outputs:
             if not (self.folder / output).exists():
                 raise measure.MeasureError(f"{deck.name} wrote no {output}")
+
+    # V_wake and the sleep current from the wake block's deck, with the READY delay of its design
+    def sleep(self):
+        self.run_deck("sleep", sleep_deck(DECKS))
+        parameters = measure.sleep_parameters((self.folder / "sleep.log").read_text())
+        progress(f"V_wake {parameters['v_wake']:.3f} V, sleep current {parameters['i_sleep'] * 1e9:.1f} nA")
+        parameters["wake_delay_cycles"] = WAKE_DELAY_CYCLES
+        return parameters
 
     # capacitors and plate strays
     def strays(self):
@@ -179,25 +197,46 @@ class Bench:
 
     # the model in Icarus
     def model(self, parameters, voc):
-        image = self.folder / "model.vvp"
-        if not image.exists():
-            progress("compiling the model")
-            result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in MODEL_SOURCES],
-                                    capture_output=True, text=True)
-            if result.returncode != 0:
-                raise measure.MeasureError("the model does not compile: " + result.stderr.strip())
-        progress(f"model at Voc {voc:g} V")
-        result = subprocess.run(["vvp", "-n", str(image), f"+model_params={parameters}", f"+voc={voc}"],
-                                capture_output=True, text=True, timeout=600)
-        (self.folder / f"model_voc_{voc:g}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "FATAL" in result.stdout or "$finish" not in result.stdout:
-            raise measure.MeasureError(f"the model run at Voc {voc:g} V failed: " + result.stdout[-400:])
-        figures = measure.model_figures(result.stdout)
-        names = [f"forced_{kind}_m{stages}" for kind in ("iout", "ipad") for stages in (1, 2, 3, 4)] + [
-            f"trial_cycles_m{stages}" for stages in (1, 2, 3, 4)] + [
-            "search_m", "search_stop", "search_cycles", "frame_iout", "frame_control", "hold_iout", "vbuf"]
-        measure.need(figures, names, "the model run")
-        return figures
+        return run_model(self.folder, parameters, voc)
+
+
+MODEL_FIGURES = [f"forced_{kind}_m{stages}" for kind in ("iout", "ipad") for stages in (1, 2, 3, 4)] + [
+    f"trial_cycles_m{stages}" for stages in (1, 2, 3, 4)] + [
+    "search_m", "search_stop", "search_cycles", "frame_iout", "frame_control", "hold_iout", "vbuf", "sleeps",
+    "wake_cause", "sleeps_again", "period_cycles"]
+
+
+def run_model(folder, parameters, voc):
+    """Compile the model into the folder once, run it at one Voc and return its figures"""
+    image = folder / "model.vvp"
+    if not image.exists():
+        progress("compiling the model")
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in MODEL_SOURCES],
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise measure.MeasureError("the model does not compile: " + result.stderr.strip())
+    progress(f"model at Voc {voc:g} V")
+    result = subprocess.run(["vvp", "-n", str(image), f"+model_params={parameters}", f"+voc={voc}"],
+                            capture_output=True, text=True, timeout=600)
+    (folder / f"model_voc_{voc:g}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout or "$finish" not in result.stdout:
+        raise measure.MeasureError(f"the model run at Voc {voc:g} V failed: " + result.stdout[-400:])
+    figures = measure.model_figures(result.stdout)
+    measure.need(figures, MODEL_FIGURES, "the model run")
+    return figures
+
+
+def sweep_rows(runs):
+    """Sweep rows from the model runs by Voc, each reported as it is made"""
+    rows = [measure.sweep_row(voc, runs[voc], R_TEG) for voc in SWEEP]
+    for row in rows:
+        if row["sleeps"]:
+            progress(f"Voc {row['voc_v']} V sleeps, wakes by {row['wake']}"
+                     f"{' and sleeps again' if row['sleeps_again'] else ''}, net {row['p_net_uw']} uW")
+        else:
+            progress(f"Voc {row['voc_v']} V settles at M = {row['settled_m']} (best {row['best_m']}, stop {row['stop']}), "
+                     f"{row['hold_pct_of_best']} % of the best fixed M")
+    return rows
 
 
 def write_parameters(path, parameters, corner):
@@ -207,23 +246,45 @@ def write_parameters(path, parameters, corner):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_sweep(path, rows, corner, vbuf):
+def write_sweep(path, rows, source, vbuf):
     with open(path, "w", newline="") as stream:
-        stream.write(f"# generated by benches/model_bench.py at {corner}; powers into VBUF at {vbuf:g} V\n")
+        stream.write(f"# generated by benches/model_bench.py {source}; powers into VBUF at {vbuf:g} V\n")
         writer = csv.DictWriter(stream, fieldnames=measure.SWEEP_COLUMNS)
         writer.writeheader()
         writer.writerows(rows)
 
 
+def sweep_only(parameters, table):
+    """The model's sweep alone, from a parameter file that a model bench has written"""
+    folder = table.parent
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model.vvp").unlink(missing_ok=True)
+    values = measure.read_named(parameters.resolve(), comments=True)
+    progress(f"sweep from {parameters} at VBUF {values['vbuf']:g} V")
+    rows = sweep_rows({voc: run_model(folder, parameters.resolve(), voc) for voc in SWEEP})
+    write_sweep(table, rows, f"--sweep-only from {parameters.name}", values["vbuf"])
+    progress(f"sweep written to {table}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--report", action="append", required=True,
+    parser.add_argument("--report", action="append",
                         help="power report of the routed logic; the largest current of all is taken")
     parser.add_argument("--vlog", type=float, default=1.4, help="logic supply in V")
+    parser.add_argument("--sweep-only", type=pathlib.Path, metavar="PARAMETERS",
+                        help="run only the model's sweep on this parameter file, outside signoff")
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/model_sweep/model_sweep.csv"),
+                        help="sweep table written by --sweep-only")
     arguments = parser.parse_args()
+    if arguments.sweep_only:
+        return sweep_only(arguments.sweep_only, arguments.out)
+    if not arguments.report:
+        parser.error("give at least one --report")
     bench = Bench()
     progress(f"corner {bench.corner}, VBUF {bench.vdd:g} V, Voc {bench.voc:g} V")
     logic = max(logic_current(path, arguments.vlog) for path in arguments.report)
+    sleep_deck(DECKS)
 
     # parameters from the blocks
     parameters = {"vbuf": bench.vdd, "r_teg": R_TEG, "vref": VREF}
@@ -232,6 +293,7 @@ def main():
     parameters.update(bench.trial())
     parameters.update(bench.drivers())
     parameters.update(bench.controller(logic))
+    parameters.update(bench.sleep())
     path = bench.folder / "model_params.txt"
     write_parameters(path, parameters, bench.corner)
     for name, value in parameters.items():
@@ -270,13 +332,13 @@ def main():
     for stages in (1, 2, 3, 4):
         print(f"trial_cycles_voc1.0_m{stages} = {runs[1.0][f'trial_cycles_m{stages}']:.3f}")
 
-    # tracking over the sense window, worst point of the sweep
-    rows = [measure.sweep_row(voc, runs[voc], R_TEG) for voc in SWEEP]
-    for row in rows:
-        progress(f"Voc {row['voc_v']} V settles at M = {row['settled_m']} (best {row['best_m']}, stop {row['stop']}), "
-                 f"{row['hold_pct_of_best']} % of the best fixed M")
-    write_sweep(bench.folder / "model_sweep.csv", rows, bench.corner, bench.vdd)
-    worst = min(rows, key=lambda row: float(row["hold_pct_of_best"]))
+    # tracking over the sense window, worst point of the sweep; below it the model may sleep
+    rows = sweep_rows(runs)
+    write_sweep(bench.folder / "model_sweep.csv", rows, f"at {bench.corner}", bench.vdd)
+    window = [row for row in rows if float(row["voc_v"]) >= WINDOW_LOW - 1e-9]
+    if any(row["hold_pct_of_best"] == "" for row in window):
+        raise measure.MeasureError("no fixed M delivers power at a point of the sense window")
+    worst = min(window, key=lambda row: float(row["hold_pct_of_best"]))
     progress(f"worst tracking at Voc {worst['voc_v']} V")
     print(f"window_tracking_pct = {float(worst['hold_pct_of_best']):.2f}")
     return 0

@@ -103,15 +103,15 @@ def probe_netlist(lines):
     return "\n".join([".subckt pump_core_probe " + " ".join(ports + PLATES)] + body + [".ends pump_core_probe", ""])
 
 
-def read_named(path):
-    """Lines of 'name value' written by a deck"""
+def read_named(path, comments=False):
+    """Lines of 'name value' written by a deck, or with comments from '#' on, a parameter file"""
     values = {}
     try:
         text = open(path).read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
     for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
+        fields = (line.split("#", 1)[0] if comments else line).split()
         if not fields:
             continue
         if len(fields) != 2:
@@ -263,23 +263,64 @@ def copy_agreement(model, transistor):
     return worst, where
 
 
+SLEEP_FIGURES = {"v_wake": (0.5, 2.0), "i_sleep": (1e-10, 1e-6)}
+
+
+def sleep_parameters(text):
+    """V_wake and the sleep current from the log of the sleep deck, each printed once as 'name = value'
+
+    The bounds only catch a figure in the wrong unit or a dead run; the wake_voc and sleep_current
+    rows judge the figures themselves."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*(v_wake|i_sleep)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        name = match[1]
+        if name in found:
+            raise MeasureError(f"the sleep deck prints {name} more than once")
+        try:
+            found[name] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"garbled sleep deck line: {line.strip()}")
+    for name, (low, high) in SLEEP_FIGURES.items():
+        if name not in found:
+            raise MeasureError(f"the sleep deck prints no {name}")
+        if not (math.isfinite(found[name]) and low <= found[name] <= high):
+            raise MeasureError(f"the sleep deck's {name} of {found[name]:g} lies outside {low:g} to {high:g}")
+    return found
+
+
+WAKE_CAUSES = {0: "-", 1: "vin", 2: "periodic"}
+
 SWEEP_COLUMNS = ["voc_v", "p_m1_uw", "p_m2_uw", "p_m3_uw", "p_m4_uw", "best_m", "settled_m", "stop", "search_cycles",
                  "trial_cycles_m1", "trial_cycles_m2", "trial_cycles_m3", "trial_cycles_m4", "p_hold_uw",
                  "p_frame_uw", "p_controller_uw", "hold_pct_of_best", "frame_pct_of_best", "hold_pct_of_available",
-                 "net_pct_of_available"]
+                 "net_pct_of_available", "sleeps", "wake", "sleeps_again", "period_cycles", "p_net_uw"]
 
 
 def sweep_row(voc, figures, resistance):
-    """One row of the Voc sweep from a model run's figures"""
+    """One row of the Voc sweep from a model run's figures
+
+    Where the model sleeps, the frame figures cover one whole sleep period and the hold figures the
+    cycles asleep. No fixed M need deliver power there, and the shares of the best fixed M are left
+    empty when none does."""
     need(figures, [f"forced_iout_m{stages}" for stages in (1, 2, 3, 4)]
          + [f"trial_cycles_m{stages}" for stages in (1, 2, 3, 4)]
-         + ["search_m", "search_stop", "search_cycles", "frame_iout", "frame_control", "hold_iout", "vbuf"],
+         + ["search_m", "search_stop", "search_cycles", "frame_iout", "frame_control", "hold_iout", "vbuf", "sleeps",
+            "wake_cause", "sleeps_again", "period_cycles"],
          "the model run")
+    asleep = int(figures["sleeps"])
+    if asleep not in (0, 1) or int(figures["wake_cause"]) not in WAKE_CAUSES:
+        raise MeasureError(f"the model run at Voc {voc:g} V reports sleeps {figures['sleeps']:g}, "
+                           f"wake cause {figures['wake_cause']:g}")
+    if asleep != (int(figures["wake_cause"]) != 0):
+        raise MeasureError(f"the model run at Voc {voc:g} V reports a wake without sleep or sleep without a wake")
     vbuf = figures["vbuf"]
     fixed = {stages: vbuf * figures[f"forced_iout_m{stages}"] for stages in (1, 2, 3, 4)}
     best = max(fixed, key=lambda stages: fixed[stages])
-    if fixed[best] <= 0:
-        raise MeasureError(f"no fixed M delivers power at Voc {voc:g} V")
+    if fixed[best] <= 0 and not asleep:
+        raise MeasureError(f"no fixed M delivers power at Voc {voc:g} V, and the model stays awake")
     hold = vbuf * figures["hold_iout"]
     frame = vbuf * figures["frame_iout"]
     controller = vbuf * figures["frame_control"]
@@ -295,8 +336,13 @@ def sweep_row(voc, figures, resistance):
         "p_hold_uw": f"{1e6 * hold:.4f}",
         "p_frame_uw": f"{1e6 * frame:.4f}",
         "p_controller_uw": f"{1e6 * controller:.4f}",
-        "hold_pct_of_best": f"{100 * hold / fixed[best]:.2f}",
-        "frame_pct_of_best": f"{100 * frame / fixed[best]:.2f}",
+        "hold_pct_of_best": f"{100 * hold / fixed[best]:.2f}" if fixed[best] > 0 else "",
+        "frame_pct_of_best": f"{100 * frame / fixed[best]:.2f}" if fixed[best] > 0 else "",
         "hold_pct_of_available": f"{100 * hold / available:.2f}",
         "net_pct_of_available": f"{net_power_pct(frame, controller, voc, resistance):.2f}",
+        "sleeps": asleep,
+        "wake": WAKE_CAUSES[int(figures["wake_cause"])],
+        "sleeps_again": int(figures["sleeps_again"]),
+        "period_cycles": int(figures["period_cycles"]),
+        "p_net_uw": f"{1e6 * (frame - controller):.4f}",
     }

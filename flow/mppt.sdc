@@ -16,7 +16,7 @@ set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $inputs
 set_input_delay -clock clk 0 $inputs
 
-# Every input other than the clock is asynchronous to it. CMP, TEST, TSENSE and MSEL each enter
+# Every input other than the clock is asynchronous to it. CMP, OV, TEST, TSENSE and MSEL each enter
 # a two-flop synchroniser, and RUN clears the reset synchroniser and forces the outputs. Their
 # delay is bounded instead of being timed against the clock, and the hold check is dropped,
 # because it means nothing on an asynchronous input.

@@ -57,8 +57,14 @@ module model_run;
   always @(posedge cmp)
     if (recording && sns && !rst_int) trial_cycles[stages(ser)] = ($realtime - released) / PERIOD;
 
+  // Count entries into sleep as they happen, since a wake by VIN can follow within the cycle, between
+  // two samples.
+  int entries = 0;
+  always @(posedge slp) if (recording) entries++;
+
   initial begin
     int sensing_cycles, hold_cycles, frame_stages, frame_stop, period, awake_cycles, wake_cause;
+    int wakes;
     bit asleep, asleep_again, woken;
     real frame_iout, frame_control, hold_iout, hold_control;
 
@@ -111,7 +117,7 @@ module model_run;
     if (!sns) @(posedge sns);
     @(negedge sns);
     #2;
-    asleep = slp;
+    asleep = entries > 0;
     wake_cause = 0;
     asleep_again = 0;
     frame_iout = 0;
@@ -151,6 +157,7 @@ module model_run;
       frame_stages = 0;
       frame_stop = 0;
       woken = 0;
+      wakes = model.wakes;
       awake_cycles = 0;
       while (period < PERIODIC_WAKE + 4 * FRAME) begin
         @(posedge clk);
@@ -160,7 +167,7 @@ module model_run;
         period++;
 
         // the cycles asleep, the search after the wake, and what follows it
-        if (slp && !woken) begin
+        if (!woken && model.wakes == wakes) begin
           hold_iout += iout;
           hold_control += model.control_current;
           hold_cycles++;
@@ -168,7 +175,7 @@ module model_run;
           woken = 1;
           wake_cause = model.wake_cause;
           $display("model_run: woken after %0d cycles asleep", hold_cycles);
-        end else if (slp) begin
+        end else if (entries > 1) begin
           asleep_again = 1;
           break;
         end else begin
@@ -200,7 +207,7 @@ module model_run;
       end
     end
     recording = 0;
-    if (hold_cycles == 0) $fatal(1, "model_run: the search left no hold in the frame");
+    if (hold_cycles == 0 && !asleep) $fatal(1, "model_run: the search left no hold in the frame");
     for (int m = 1; m <= 4; m++) $display("trial_cycles_m%0d = %.3f", m, trial_cycles[m]);
     $display("search_m = %0d", frame_stages);
     $display("search_stop = %0d", frame_stop);
@@ -212,8 +219,10 @@ module model_run;
     $display("period_cycles = %0d", period);
     $display("frame_iout = %.6e", frame_iout / period);
     $display("frame_control = %.6e", frame_control / period);
-    $display("hold_iout = %.6e", hold_iout / hold_cycles);
-    $display("hold_control = %.6e", hold_control / hold_cycles);
+
+    // asleep, the hold figures cover the cycles asleep, and read 0 where VIN woke the part at once
+    $display("hold_iout = %.6e", hold_cycles > 0 ? hold_iout / hold_cycles : 0.0);
+    $display("hold_control = %.6e", hold_cycles > 0 ? hold_control / hold_cycles : 0.0);
     $display("vbuf = %.6e", model.vbuf);
     $finish;
   end

@@ -83,3 +83,52 @@ def test_repeated_parameter_fails(image, tmp_path):
     path = tmp_path / "twice.txt"
     path.write_text(IDEAL.read_text() + "c_int 4e-12\n")
     assert run(image, path, "+voc=2.0").returncode != 0
+
+
+def with_changes(tmp_path, **values):
+    path = tmp_path / "changed.txt"
+    lines = [line for line in IDEAL.read_text().splitlines() if line.split()[:1] != [] and line.split()[0] not in values]
+    path.write_text("\n".join(lines + [f"{name} {value}" for name, value in values.items()]) + "\n")
+    return path
+
+
+def test_below_the_window_sleeps_and_wakes_by_the_divider(image):
+    result = run(image, IDEAL, "+voc=0.5")
+    assert result.returncode == 0, result.stdout
+    figures = measure.model_figures(result.stdout)
+    assert (figures["sleeps"], figures["wake_cause"], figures["sleeps_again"]) == (1, 2, 1)
+    assert figures["asleep_cycles"] == 65535
+    assert figures["hold_iout"] == 0
+    assert figures["hold_control"] == pytest.approx(60e-9, rel=1e-3)
+    # entry cycle, the READY delay, the reset synchroniser and the woken search of 192 cycles
+    assert 65535 + 32 + 192 <= figures["period_cycles"] <= 65535 + 32 + 192 + 8
+
+
+def test_voc_above_v_wake_wakes_by_vin_and_sleeps_again(image, tmp_path):
+    result = run(image, with_changes(tmp_path, v_wake=0.4), "+voc=0.5")
+    assert result.returncode == 0, result.stdout
+    figures = measure.model_figures(result.stdout)
+    assert (figures["sleeps"], figures["wake_cause"], figures["sleeps_again"]) == (1, 1, 1)
+    assert figures["asleep_cycles"] < 4
+    assert figures["period_cycles"] < 300
+
+
+def test_in_the_window_the_model_stays_awake(image):
+    figures = measure.model_figures(run(image, IDEAL, "+voc=1.2").stdout)
+    assert (figures["sleeps"], figures["wake_cause"], figures["period_cycles"]) == (0, 0, 1024)
+
+
+@pytest.mark.parametrize("name", ["v_wake", "i_sleep", "wake_delay_cycles"])
+def test_missing_wake_parameter_fails(image, tmp_path, name):
+    path = tmp_path / "short.txt"
+    path.write_text("".join(line + "\n" for line in IDEAL.read_text().splitlines() if not line.startswith(name)))
+    result = run(image, path, "+voc=2.0")
+    assert result.returncode != 0
+    assert f"no value for {name}" in result.stdout
+
+
+@pytest.mark.parametrize("cycles", ["32.5", "0"])
+def test_wake_delay_must_be_whole_cycles(image, tmp_path, cycles):
+    result = run(image, with_changes(tmp_path, wake_delay_cycles=cycles), "+voc=2.0")
+    assert result.returncode != 0
+    assert "wake_delay_cycles" in result.stdout

@@ -87,6 +87,14 @@ def test_read_named(tmp_path):
     assert measure.read_named(path) == {"c_vin": 2.1e-11, "c_t1": 1.8e-13}
 
 
+def test_read_named_with_comments(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# generated\nvbuf 1.8  # cell\n")
+    assert measure.read_named(path, comments=True) == {"vbuf": 1.8}
+    with pytest.raises(measure.MeasureError):
+        measure.read_named(path)
+
+
 @pytest.mark.parametrize("text", ["c_vin\n", "c_vin 2e-11 x\n", "c_vin abc\n", "c_vin nan\n"])
 def test_garbled_named_fails(tmp_path, text):
     path = tmp_path / "values.dat"
@@ -194,7 +202,8 @@ def sweep_figures(**changes):
     figures = {"forced_iout_m1": 1e-6, "forced_iout_m2": 2e-6, "forced_iout_m3": 1.5e-6, "forced_iout_m4": 1e-6,
                "trial_cycles_m1": -1, "trial_cycles_m2": 24.5, "trial_cycles_m3": 26.0, "trial_cycles_m4": 31.0,
                "search_m": 2, "search_stop": 0, "search_cycles": 180, "frame_iout": 1.8e-6, "frame_control": 0.3e-6,
-               "hold_iout": 1.9e-6, "vbuf": 1.8}
+               "hold_iout": 1.9e-6, "vbuf": 1.8, "sleeps": 0, "wake_cause": 0, "sleeps_again": 0,
+               "period_cycles": 1024}
     figures.update(changes)
     return figures
 
@@ -206,7 +215,87 @@ def test_sweep_row_known_values():
     assert float(row["p_m2_uw"]) == pytest.approx(3.6)
     assert float(row["net_pct_of_available"]) == pytest.approx(100 * 1.8 * 1.5e-6 / 2.5e-6, rel=1e-3)
     assert row["trial_cycles_m1"] == "-1.00"
+    assert float(row["p_net_uw"]) == pytest.approx(2.7)
+    assert (row["sleeps"], row["wake"], row["period_cycles"]) == (0, "-", 1024)
     assert list(row) == measure.SWEEP_COLUMNS
+
+
+def asleep_figures(**changes):
+    """A run below the window: forced M drain the cell, the model sleeps and wakes by the divider"""
+    figures = sweep_figures(forced_iout_m1=-2.4e-6, forced_iout_m2=-0.7e-6, forced_iout_m3=-0.3e-6,
+                            forced_iout_m4=-0.2e-6, trial_cycles_m2=-1, trial_cycles_m3=-1, trial_cycles_m4=-1,
+                            search_m=0, search_cycles=192, frame_iout=-3e-9, frame_control=61e-9, hold_iout=0.0,
+                            sleeps=1, wake_cause=2, sleeps_again=1, period_cycles=65763)
+    figures.update(changes)
+    return figures
+
+
+def test_sweep_row_asleep_known_values():
+    row = measure.sweep_row(0.5, asleep_figures(), 100e3)
+    assert (row["sleeps"], row["wake"], row["sleeps_again"], row["period_cycles"]) == (1, "periodic", 1, 65763)
+    assert row["hold_pct_of_best"] == "" and row["frame_pct_of_best"] == ""
+    assert float(row["p_net_uw"]) == pytest.approx(-1.8 * 64e-3, abs=1e-4)
+    assert float(row["net_pct_of_available"]) == pytest.approx(-100 * 1.8 * 64e-9 / 0.625e-6, abs=0.01)
+
+
+def test_sweep_row_names_the_wake():
+    assert measure.sweep_row(0.5, asleep_figures(wake_cause=1), 100e3)["wake"] == "vin"
+    assert measure.sweep_row(0.5, asleep_figures(wake_cause=2), 100e3)["wake"] == "periodic"
+
+
+@pytest.mark.parametrize("changes", [{"wake_cause": 3}, {"wake_cause": 0}, {"sleeps": 2}, {"sleeps": 0}])
+def test_sweep_row_rejects_a_garbled_sleep(changes):
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_row(0.5, asleep_figures(**changes), 100e3)
+
+
+def test_sweep_row_needs_the_sleep_figures():
+    figures = asleep_figures()
+    del figures["period_cycles"]
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_row(0.5, figures, 100e3)
+
+
+SLEEP_LOG = ROOT / "tests" / "cases" / "model_sleep.log"
+
+
+def test_sleep_parameters_known_answer():
+    found = measure.sleep_parameters(SLEEP_LOG.read_text())
+    assert found == {"v_wake": pytest.approx(1.09342), "i_sleep": pytest.approx(54.123e-9)}
+
+
+@pytest.mark.parametrize("name", ["v_wake", "i_sleep"])
+def test_sleep_parameters_missing_figure_fails(name):
+    text = "".join(line + "\n" for line in SLEEP_LOG.read_text().splitlines() if not line.startswith(name))
+    with pytest.raises(measure.MeasureError, match=name):
+        measure.sleep_parameters(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("5.412300e-08", "failed"),
+    ("5.412300e-08", "5.4123e-08x"),
+    ("1.093420e+00", "nan"),
+    ("5.412300e-08", "54.123"),
+    ("1.093420e+00", "1093.42"),
+    ("5.412300e-08", "-5.4123e-08"),
+])
+def test_sleep_parameters_garbled_or_wrong_unit_fails(old, new):
+    with pytest.raises(measure.MeasureError):
+        measure.sleep_parameters(SLEEP_LOG.read_text().replace(old, new))
+
+
+def test_sleep_parameters_printed_twice_fails():
+    with pytest.raises(measure.MeasureError, match="more than once"):
+        measure.sleep_parameters(SLEEP_LOG.read_text() + "v_wake = 1.15\n")
+
+
+def test_sleep_deck_missing_fails(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    with pytest.raises(measure.MeasureError, match="sleep deck"):
+        model_bench.sleep_deck(tmp_path)
+    (tmp_path / "sleep.sp").write_text("* wake block\n")
+    assert model_bench.sleep_deck(tmp_path) == "* wake block\n"
 
 
 def test_sweep_row_fails_on_a_missing_or_dead_run():
@@ -215,7 +304,7 @@ def test_sweep_row_fails_on_a_missing_or_dead_run():
     with pytest.raises(measure.MeasureError):
         measure.sweep_row(1.0, figures, 100e3)
     dead = sweep_figures(forced_iout_m1=-1e-7, forced_iout_m2=-1e-7, forced_iout_m3=-1e-7, forced_iout_m4=-1e-7)
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="stays awake"):
         measure.sweep_row(0.5, dead, 100e3)
 
 

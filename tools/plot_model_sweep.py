@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Model sweep plot for the datasheet
-"""Plot the model's output power against Voc for each fixed M, the settled M and Voc^2/4R."""
+"""Plot the model's output power against Voc for each fixed M, the settled M, the net power with sleep and Voc^2/4R."""
 
 import argparse
 import csv
@@ -9,7 +9,7 @@ import sys
 import plotting
 
 NEEDED = ("voc_v", "p_m1_uw", "p_m2_uw", "p_m3_uw", "p_m4_uw", "settled_m", "p_hold_uw", "p_frame_uw",
-          "p_controller_uw")
+          "p_controller_uw", "sleeps", "p_net_uw")
 
 
 def read_sweep(path):
@@ -42,12 +42,20 @@ def main():
     for m in range(1, 5):
         axis.plot(voc, [row[f"p_m{m}_uw"] for row in rows], lw=1, label=f"M = {m} fixed")
     axis.plot(voc, [1e6 * v * v / 4 / 100e3 for v in voc], "k:", lw=1, label="Voc²/4R")
-    axis.plot(voc, [row["p_hold_uw"] for row in rows], "ko", ms=3, label="settled M, hold")
-    axis.plot(voc, [row["p_frame_uw"] - row["p_controller_uw"] for row in rows], "k--", lw=1,
-              label="frame average less controller")
-    for row in rows[::4]:
+    awake = [row for row in rows if not row["sleeps"]]
+    asleep = [row for row in rows if row["sleeps"]]
+    axis.plot([row["voc_v"] for row in awake], [row["p_hold_uw"] for row in awake], "ko", ms=3, label="settled M, hold")
+    axis.plot(voc, [row["p_net_uw"] for row in rows], "k--", lw=1, label="net of controller, sleep included")
+    if asleep:
+        axis.plot([row["voc_v"] for row in asleep], [row["p_net_uw"] for row in asleep], "kx", ms=4,
+                  label="asleep below the window")
+    for row in awake[::4]:
         axis.annotate(f"{row['settled_m']:.0f}", (row["voc_v"], row["p_hold_uw"]), textcoords="offset points",
                       xytext=(0, 5), ha="center", fontsize=7)
+
+    # the fixed M fall far below zero under the window, where the pump drains the cell
+    axis.set_ylim(bottom=-1)
+    axis.axhline(0, color="0.6", lw=0.5)
     axis.set_xlabel("Voc (V)")
     axis.set_ylabel("Power into the cell (uW)")
     axis.set_title("Model at tt, 1.8 V cell (numbers: settled M)", fontsize=9)

@@ -40,7 +40,7 @@ with minimum RC. These runs used copies of `flow/slack.tcl` with the Liberty cha
 ## Constraints
 
 `flow/mppt.sdc` holds the clock, the port constraints and the derate. Every input except the clock is
-asynchronous to it. CMP, TEST, TSENSE and both MSEL bits enter two-flop synchronisers, and RUN clears
+asynchronous to it. CMP, OV, TEST, TSENSE and both MSEL bits enter two-flop synchronisers, and RUN clears
 the reset synchroniser. Each input's delay to its first flip-flop is bounded by `set_max_delay
 -ignore_clock_latency 10`, and its hold check is dropped with `set_false_path -hold`, because a hold
 check means nothing on an asynchronous input. No path is fully false. A 10 ns bound keeps the bits of
@@ -75,7 +75,8 @@ rules file.
 (`-DFUNCTIONAL -DUNIT_DELAY=#1`). RUN is released between clock edges, and the testbench dumps
 `build/flow/mppt_search.vcd` over the next 1024 cycles, one search and its hold. The comparator trips 9, 8,
 6 and 10 cycles after the integrator's release for M = 1 to 4, so the search must keep M = 3, which
-differs from the reset value M = 2, and the testbench stops with an error if it does not.
+differs from the reset value M = 2, and the testbench stops with an error if it does not, or if STOP
+or SLEEP is high. OV stays low.
 
 `flow/power.tcl` then reads the routed design with its parasitics and the VCD, once for each Liberty,
 and writes `build/flow/power_LIBERTY.rpt`. The kit has no typical Liberty at 1.40 V, so the logic's
@@ -91,36 +92,40 @@ one for one, so the logic's share of the controller current is that current.
 
 ## Results
 
-All figures are from `make flow` on the final RTL and constraints (1 min 39 s of wall time and
-130 s of CPU time, NUM_CORES = 2).
+All figures are from `make flow` on the RTL with OV and SLEEP (1 min 20 s of wall time and 94 s of
+CPU time, NUM_CORES = 2), read from `build/flow` by `benches/flow_report.py` and the power reports.
 
 | Figure | Value |
 |---|---|
 | Detailed-route violations | 0 |
-| Worst slack, slow with maximum RC (setup / hold) | 5.2303 / 1.7405 ns |
-| Worst slack, fast with minimum RC (setup / hold) | 9.3637 / 0.2096 ns |
-| Cells after synthesis | 171 (2233 um²) |
-| Standard cells after route | 193, 53 of them flip-flops, with 77 taps and 584 fill cells |
-| Design area | 2638 um² (42% of the core) |
+| Worst slack, slow with maximum RC (setup / hold) | 5.2023 / 1.4465 ns |
+| Worst slack, fast with minimum RC (setup / hold) | 9.3580 / 0.2131 ns |
+| Cells after synthesis | 187 (2405 um²) |
+| Standard cells after route | 208, 56 of them flip-flops, with 77 taps and 584 fill cells |
+| Design area | 2778 um² (44% of the core) |
 | Die | 100 x 100 um |
 
-The worst setup path at each corner is an asynchronous input (TEST at the slow corner, TSENSE at the
-fast one) into its first synchroniser flop, against the 10 ns bound.
+The worst setup path at both corners is MSEL[1] into its first synchroniser flop, against the 10 ns
+bound. OV added three flip-flops (its synchroniser and `ov_seen`). SLEEP has the same next-state
+term as STOP, so synthesis merged the two registers and SLEEP is a buffered copy of STOP's flip-flop.
 
 | Liberty | Internal | Switching | Leakage | Logic current at 1.4 V |
 |---|---|---|---|---|
-| `ss_n40C_1v40` | 89.8 nW | 24.8 nW | 0.04 nW | 81.9 nA |
-| `tt_025C_1v80` | 204.4 nW | 46.0 nW | 1.17 nW | 108.8 nA |
-| `tt_100C_1v80` | 208.4 nW | 46.6 nW | 359.4 nW | 309.9 nA |
+| `ss_n40C_1v40` | 83.2 nW | 25.9 nW | 0.04 nW | 77.9 nA |
+| `tt_025C_1v80` | 195.9 nW | 47.7 nW | 1.26 nW | 106.0 nA |
+| `tt_100C_1v80` | 199.4 nW | 48.3 nW | 382.2 nW | 319.4 nA |
 
-The controller bench takes 0.1088 uA, from `tt_025C_1v80`, within the logic's 120 nA in the
-architecture's budget (Controller current). With this report, `signoff sim signoff/foyerpump.toml
-controller --corner tt --out build/ctl` (schematic blocks, 8 min of wall time) gave analog_ua
-0.1805 uA and current_ua 0.2894 uA. Before the outputs were registered and the test pins and
-MSEL synchronised, the logic had 41 flip-flops and drew 101.4 nA. The clock tree draws 56% of the power
-at `ss_n40C_1v40`.
+The controller bench and the model bench now take 0.1060 uA, from `tt_025C_1v80`, within the logic's
+120 nA in the architecture's budget (Controller current). The activity is that of one search and its
+hold, as before. Before OV and SLEEP the same flow gave 193 cells after route with 53 flip-flops,
+2638 um², slack of 5.2303 / 1.7405 ns (slow) and 9.3637 / 0.2096 ns (fast), and 108.8 nA at
+`tt_025C_1v80`. The current fell by 2.8 nA although three flip-flops were added, and the cause was
+not traced. The clock tree draws 51% of the power at `ss_n40C_1v40`. With that earlier
+report, `signoff sim signoff/foyerpump.toml controller --corner tt --out build/ctl` (schematic blocks,
+8 min of wall time) gave analog_ua 0.1805 uA and current_ua 0.2894 uA. Before the outputs were
+registered and the test pins and MSEL synchronised, the logic had 41 flip-flops and drew 101.4 nA.
 
-Note that leakage dominates when hot. At 100 C it adds 199 nA. The controller's limit applies at
+Note that leakage dominates when hot. At 100 C it adds 212 nA. The controller's limit applies at
 typical only, so this figure is not judged.
 
 ## Controller current

@@ -16,9 +16,10 @@ with `$fatal`.
 
 | Port | Direction | Type | Function |
 |---|---|---|---|
-| clk, run, test, tsense, msel[1:0] | in | logic | as on the logic's pins |
+| clk, run, ov, test, tsense, msel[1:0] | in | logic | as on the logic's pins; run is EN and RUN together, and ov also halts the pump |
 | voc | in | real | TEG open-circuit voltage, V |
-| ser[3:1], sns, rst_int, tst, stop | out | logic | the search logic's outputs |
+| ser[3:1], sns, rst_int, tst, stop, sleep | out | logic | the search logic's outputs |
+| slp | out | logic | the wake block's latch, high while asleep |
 | cmp | out | logic | comparator output |
 | vin | out | real | mean of VIN over the last clock cycle, V |
 | iout | out | real | mean current into VBUF over the last clock cycle, drivers' charge taken off, A |
@@ -61,7 +62,7 @@ then meet
 
 Every term is linear in x, so two evaluations give the solution. The charge into VBUF is the charge
 through the top group less what lifts that group's top-plate strays (mostly T4) from their phase-1
-voltage, and the drivers' charge q_drive(M) is taken off once a cycle. With STOP high every switch
+voltage, and the drivers' charge q_drive(M) is taken off once a cycle. With STOP, OV or SLP high every switch
 is open, the drivers are idle and the TEG charges C_in alone.
 
 With ideal switches, no strays and no reservoir, the model gives 5.494, 4.180, 3.044 and 2.369 uA at
@@ -77,6 +78,27 @@ by bisection at the mean current of the last phase 2. The replica's share, copy_
 leaves the buffer's path. With TST low and RST low it charges C_int, spread evenly over phase 2, and
 CMP rises t_comparator after VINT crosses VREF (the rise is kept within the cycle). With TST high the
 copy goes to `ipad` instead. RST, TST or SNS low resets VINT at the next phase 2.
+
+## Wake block
+
+The model holds the wake block's behaviour as the circuit will have it. SLEEP sets a latch (`slp`)
+1 ns after it rises, and only while the logic is out of reset and TEST is low. While the latch is
+set, the pump is halted, so VIN rises to Voc through the TEG within a few microseconds, the logic is
+held in reset with its clock stopped, and the controller current is i_sleep instead of the awake
+controller and sensor currents.
+
+| Clears the latch | When | Wake cause |
+|---|---|---|
+| VIN above v_wake | checked at each rising clock edge while asleep | WAKE_VIN |
+| 65,536 clock cycles asleep | the divider of CLK, about 1.1 s | WAKE_PERIODIC |
+| run low | at once, and the latch cannot set while the logic is in reset | WAKE_EN |
+| TEST high | at once, and TEST high also blocks the latch | WAKE_TEST |
+
+After a wake by VIN, by the divider or by TEST, the logic stays in reset for wake_delay_cycles more
+falling clock edges, the wake block's READY delay, and so leaves reset in the hold state at M = 2
+and starts its search three edges later. The pump runs at M = 2 meanwhile. After run low the delay
+is skipped, because RUN itself times the release there, and the logic's start-up is therefore as
+before. The variables `wake_cause` and `wakes` record the last wake and the number of wakes.
 
 ## Parameters
 
@@ -104,6 +126,14 @@ plates brought out as ports, which the bench writes from the netlist.
 | i_controller | bias, unloaded ldo, comparator, start-up detector and seven level shifters, plus the logic's share from the post-route power report | controller.sp, 450 us transient, and the report (101 nA at tt) | 269 nA |
 | i_sensor_idle | sensor with SNS low | controller.sp | 0.03 nA |
 | t_comparator | VREF crossing to CMP on a 4 mV/us ramp | controller.sp | 1.27 us |
+| v_wake | VIN at which the wake comparator clears the latch | sleep.sp, printed as `v_wake = V` | 1.1 V (design aim, entered by hand) |
+| i_sleep | controller current from the cell while asleep | sleep.sp, printed as `i_sleep = A` | 60 nA (design aim, entered by hand) |
+| wake_delay_cycles | the READY delay after a wake | the wake block's design, fixed in the bench | 32 |
+
+The bench fails when `benches/model/sleep.sp` is missing, before any deck runs, and when its log
+lacks either figure, prints one twice, or gives one that is not a number or lies outside 0.5 to
+2.0 V or 0.1 nA to 1 uA. The wake_voc and sleep_current rows judge the figures themselves. Until
+the deck exists, the three lines in `tests/cases/model_params_tt.txt` hold the design aims.
 
 No parameter deck contains the figure that the model is judged on: none runs the loaded pump with
 its capacitors at Voc 2.0 V.
@@ -114,7 +144,7 @@ its capacitors at Voc 2.0 V.
 runs the parameter decks, compiles the model, runs it at Voc 2.0 V (each M forced in test mode with
 TSENSE low for 200 cycles and averaged over 12, then the search, skipping the first frame and
 averaging the next whole frame), runs pump_core on transistors with each M forced (`pump_power.sp`,
-as pump_eff: 30 cycles to settle, 12 averaged), runs the model over the whole sweep from Voc 1.0 to 2.0 V
+as pump_eff: 30 cycles to settle, 12 averaged), runs the model over the whole sweep from Voc 0.5 to 2.0 V
 in 0.05 V steps, and runs pump_core with the reference and the sensor in test mode at Voc 1.0 and 2.0 V
 side by side (`copy.sp`, M = 1 to 4 in one transient, as the tester bench steps it). It prints:
 
@@ -166,6 +196,28 @@ run longest, and 4.0% at Voc 2.0 V. The net power is 31.34% of Voc²/4R at Voc 1
 52.26% at 1.2 V and 82.30% at 2.0 V. An earlier sweep on the schematic sensor and comparator kept
 M = 2 at Voc 1.40 and 1.45 V, where M = 1 is best (96.4% and 92.7%).
 
+### Sweep with sleep
+
+The sweep runs from Voc 0.5 to 2.0 V in 0.05 V steps. Where the first search after test mode trips,
+the run averages a whole frame as before. Where it sleeps, the run averages from the entry to the
+next entry, which covers the cycles asleep, the wake, the READY delay and the woken search, or, where
+the woken search trips, the whole frame after it. The table adds `sleeps`, `wake` (`-`, `vin` or
+`periodic`), `sleeps_again`, `period_cycles` and `p_net_uw`, the output power less the controller's
+over that period. The shares of the best fixed M are left empty where no fixed M delivers power.
+Window_tracking_pct is still the worst of Voc 1.0 to 2.0 V. You can rerun the sweep alone on the
+kept parameter file with `make model-sweep-params` (about a minute in Icarus).
+
+`doc/model_sweep.csv` is from `python3 benches/model_bench.py --sweep-only
+tests/cases/model_params_tt.txt`, the tt parameters of the clean-clone CI run with v_wake, i_sleep
+and wake_delay_cycles entered by hand at 1.1 V, 60 nA and 32. From Voc 0.5 to 0.95 V the model
+sleeps after every search and wakes only by the divider, since Voc never reaches V_wake, and the woken
+search sleeps again. Each period is 65,763 cycles, and the net power is -0.116 uW at 0.5 V and
+-0.108 uW at 0.95 V, nearly all of it the sleep current. From Voc 1.0 V up the model never sleeps,
+and every row from 1.0 to 2.0 V equals the sweep recorded before sleep, to the last digit. At
+0.95 V the M = 2 and M = 3 trials reach the comparator 30.1 cycles after their release, which is
+past the cap once the synchroniser's two cycles are added, although a fixed M = 2 would deliver
+1.17 uW there.
+
 ## Planted fault
 
 `tests/faults/integrator_first_size.patch` gives the sensor's integrator its first size, 4.5 pF. The
@@ -178,8 +230,10 @@ model_window_tracking failed there, and it passed on the clean design at all thr
 
 - The copy ratio comes from DC, so it misses the few fC that the replica loses in phase 1 (about 3.5%
   at the lowest trial current, see the sensor note).
-- The start-up diode from VIN to VBUF and the EN and OV trips are not modelled: the pump runs whenever
-  STOP is low.
+- The start-up diode from VIN to VBUF and the EN and OV trips are not modelled. OV is an input that
+  the testbench drives, and the pump runs whenever STOP, OV and SLP are low.
+- The wake comparator has no offset, delay or hysteresis, and VIN is compared at clock edges only.
+  The regulator's restart after a wake is covered by the READY delay alone.
 - The strays are taken at one bias, the middle of each plate's swing.
 - The comparator's delay is taken on one ramp, and its offset is folded into it.
 - The trial drop is taken from DC points with phase 2 held, so SGATE's recovery after each phase-2

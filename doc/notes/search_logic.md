@@ -11,7 +11,7 @@ note describes how it is placed and routed.
 |---|---|---|
 | SETTLING | M of the trial, SNS high, integrator in reset | COUNTING after 16 cycles |
 | COUNTING | M of the trial, SNS high, integrator released | SETTLING for the next M, or HOLDING after M = 4, on a trip or at count 32 |
-| HOLDING | M held, SNS low, integrator in reset, STOP if no trial tripped | SETTLING at the end of the 1024-cycle frame |
+| HOLDING | M held, SNS low, integrator in reset, STOP and SLEEP if no trial tripped and OV stayed low in every trial | SETTLING at the end of the 1024-cycle frame |
 | TESTING | M = MSEL + 1, SNS and TST equal to TSENSE, integrator in reset | SETTLING on the first edge after TEST falls |
 
 TEST moves the logic into TESTING from any state, so a trial that TEST interrupts is dropped and the
@@ -26,6 +26,23 @@ trip is taken there. A comparator that is high at the release therefore never tr
 which it stays high ends with STOP. The earliest trip is count 3 and the last is count 32. The lowest
 count wins, and a tie keeps the lower M, which was tried first.
 
+## Sleep and OV
+
+A search in which no trial trips raises SLEEP as well as STOP, on the same edge, and both stay high
+until the next search or reset. SLEEP sets the wake block's latch, which holds the logic in reset
+through RUN's path, so in the circuit both outputs fall again within the latch's delay. The latch and
+the wakes belong to the wake block and are described with the model.
+
+OV halts the pump, so a search that ran while OV was high proves nothing by finding no trip. OV
+enters through a two-flop synchroniser, and the register `ov_seen` notes a synchronised OV seen on
+any edge of the search's settling or counting cycles. It is cleared where a search starts and by test
+mode. A search with no trip and OV seen raises neither SLEEP nor STOP, lowers a STOP left by the last
+search, and keeps the held M. A search in which a trial trips is judged as before, whatever OV did.
+
+Because of the synchroniser, OV counts from the third edge after it rises. An OV pulse that starts
+after count 29 of the last trial (CAP - 3) reaches the logic only after the search has ended, and
+the search sleeps.
+
 ## Registers and timing
 
 Every output comes straight from a flip-flop. The output registers take the value decoded from the
@@ -34,7 +51,7 @@ between two trials can pass through M = 1 or M = 4 on the way. While RUN is low 
 synchroniser holds the output registers at their reset values (M = 2, SNS and TST low, integrator in
 reset, STOP low), and the level shifters force the same values.
 
-CMP, TEST, TSENSE and both MSEL bits each pass a two-flop synchroniser. A test pin therefore reaches
+CMP, OV, TEST, TSENSE and both MSEL bits each pass a two-flop synchroniser. A test pin therefore reaches
 the outputs on exactly the third rising edge after it changes, which is 2.25 periods after a change a
 quarter cycle after a falling edge. The tracking deck ends its forced-M windows 2 periods later than
 the pin changes for this reason.
@@ -42,29 +59,29 @@ the pin changes for this reason.
 | Register | Bits | Reset |
 |---|---|---|
 | reset_sync | 2 | 0 (asynchronous, from RUN) |
-| cmp_sync, cmp_last, test_sync, tsense_sync, msel_first, msel_sync | 12 | 0 |
+| cmp_sync, cmp_last, ov_sync, test_sync, tsense_sync, msel_first, msel_sync | 14 | 0 |
 | state | 2 | HOLDING |
 | trial, held, best | 6 | 0, 1, 0 |
 | count, best_count | 12 | 0 |
-| found, stopped | 2 | 0 |
+| found, stopped, ov_seen | 3 | 0 |
 | frame | 10 | 1023 |
-| ser, sns, rst_int, tst, stop | 7 | 010, 0, 1, 0, 0 |
+| ser, sns, rst_int, tst, stop, sleep | 8 | 010, 0, 1, 0, 0, 0 |
 
 Every decision in the next-state logic is a conditional operator, and the stage-count decode is a
 plain bit mapping, so an unknown register or input gives unknown outputs in simulation instead of a
 chosen branch. No case default or if statement picks a value for an unknown state (see the note on
 X-optimistic code).
 
-A sleep mode will add a state, an output and a synchronised input. The next-state terms are written
-one register at a time with the test entry first, so a new state takes one more term in each.
+Sleep needs no state of its own. SLEEP is decoded exactly as STOP is, from the next state and
+`stopped_next`, and synthesis keeps one flip-flop for the two outputs.
 
 ## Benches
 
 | Bench | Run by | What it holds |
 |---|---|---|
-| Reset test, RTL (`tb/mppt_reset_tb.sv`) | `make logic`, row logic_reset | No unknown output at any clock edge, a quarter cycle after it, or on any output change, from power-up through a 1024-cycle frame whose search never trips, a test-mode entry in the next search, the search after it and RUN falling again |
+| Reset test, RTL (`tb/mppt_reset_tb.sv`) | `make logic`, row logic_reset | No unknown output, SLEEP included, at any clock edge, a quarter cycle after it, or on any output change, from power-up through a 1024-cycle frame whose search never trips, a test-mode entry in the next search, the search after it with OV high for 10 cycles of its first trial, and RUN falling again |
 | Reset test, routed netlist | `make logic`, row logic_reset | The same testbench on `6_final.v` from `make flow`, with the kit's cell models (`-DFUNCTIONAL -DUNIT_DELAY=#1`) |
-| Testbench around the model (`tb/foyerpump_model_tb.sv`) | `make logic`, row logic_bench | The directed cases below, then the model at Voc 1.0, 1.1, 1.2, 1.5, 1.8 and 2.0 V, a search with no trip, and RUN low with STOP high |
+| Testbench around the model (`tb/foyerpump_model_tb.sv`) | `make logic`, row logic_bench | The directed cases below, then the model at Voc 1.0, 1.1, 1.2, 1.5, 1.8 and 2.0 V, and the sleep cases with the model's wake block |
 
 The directed cases (`tb/mppt_directed.sv`) drive a second copy of the logic from a stimulus
 comparator that rises a set number of edges after each trial's release. Every wait has a limit. Each
@@ -82,12 +99,35 @@ STOP and TST stay low while it runs. The cases are:
   falling. Each change must leave the outputs alone for two edges and reach them on the third, so a
   search starts within 3 cycles of TEST falling.
 - TSENSE raised without TEST, which must change nothing, and RUN falling in a search.
+- SLEEP, checked beside STOP at the end of every search. It must rise with STOP after a search with
+  no trip and never rise in a search.
+- OV high for part of a trial: four counts of M = 3 (after a search that left STOP high, which it
+  must lower), one edge in the first settling cycle, one edge in the last settling cycle of M = 4,
+  and after count 29 of M = 4, the last that reaches the search. Each gives neither SLEEP nor STOP
+  and keeps M. OV after count 30 of M = 4 comes too late and the search sleeps. OV in a search that
+  trips changes nothing, and OV high over the hold only, falling before the next search, still lets
+  that search sleep.
 
 Around the model, the testbench notes the cycle at which each trial's CMP rises. It samples on the
 falling edge and the logic on the rising edge, so a trip may read one count apart. Where the soonest
 trip leads every other M by more than a count, the M held must be exactly that one (Voc 1.1 and 1.2 V
 at the model's typical parameters), and elsewhere it must be within a count of the soonest. The M held
 must also deliver at least 85% of the best fixed M.
+
+The sleep cases run the logic inside the model with its wake block (the model note describes the
+latch). Every wait has a limit, and a monitor checks at each rise of SLEEP or STOP that the other is
+high too. The cases are:
+
+| Case | What must hold |
+|---|---|
+| Entry | After a search with no trip at Voc 0.3 V, SLEEP rises once, the latch sets, the logic is in reset at M = 2, the output current is 0, VIN is within 10 mV of Voc and the controller draws i_sleep |
+| Asleep | 1000 more cycles below V_wake give no wake and no edge of the logic's clock |
+| Wake by VIN | Voc stepped to 1.3 V clears the latch within 3 cycles. The logic stays in reset for the READY delay of 32 cycles, its search starts 34 cycles after the wake, trips and holds without STOP |
+| Periodic wake | Asleep at Voc 1.0 V, below V_wake, the latch clears after exactly 65,536 cycles, and the search that follows trips and holds M = 2 |
+| EN clearing | RUN low clears the latch at once, and the first search follows within 8 cycles of RUN rising |
+| TEST while asleep | TEST high clears the latch at once, and the logic enters test mode at the forced M = 3 after the READY delay (37 cycles). It stays there for 2000 cycles at Voc 0.3 V without entering sleep |
+| TEST blocking | TEST raised in the last cycle of a search with no trip lets SLEEP rise, but the latch stays clear and the logic enters test mode |
+| OV in a trial | OV high for 10 cycles of a search with no trip gives no SLEEP and no STOP, and the next search sleeps |
 
 ## Whole circuit
 
@@ -108,6 +148,21 @@ The benches reach this RTL through d_cosim (`tb/mppt_cosim.sv`, compiled into `b
 d_cosim printed one warning, "output scheduled with impossible delay (-9.02e-09) at 1.002e-08", when
 the logic's outputs left their unknown start values as RUN first reached it. It did not stop the run,
 and the outputs were at the rails when the first trial started.
+
+With OV and SLEEP on the wrapper (`.subckt mppt CLK RUN CMP OV TEST TSENSE MSEL1 MSEL0 SER1 SER2 SER3
+SNS RST TST STOP SLEEP VLOG VSS`, SLEEP on the net `sleep_log` and not yet shifted), the same bench was
+run with `signoff sim signoff/foyerpump.toml tracking --corner tt --at voc=2.0`, which ran both buffer
+voltages side by side (8 min 18 s of wall time, 15 min 35 s of CPU time):
+
+| Figure | VBUF 1.8 V | VBUF 1.6 V |
+|---|---|---|
+| unknown_outputs | 0 | 0 |
+| m_settled | 1, STOP low | 1, STOP low |
+| p_hold_uw | 8.557 | 8.474 |
+| p_uw_m1 to p_uw_m4 | 8.524, 6.340, 4.372, 3.165 | 8.437, 6.032, 4.142, 3.012 |
+| power_pct | 100.38% | 100.44% |
+
+The same d_cosim warning appeared once.
 
 ## Mutants
 
