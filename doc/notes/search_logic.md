@@ -2,8 +2,9 @@
 
 The search logic (`rtl/mppt.sv`, module `mppt`) runs from VLOG on the patch's 60 kHz clock. RUN clears
 a two-flop reset synchroniser, and the logic leaves reset on a clock edge in the hold state at M = 2,
-so its first search starts on the next edge. You run its Icarus benches with `make logic`, and the flow
-note describes how it is placed and routed.
+so its first search starts on the next edge. A search that finds no trip raises SLEEP, which puts the
+part to sleep through the wake block. You run its Icarus benches with `make logic`, and the flow note
+describes how it is placed and routed.
 
 ## States
 
@@ -49,7 +50,8 @@ Every output comes straight from a flip-flop. The output registers take the valu
 next state, so they change on the same edge as the state and add no cycle to the search. Nothing
 between two trials can pass through M = 1 or M = 4 on the way. While RUN is low the reset
 synchroniser holds the output registers at their reset values (M = 2, SNS and TST low, integrator in
-reset, STOP low), and the level shifters force the same values.
+reset, STOP and SLEEP low), and the level shifters force the same values on the signals that they
+carry.
 
 CMP, OV, TEST, TSENSE and both MSEL bits each pass a two-flop synchroniser. A test pin therefore reaches
 the outputs on exactly the third rising edge after it changes, which is 2.25 periods after a change a
@@ -168,54 +170,72 @@ The same d_cosim warning appeared once.
 
 `tools/logic_mutants.py` makes single edits of `rtl/mppt.sv`, each in a copy, and runs the judged
 bench and the RTL reset test on it. It first checks that the unchanged RTL passes both. The table is
-from `python3 tools/logic_mutants.py --jobs 2` on the final RTL and benches (30 mutants, 2 min 57 s of
-wall time on two cores). A mutant is caught where a figure is above 0.
+from `python3 tools/logic_mutants.py --jobs 2` on the RTL with OV and SLEEP and the benches with the
+sleep cases (45 mutants, 6 min 29 s of wall time on two cores). A mutant is caught where a figure is
+above 0.
 
 | Mutant | Edit | logic_bench failures | logic_reset unknown outputs |
 |---|---|---|---|
 | held_no_reset | `held` has no reset value | 1 | 10653 |
 | stopped_no_reset | `stopped` has no reset value | 0 | 0 |
 | found_no_reset | `found` has no reset value | 0 | 0 |
-| test_no_state_change | TEST does not move the state | 2764 | 0 |
-| test_no_search_restart | leaving test mode starts no search | 209 | 0 |
+| test_no_state_change | TEST does not move the state | 4768 | 0 |
+| test_no_search_restart | leaving test mode starts no search | 221 | 0 |
 | tie_keeps_higher_m | a tie keeps the higher M | 2 | 0 |
-| one_flop_synchroniser | the trip is taken from the first synchroniser flop | 18 | 0 |
-| stop_ignores_last_trial | STOP ignores a trip in the last trial | 1 | 0 |
-| trip_on_level | a trial trips on CMP's level | 6 | 0 |
+| one_flop_synchroniser | the trip is taken from the first synchroniser flop | 24 | 0 |
+| stop_ignores_last_trial | STOP ignores a trip in the last trial | 2 | 0 |
+| trip_on_level | a trial trips on CMP's level | 7 | 0 |
 | trip_before_release | rises in the first two counts are taken | 2 | 0 |
 | trip_at_release_sample | a rise into the release edge's sample counts | 2 | 0 |
-| cap_one_short | the cap at 31 | 12 | 0 |
-| settle_one_short | 15 settling cycles | 36 | 0 |
-| count_from_zero | the count starts at 0 | 34 | 0 |
-| frame_one_short | a 1023-cycle frame | 36 | 0 |
+| cap_one_short | the cap at 31 | 28 | 0 |
+| settle_one_short | 15 settling cycles | 65 | 0 |
+| count_from_zero | the count starts at 0 | 113 | 0 |
+| frame_one_short | a 1023-cycle frame | 41 | 0 |
 | no_trip_resets_m | a search with no trip sets M = 2 | 2 | 0 |
-| best_is_last_trip | the last trial that trips wins | 20 | 0 |
-| found_not_cleared | `found` is not cleared at a search start | 13 | 0 |
+| best_is_last_trip | the last trial that trips wins | 29 | 0 |
+| found_not_cleared | `found` is not cleared at a search start | 86 | 0 |
 | trial_not_cleared_by_test | TEST does not clear the trial | 0 | 0 |
 | frame_not_cleared_after_test | the frame does not restart after test mode | 1 | 0 |
-| links_swapped | two series links swapped | 921 | 0 |
+| links_swapped | two series links swapped | 3100 | 0 |
 | tsense_ignored | SNS low in test mode | 52 | 0 |
 | tst_without_test | TST follows TSENSE outside test mode | 127 | 0 |
-| integrator_free_in_hold | the integrator is released in the hold and in test mode | 1542 | 0 |
-| release_a_cycle_late | RST decoded from the present state | 19 | 0 |
-| stop_in_search | STOP high in the search after a search with no trip | 597 | 0 |
+| integrator_free_in_hold | the integrator is released in the hold and in test mode | 3542 | 0 |
+| release_a_cycle_late | RST decoded from the present state | 28 | 0 |
+| stop_in_search | STOP high in the search after a search with no trip | 975 | 0 |
 | msel_unsynchronised | MSEL taken straight from the pins | 2 | 0 |
 | test_one_flop | TEST taken from the first synchroniser flop | 6 | 0 |
-| msel_ignored | test mode forces M = 1 | 1176 | 0 |
-| first_trial_never_better | the first trip does not count | 43 | 0 |
+| msel_ignored | test mode forces M = 1 | 3178 | 0 |
+| first_trial_never_better | the first trip does not count | 4699 | 0 |
+| ov_sync_no_reset | `ov_sync` has no reset value | 0 | 6658 |
+| ov_seen_no_reset | `ov_seen` has no reset value | 0 | 0 |
+| sleep_no_reset | SLEEP has no reset value | 28050 | 22 |
+| ov_ignored | OV never spoils a search | 12 | 0 |
+| ov_last_sample_ignored | the synchronised OV of the search's last edge is not counted | 12 | 0 |
+| ov_one_flop | OV taken from the first synchroniser flop | 2 | 0 |
+| ov_unsynchronised | OV taken straight from the pin | 2 | 0 |
+| ov_in_hold_counts | OV counts in the hold and in test mode too | 0 | 0 |
+| ov_settling_ignored | OV counts in the counting cycles only | 6 | 0 |
+| ov_seen_not_cleared | `ov_seen` is not cleared at a search start | 11 | 0 |
+| ov_keeps_stop | a search spoiled by OV keeps the last STOP | 8 | 0 |
+| sleep_never | SLEEP never rises | 120 | 0 |
+| sleep_in_search | SLEEP high in the search after a search with no trip | 975 | 0 |
+| sleep_a_cycle_late | SLEEP follows STOP a cycle late | 20 | 0 |
+| sleep_ignores_ov | SLEEP rises after a search spoiled by OV | 9 | 0 |
 
-In an earlier run of the same list, before the directed cases held the exact latency of each test
+In an earlier run of the first 30, before the directed cases held the exact latency of each test
 pin, TSENSE without TEST, the frame after test mode and a first search with no trip,
 frame_not_cleared_after_test, tst_without_test, msel_unsynchronised and test_one_flop escaped, and
 only the reset test caught held_no_reset. Those cases were added for them.
 
-Three mutants escape every bench, because they change nothing at the outputs in any sequence:
+Five mutants escape every bench, because they change nothing at the outputs in any sequence:
 
 | Mutant | Why it escapes |
 |---|---|
 | stopped_no_reset | `stopped` is written at the end of the first search, and STOP stays low until then, because the first search starts on the first edge after reset |
 | found_no_reset | `found` is cleared on the first edge after reset, where the first search starts |
+| ov_seen_no_reset | `ov_seen` is cleared on the same edge as `found` |
 | trial_not_cleared_by_test | leaving test mode clears the trial anyway |
+| ov_in_hold_counts | `ov_seen` is cleared where each search starts and read only where it ends, so an OV sample from the hold or from test mode never reaches a decision |
 
 The planted fault `tests/faults/search_keeps_slowest.patch` (the search keeps the highest count) was
 regenerated against this RTL with the same slip, and the testbench catches it (`tests/test_logic.py`).
