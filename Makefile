@@ -202,3 +202,10 @@ crossings: rtl extract
 	  done; \
 	done; \
 	exit $$failed
+
+# The wake block's clears, divider and ready delay, and the start-up charge path asleep, outside CI
+.PHONY: wake-divider
+wake-divider:
+	@mkdir -p build/wake
+	signoff sim tools/wake_blocks.toml wake_divider charge_path --corner tt,ss_cold,ff_hot -j 2 --out build/wake 2>&1 \
+	  | tee build/wake/wake_divider.log

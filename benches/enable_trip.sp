@@ -17,8 +17,8 @@ vref refsource 0 1.2
 rref refsource vref 1k
 
 * detectors under test
-xdut vin vref en run ov buf 0 startup
-xfast vinfast vref enfast runfast ovfast fastbuf 0 startup
+xdut vin vref 0 en run ov biasn buf 0 startup
+xfast vinfast vref 0 enfast runfast ovfast biasnfast fastbuf 0 startup
 
 * gate loads of pump_core and the level shifters, estimated
 cen en 0 20f

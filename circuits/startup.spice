@@ -1,10 +1,15 @@
 * Start-up detector
 
-.subckt startup VIN VREF EN RUN OV VBUF VSS
+.subckt startup VIN VREF SLP EN RUN OV BIASN VBUF VSS
 
 * charge diode
 * Bulk on VBUF, so no junction conducts from the buffer back into a sagging VIN.
-xmp_charge VBUF VBUF VIN VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp_charge VBUF VBUF CHARGE VBUF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* charge switch, open while asleep
+* A standard PMOS with its source on VIN conducts with SLP low even from an empty cell, and with SLP
+* at VBUF it cuts the lvt diode's leakage back into VIN, which is tens of nA at ff_hot.
+xmp_charge_switch CHARGE SLP VIN VBUF sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as wide as the diode, a few mV at 5 uA
 
 * divider string, 50 MOhm
 * The string current also biases every tail through the lvt diode at its foot.
@@ -21,8 +26,8 @@ xr_10 TAP_RUN_A STRING_7 VSS sky130_fd_pr__res_high_po_0p35 l=3925.0
 xr_11 STRING_7 TAP_EN_B VSS sky130_fd_pr__res_high_po_0p35 l=3925.0
 xr_12 TAP_EN_B TAP_RUN_B VSS sky130_fd_pr__res_high_po_0p35 l=200.0
 xr_13 TAP_RUN_B STRING_8 VSS sky130_fd_pr__res_high_po_0p35 l=3900.0
-xr_14 STRING_8 DIODE VSS sky130_fd_pr__res_high_po_0p35 l=3900.0
-xmn_string DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_14 STRING_8 BIASN VSS sky130_fd_pr__res_high_po_0p35 l=3900.0
+xmn_string BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * speed-up capacitor on the upper EN tap, 2 pF
 * Without it the upper tap lags its lower partner on a fast ramp and EN trips late. It stays below
@@ -32,9 +37,9 @@ xc_en_speedup TAP_EN_A VBUF sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * tails and second-stage loads, about 1/19 of the string
 * The EN tail runs at about four times that (l=1) and the RUN tail at twice (l=2), so that each first
 * stage can pull its mirror down and slew while an empty cell charges at up to 2 V/ms.
-xmn_tail_en TAIL_EN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_tail_run TAIL_RUN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_tail_ov TAIL_OV DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_tail_en TAIL_EN BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_tail_run TAIL_RUN BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_tail_ov TAIL_OV BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable comparator
 * A standard and an lvt input compare two taps, so the trip rests on their threshold
@@ -52,7 +57,7 @@ xmp_en_diode MIRROR_EN MIRROR_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=4 a
 xmp_en_mirror SENSE_EN MIRROR_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * current-limited second stage
 xmp_en_gain OUT_EN SENSE_EN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_en_load OUT_EN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_en_load OUT_EN BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffer
 * The output PMOS is a standard-Vt device, so EN stays low while the buffer is too low to bias the
 * detector. An lvt PMOS leaks about 0.6 nA at VGS = 0 at ff_hot, more than the lvt NMOS carries
@@ -74,7 +79,7 @@ xmp_run_diode MIRROR_RUN MIRROR_RUN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=
 xmp_run_mirror SENSE_RUN MIRROR_RUN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * current-limited second stage
 xmp_run_gain OUT_RUN SENSE_RUN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_run_load OUT_RUN DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_run_load OUT_RUN BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffer, standard-Vt output PMOS as for EN
 xmp_run_low RUN_LOW OUT_RUN VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_run_low RUN_LOW OUT_RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,7 +97,7 @@ xmp_ov_diode MIRROR_OV MIRROR_OV VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 a
 xmp_ov_mirror SENSE_OV MIRROR_OV VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * current-limited second stage
 xmp_ov_gain OUT_OV SENSE_OV VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_ov_load OUT_OV DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_ov_load OUT_OV BIASN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * output buffer
 xmp_ov_low OV_LOW OUT_OV VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_ov_low OV_LOW OUT_OV VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -29,7 +29,7 @@ xramp ramp vref ramp_out vbn vbp ramp_supply 0 comparator
 cramp ramp_out 0 10f
 
 * start-up detector and the seven level shifters in the hold state at M = 1
-xstartup vin vref en run ov startup_supply 0 startup
+xstartup vin vref low en run ov biasn startup_supply 0 startup
 xshift_ser1 low high low ser1 vlog shift_supply 0 lvlshift
 xshift_ser2 low high high ser2 vlog shift_supply 0 lvlshift
 xshift_ser3 low high low ser3 vlog shift_supply 0 lvlshift

@@ -30,6 +30,30 @@ The RUN and OV mirrors stay w=4 l=8 for matching, because the RUN window (1.4 to
 
 The detector draws 42.5 nA at tt and 1.8 V (the string takes 29 nA), against a budget of 60 nA. At ff_hot it draws 127 nA, and about 70 nA of that is leakage of the charge diode back into VIN held at 0 V by the testbench. At ss_cold OV trips inside the 1.78 to 1.82 V window in which the current is averaged, so that figure (71.0 nA nominal, 33.6 to 66.7 nA over the samples) includes OV's switching current.
 
+### Charge switch for sleep
+
+A standard PMOS (`xmp_charge_switch`, w=10 l=0.5) sits in series with the charge diode, with its source on VIN, its gate on SLP and its n-well on VBUF. With SLP low it conducts whenever VIN is a threshold above ground, also from an empty cell. With SLP at VBUF its gate is at or above both terminals, so it cuts the lvt diode's leakage back into VIN while the harvester sleeps. BIASN, the gate of the string's foot diode, is brought out so that the wake block can mirror its tails from it. Every bench that holds the detector alone ties SLP to ground.
+
+`benches/charge_path.sp` holds the detector at VBUF 1.8 V with VIN forced to 0.5 V and SLP high, and reads the current into VIN. Two more copies, awake, see VIN behind 100 kOhm from Voc 1.2 V and 2.0 V while VBUF is swept, and give the path's drop (VIN minus VBUF) at 1 uA and 5 uA of net charge current and the stall, Voc less the buffer voltage at which the diode's current just meets the detector's own draw. "Before" is the same deck on the detector without the switch.
+
+| Corner | Leakage into VIN, before | After | Drop at 1 uA, before / after | Drop at 5 uA, before / after | Stall below Voc 1.2 V, before / after | Stall below Voc 2.0 V, before / after |
+|---|---|---|---|---|---|---|
+| tt | 0.362 nA | 0.0013 nA | 0.299 / 0.302 V | 0.379 / 0.384 V | 0.157 / 0.157 V | 0.183 / 0.183 V |
+| ss_cold | 0.0029 nA | 0.0011 nA | 0.405 / 0.409 V | 0.480 / 0.485 V | 0.260 / 0.260 V | 0.287 / 0.287 V |
+| ff_hot | 55.3 nA | 0.0020 nA | 0.169 / 0.172 V | 0.254 / 0.260 V | 0.046 / 0.046 V | 0.069 / 0.069 V |
+
+The switch adds 3 to 6 mV to the charge path and leaves the stall unchanged, so the minimum start-up Voc does not move measurably. The stall here is loaded by the detector alone, which is why it lies well below the 0.45 to 0.6 V of the whole circuit. The runs were `signoff sim tools/wake_blocks.toml charge_path --corner tt,ss_cold,ff_hot`, on the schematic, with the deck adapted to the old port order for the "before" column.
+
+With the switch in place, `signoff sim signoff/foyerpump.toml enable_trip --corner C --samples 0` gave the nominal trips below, each within 1 mV of the table under Verification. The detector current at ff_hot fell from 127 nA to 100.6 nA, because the bench holds VIN at 0 V, where the switch is off and no longer passes the diode's leakage.
+
+| Corner | enable_v | enable_fast_v | enable_fall_v | release_v | release_fall_v | ov_v | detector_na |
+|---|---|---|---|---|---|---|---|
+| tt | 0.893 | 0.898 | 0.586 | 1.510 | 1.438 | 1.846 | 42.3 |
+| ss_cold | 0.926 | 0.948 | 0.647 | 1.521 | 1.449 | 1.819 | 71.0 |
+| ff_hot | 0.850 | 0.848 | 0.518 | 1.496 | 1.425 | 1.886 | 100.6 |
+
+The mismatch samples were not rerun.
+
 ## Verification
 
 The testbench `benches/enable_trip.sp` holds two detectors. The first sees the storage cell ramp from 0 to 2.0 V over 10 ms (0.2 V/ms) through 10 Ohm and back down. The second sees a ramp from 0 to 2.0 V in 1 ms (2 V/ms), the fastest that Voc 2.0 V can charge an empty 10 nF cell through 100 kOhm. In both, VIN is held at 0 V through 100 kOhm, VREF is 1.2 V through 1 kOhm, and the outputs carry estimated gate loads of 20 to 40 fF. A trip is read where the output crosses VBUF/2, skipping the first 0.3 V, where every output only follows the buffer.
