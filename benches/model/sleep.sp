@@ -4,10 +4,9 @@
 .param t_sleep = {2*period}
 .param t_from = {16*period}
 .param t_to = {t_from + 64*period}
-* The TEG jumps to 0.9 V after the current window and then rises at 0.2 V/ms, so the comparator's
-* delay of a few microseconds moves V_wake by under a millivolt.
+* The TEG jumps to 0.9 V after the current window and then rises at 0.3 V/ms
 .param t_ramp = {t_to + 20u}
-.param t_stop = {t_ramp + 2.2m}
+.param t_stop = {t_ramp + 1.3m}
 
 * one measured supply for each block
 vsupply_bias bias_supply 0 {vdd}
@@ -25,7 +24,7 @@ vref ref_source 0 1.2
 rref ref_source vref 1k
 vclk clk_source 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
 rclk clk_source clk 1k
-vteg teg 0 pwl(0 0.5 {t_ramp} 0.5 {t_ramp+1u} 0.9 {t_stop} 1.34)
+vteg teg 0 pwl(0 0.5 {t_ramp} 0.5 {t_ramp+1u} 0.9 {t_stop} 1.29)
 rteg teg vin 100k
 
 * wake block with its enable low for the first cycle, so its latch and counters start cleared, and
@@ -62,7 +61,8 @@ rpad ipad 0 1meg
 .save i(vsupply_bias) i(vsupply_ldo) i(vsupply_comparator) i(vsupply_startup) i(vsupply_wake)
 + i(vsupply_shift) i(vsupply_sensor) i(vsupply_pump) v(vin) v(slp)
 .option klu
-.tran 1u {t_stop}
+* The step limit keeps the latch from a false flip at the clock edges (sleep note)
+.tran 1u {t_stop} 0 0.2u
 
 .control
 run

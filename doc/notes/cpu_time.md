@@ -207,3 +207,9 @@ machine, which helpers' simulations also loaded, one with `.option klu` added to
 That is 21 to 24% less CPU, against 6% in the earlier trial on an idle machine. The transient decks of
 the whole circuit (tracking, start-up, controller, sleep, sleep entry and the search above OV) and the
 tester now set `.option klu`. The AC benches of the regulator and the sensor keep ngspice's own solver.
+
+Gear integration was tried on the same deck, because the first wake block lost its latch state at a
+clock edge when the step limit was 1 us (the sleep note). `signoff sim signoff/foyerpump.toml tracking
+--corner tt --at voc=1.2 --at vdd=1.8` with `.option klu method=gear` took 1,766 s of user time for its
+one run, about four times the trapezoidal run with KLU, and read power_pct 100.749 against 101.179.
+The whole-circuit decks keep the trapezoidal method.
