@@ -1,41 +1,42 @@
 wake block clears, periodic wake divider and ready delay
 
-* Integrate with Gear. Trapezoidal steps rang at the clock edges and flipped the divider's last
-* stage, which woke the latch after 35 cycles.
-.option method=gear
-
-* buffer, full
-vbuf buf 0 {vdd}
+* buffer, up within 1 us
+* The run starts from zero with uic, since the operating point of seven latched blocks stalled in
+* gmin stepping for minutes. Every source therefore rises from 0 V over the first microsecond.
+vbuf buf 0 pwl(0 0 1u {vdd})
 
 * start-up string's foot diode, carrying the string's current
 ibias buf biasn 29n
 xstring biasn biasn 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bandgap reference and a TEG pin below the wake threshold
-vref refsource 0 1.2
+vref refsource 0 pwl(0 0 1u 1.2)
 rref refsource vref 1k
-vlow vin_low 0 0.8
+vlow vin_low 0 pwl(0 0 1u 0.8)
 
 * clock from 20 us
 vclock clocksource 0 pulse(0 {vdd} 20u 10n 10n 8.32u 16.667u)
 rclock clocksource clk 1k
 
 * common levels
-vhigh high 0 {vdd}
+vhigh high 0 pwl(0 0 1u {vdd})
 vzero zero 0 0
 
 * sleep requests at 50 us, and a second one at 250 us while TEST is high
 vsleep sleep 0 pwl(0 0 50u 0 50.1u {vdd} 60u {vdd} 60.1u 0)
 vsleep_twice sleep_twice 0 pwl(0 0 50u 0 50.1u {vdd} 60u {vdd} 60.1u 0 250u 0 250.1u {vdd} 260u {vdd} 260.1u 0)
 
+* early sleep request for the preset divider
+vsleep_early sleep_early 0 pwl(0 0 2u 0 2.01u {vdd} 4u {vdd} 4.01u 0)
+
 * EN falls at 200 us and returns at 300 us
-venable enable 0 pwl(0 {vdd} 200u {vdd} 200.1u 0 300u 0 300.1u {vdd})
+venable enable 0 pwl(0 0 1u {vdd} 200u {vdd} 200.1u 0 300u 0 300.1u {vdd})
 
 * TEST rises at 150 us
 vtest test 0 pwl(0 0 150u 0 150.1u {vdd})
 
 * VIN steps across the wake threshold at 300 us, behind the TEG's 100 kOhm and 25 pF
-vstep step 0 pwl(0 0.8 300u 0.8 301u 1.4)
+vstep step 0 pwl(0 0 1u 0.8 300u 0.8 301u 1.4)
 rstep step vin_step 100k
 cstep vin_step 0 25p
 
@@ -49,17 +50,28 @@ xtest vin_low vref biasn sleep_twice high high test clk zero slp_test slpb_test 
 xcompare vin_step vref biasn sleep high high zero clk zero slp_compare slpb_compare halt_compare runl_compare clkl_compare buf 0 wake
 
 * periodic wake from a preset count of 2^16 - 8, then the ready delay
-xperiod vin_low vref biasn zero high high zero clk zero slp_period slpb_period halt_period runl_period clkl_period buf 0 wake
-.ic v(slp_period)={vdd} v(slpb_period)=0 v(xperiod.latch_b)=0
-+ v(xperiod.divide_1)=0 v(xperiod.divide_2)=0 v(xperiod.divide_3)=0 v(xperiod.divide_4)={vdd}
-+ v(xperiod.divide_5)={vdd} v(xperiod.divide_6)={vdd} v(xperiod.divide_7)={vdd} v(xperiod.divide_8)={vdd}
-+ v(xperiod.divide_9)={vdd} v(xperiod.divide_10)={vdd} v(xperiod.divide_11)={vdd} v(xperiod.divide_12)={vdd}
-+ v(xperiod.divide_13)={vdd} v(xperiod.divide_14)={vdd} v(xperiod.divide_15)={vdd} v(xperiod.divide_16)={vdd}
-+ v(xperiod.period)=0
-* Stages whose CIN is low have their slave open, so each one's master is preset as well.
-.ic v(xperiod.xdivide_2.master)={vdd} v(xperiod.xdivide_3.master)={vdd} v(xperiod.xdivide_4.master)=0
+xperiod vin_low vref biasn sleep_early high high zero clk zero slp_period slpb_period halt_period runl_period clkl_period buf 0 wake
 
-* divider from zero
+* preset of the periodic divider
+* The divider sleeps at 2 us with every stage cleared, so stages 2 to 17 have their slave open and
+* their master holding. A 50 uA pulse on the master of stages 16 down to 4, from the top so that no
+* rising output reaches a stage still to be set, sets each of those outputs high. The count is then
+* 2^16 - 8 before the first clock edge at 20 us.
+iset_16 xperiod.xdivide_16.master 0 pwl(0 0 5.0u 0 5.01u 50u 5.20u 50u 5.21u 0)
+iset_15 xperiod.xdivide_15.master 0 pwl(0 0 5.4u 0 5.41u 50u 5.60u 50u 5.61u 0)
+iset_14 xperiod.xdivide_14.master 0 pwl(0 0 5.8u 0 5.81u 50u 6.00u 50u 6.01u 0)
+iset_13 xperiod.xdivide_13.master 0 pwl(0 0 6.2u 0 6.21u 50u 6.40u 50u 6.41u 0)
+iset_12 xperiod.xdivide_12.master 0 pwl(0 0 6.6u 0 6.61u 50u 6.80u 50u 6.81u 0)
+iset_11 xperiod.xdivide_11.master 0 pwl(0 0 7.0u 0 7.01u 50u 7.20u 50u 7.21u 0)
+iset_10 xperiod.xdivide_10.master 0 pwl(0 0 7.4u 0 7.41u 50u 7.60u 50u 7.61u 0)
+iset_9 xperiod.xdivide_9.master 0 pwl(0 0 7.8u 0 7.81u 50u 8.00u 50u 8.01u 0)
+iset_8 xperiod.xdivide_8.master 0 pwl(0 0 8.2u 0 8.21u 50u 8.40u 50u 8.41u 0)
+iset_7 xperiod.xdivide_7.master 0 pwl(0 0 8.6u 0 8.61u 50u 8.80u 50u 8.81u 0)
+iset_6 xperiod.xdivide_6.master 0 pwl(0 0 9.0u 0 9.01u 50u 9.20u 50u 9.21u 0)
+iset_5 xperiod.xdivide_5.master 0 pwl(0 0 9.4u 0 9.41u 50u 9.60u 50u 9.61u 0)
+iset_4 xperiod.xdivide_4.master 0 pwl(0 0 9.8u 0 9.81u 50u 10.00u 50u 10.01u 0)
+
+* divider from zero, asleep for more than 100 clock cycles with no clear
 xzero vin_low vref biasn sleep high high zero clk zero slp_zero slpb_zero halt_zero runl_zero clkl_zero buf 0 wake
 
 * start-up ramp from 0 V with its own detector, which RUNL must follow, with CLK low below the ramp
@@ -75,14 +87,16 @@ crunl_ramp ramp_runl 0 100f
 crunl_period runl_period 0 100f
 
 .save v(buf) v(ramp_buf) v(clk) v(slp_enable) v(runl_enable) v(slp_test) v(slp_compare) v(vin_step)
-+ v(slp_period) v(runl_period) v(xzero.divide_1) v(xzero.divide_2) v(xzero.divide_3) v(slp_zero)
++ v(slp_period) v(runl_period) v(xperiod.divide_1) v(xperiod.divide_4) v(xperiod.divide_16) v(xperiod.period)
++ v(xzero.divide_1) v(xzero.divide_2) v(xzero.divide_3) v(xzero.divide_7) v(slp_zero)
 + v(ramp_run) v(ramp_runl) v(ramp_en)
 
 .csparam half = {vdd/2}
 .csparam period = 16.667e-6
 
+* The run integrates with the trapezoidal method and a 1 us step limit, as the whole-circuit decks do.
 .control
-tran 0.1u 1.2m 0 0.2u
+tran 1u 1.85m uic
 
 * EN low at 200 us
 meas tran enable_clear when v(slp_enable)=$&half fall=1
@@ -104,7 +118,11 @@ meas tran compare_clear when v(slp_compare)=$&half fall=1
 let delay = 1e6 * (compare_clear - 300e-6)
 echo "clear_compare_us = $&delay"
 
-* rising clock edges from the first at 20 us to the periodic clear
+* preset count, then rising clock edges from the first at 20 us to the periodic clear
+meas tran preset_low max v(xperiod.divide_1) from=15u to=19u
+meas tran preset_high min v(xperiod.divide_4) from=15u to=19u
+meas tran preset_top min v(xperiod.divide_16) from=15u to=19u
+meas tran preset_period max v(xperiod.period) from=15u to=19u
 meas tran period_clear when v(slp_period)=$&half fall=1
 let edges = floor((period_clear - 20e-6) / period) + 1
 echo "period_edges = $&edges"
@@ -122,6 +140,15 @@ echo "divide_2_ratio = $&ratio"
 meas tran divide_3 trig v(xzero.divide_3) val=$&half rise=1 targ v(xzero.divide_3) val=$&half rise=2
 let ratio = divide_3 / period
 echo "divide_3_ratio = $&ratio"
+meas tran divide_7 trig v(xzero.divide_7) val=$&half rise=1 targ v(xzero.divide_7) val=$&half fall=1
+let ratio = divide_7 / period
+echo "divide_7_high_cycles = $&ratio"
+
+* asleep with the clock running and no clear, from the SLEEP pulse to the end
+meas tran zero_hold min v(slp_zero) from=61u to=1.85m
+echo "slp_asleep_min_v = $&zero_hold"
+let cycles = floor((1.85e-3 - 50e-6) / period)
+echo "cycles_asleep = $&cycles"
 
 * RUNL against RUN on the start-up ramp
 meas tran ramp_release when v(ramp_run)=v(ramp_buf)/2 rise=1 td=0.3m

@@ -4,10 +4,10 @@
 * The stage toggles on each falling edge of CIN and is cleared while R is high. Both latches are
 * briefly open together on each edge, for the delay of one lightly loaded clock inverter, so the
 * gate that drives each latch's output (the NOR and the Q inverter) is long and slower than that.
-.subckt wake_toggle CIN R RB Q VBUF VSS length=0.5
+.subckt wake_toggle CIN R RB Q VBUF VSS length=1 slow=2
 
 * local clock phases
-xmn_clock_low CLOCK_N CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; length 0.15 in the first stages, which toggle at up to 60 kHz, and 0.5 elsewhere to cut leakage at ff_hot
+xmn_clock_low CLOCK_N CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; length 0.15 in the first five stages, which toggle at 30 kHz and below, and 1 elsewhere for leakage at ff_hot
 xmp_clock_low CLOCK_N CIN VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_clock_high CLOCK_P CLOCK_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_clock_high CLOCK_P CLOCK_N VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,10 +15,10 @@ xmp_clock_high CLOCK_P CLOCK_N VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={lengt
 * master, open while CIN is high
 xmn_master_pass MASTER CLOCK_P Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_master_pass MASTER CLOCK_N Q VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_master_nor_a MASTER_B MASTER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, slower than the clock skew
-xmn_master_nor_b MASTER_B R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_master_nor_a MASTER_NOR MASTER VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_master_nor_b MASTER_B R MASTER_NOR VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_master_nor_a MASTER_B MASTER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={slow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, slower than the clock skew
+xmn_master_nor_b MASTER_B R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={slow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_master_nor_a MASTER_NOR MASTER VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={slow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_master_nor_b MASTER_B R MASTER_NOR VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={slow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_master_keep MASTER_FB MASTER_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_master_keep MASTER_FB MASTER_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_master_hold MASTER CLOCK_N MASTER_FB VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -31,8 +31,8 @@ xmn_slave_nand_a Q_B SLAVE SLAVE_NAND VSS sky130_fd_pr__nfet_01v8 w=0.42 l={leng
 xmn_slave_nand_b SLAVE_NAND RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_slave_nand_a Q_B SLAVE VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_slave_nand_b Q_B RB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_slave_keep Q Q_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, slower than the clock skew
-xmp_slave_keep Q Q_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_slave_keep Q Q_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l={slow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, slower than the clock skew
+xmp_slave_keep Q Q_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={slow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_slave_hold SLAVE CLOCK_P Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_slave_hold SLAVE CLOCK_N Q VBUF sky130_fd_pr__pfet_01v8 w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -82,15 +82,21 @@ xmp_clear_test CLEAR_2 TEST CLEAR_1 VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad
 xmp_clear_wake CLEAR_3 WAKE CLEAR_2 VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_clear_period CLEAR_B PERIOD CLEAR_3 VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sleep latch, set by SLEEP, held by SLP, cleared by CLEAR_B low
+* sleep latch, set by SLEEP, held by LATCH, cleared by CLEAR_B low
 * Keep the clear device at the foot of the stack. On top, it shares LATCH_B's charge with a
 * discharged LATCH_N as EN rises, which set the latch at power-up at ff_hot.
-xmn_latch_set LATCH_B SLEEP LATCH_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_latch_hold LATCH_B SLP LATCH_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_latch_clear LATCH_N CLEAR_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_latch_set LATCH_P SLEEP VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_latch_hold LATCH_B SLP LATCH_P VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_latch_clear LATCH_B CLEAR_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_latch_set LATCH_B SLEEP LATCH_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, static leakage
+xmn_latch_hold LATCH_B LATCH LATCH_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_latch_clear LATCH_N CLEAR_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_latch_set LATCH_P SLEEP VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_latch_hold LATCH_B LATCH LATCH_P VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_latch_clear LATCH_B CLEAR_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* latch keeper
+* The loop closes through its own inverter, not through SLP, so that the CLK pin's coupling into
+* SLP through the clock pass gate and the divider's gate stays outside the loop.
+xmn_latch_keep LATCH LATCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, static leakage
+xmp_latch_keep LATCH LATCH_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch outputs
 xmn_sleep_out SLP LATCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the headers' gates outside
@@ -111,11 +117,11 @@ xmn_divide_gate_clock DIVIDE_GATE CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0
 xmn_divide_gate_sleep DIVIDE_CLOCK SLP DIVIDE_GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_divide_gate_clock DIVIDE_CLOCK CLK VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_divide_gate_sleep DIVIDE_CLOCK SLP VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdivide_1 DIVIDE_CLOCK SLPB SLP DIVIDE_1 VBUF VSS wake_toggle length=0.15
-xdivide_2 DIVIDE_1 SLPB SLP DIVIDE_2 VBUF VSS wake_toggle length=0.15
-xdivide_3 DIVIDE_2 SLPB SLP DIVIDE_3 VBUF VSS wake_toggle length=0.15
-xdivide_4 DIVIDE_3 SLPB SLP DIVIDE_4 VBUF VSS wake_toggle length=0.15
-xdivide_5 DIVIDE_4 SLPB SLP DIVIDE_5 VBUF VSS wake_toggle length=0.15
+xdivide_1 DIVIDE_CLOCK SLPB SLP DIVIDE_1 VBUF VSS wake_toggle length=0.15 slow=1
+xdivide_2 DIVIDE_1 SLPB SLP DIVIDE_2 VBUF VSS wake_toggle length=0.15 slow=1
+xdivide_3 DIVIDE_2 SLPB SLP DIVIDE_3 VBUF VSS wake_toggle length=0.15 slow=1
+xdivide_4 DIVIDE_3 SLPB SLP DIVIDE_4 VBUF VSS wake_toggle length=0.15 slow=1
+xdivide_5 DIVIDE_4 SLPB SLP DIVIDE_5 VBUF VSS wake_toggle length=0.15 slow=1
 xdivide_6 DIVIDE_5 SLPB SLP DIVIDE_6 VBUF VSS wake_toggle
 xdivide_7 DIVIDE_6 SLPB SLP DIVIDE_7 VBUF VSS wake_toggle
 xdivide_8 DIVIDE_7 SLPB SLP DIVIDE_8 VBUF VSS wake_toggle
@@ -137,11 +143,11 @@ xmp_count_sleep COUNT_NOR SLP VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 xmp_count_ready COUNT READY COUNT_NOR VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_count_clear COUNT_B COUNT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_count_clear COUNT_B COUNT VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_count_gate_clock COUNT_GATE CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_count_gate_enable COUNT_CLOCK COUNT COUNT_GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_count_gate_clock COUNT_CLOCK CLK VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_count_gate_enable COUNT_CLOCK COUNT VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcount_1 COUNT_CLOCK COUNT_B COUNT COUNT_1 VBUF VSS wake_toggle length=0.15
+xmn_count_gate_clock COUNT_GATE CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_count_gate_enable COUNT_CLOCK COUNT COUNT_GATE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_count_gate_clock COUNT_CLOCK CLK VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_count_gate_enable COUNT_CLOCK COUNT VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcount_1 COUNT_CLOCK COUNT_B COUNT COUNT_1 VBUF VSS wake_toggle
 xcount_2 COUNT_1 COUNT_B COUNT COUNT_2 VBUF VSS wake_toggle
 xcount_3 COUNT_2 COUNT_B COUNT COUNT_3 VBUF VSS wake_toggle
 xcount_4 COUNT_3 COUNT_B COUNT COUNT_4 VBUF VSS wake_toggle

@@ -18,7 +18,11 @@ The wake block holds the sleep state on VBUF. A set-reset latch is set by SLEEP 
 | RUNL | out | RUN and not SLP and READY, the logic's reset and the shifters' force input |
 | CLKL | out | CLK passed while awake, held low while asleep |
 
-CLKL is passed from the pin by a transmission gate rather than buffered, so the logic's clock charge still comes from the CLK pin and not from the cell. The integrator should note that CLKL therefore has the pin's drive through about 2 kOhm of pass gate.
+CLKL is passed from the pin by a transmission gate rather than buffered, so the logic's clock charge still comes from the CLK pin and not from the cell. Note that CLKL therefore has the pin's drive through about 2 kOhm of pass gate.
+
+### Sleep latch
+
+The latch is a static complex gate, LATCH_B = not((SLEEP or LATCH) and CLEAR_B), closed through its own keeper inverter (LATCH). Every input state drives LATCH_B to a rail. SLP and SLPB are buffered from LATCH_B outside the loop. The CLK pin couples into SLP through the clock pass gate and the divider's clock gate, and that coupling no longer reaches the node that holds the state.
 
 ### Wake comparator
 
@@ -26,45 +30,67 @@ A standard NMOS on VREF (w=8 l=4) and an lvt NMOS on VIN (w=4 l=4) share a tail,
 
 ### Divider and ready counter
 
-Both counters are ripple chains of one static master-slave toggle stage (`wake_toggle`) with an asynchronous clear. The periodic divider has 17 stages clocked by CLK and SLP through a NAND. Its last stage first rises after 2^16 = 65,536 rising clock edges (64 frames of 1024 cycles) and clears the latch. It is held cleared while awake. The ready counter has 6 stages, counts only while awake and not yet ready, and its last stage sets READY after 32 edges. READY is cleared by SLP and set at once by EN low, so a start-up from an empty cell releases RUNL with RUN as before. Thirty-two cycles covers the regulator's restart of about 10 cycles three times over.
+Both counters are ripple chains of one static master-slave toggle stage (`wake_toggle`) with an asynchronous clear. Each stage makes its own clock complement from CIN with two inverters, and each latch is a transmission gate with a cross-coupled keeper, so every storage node is driven by one of two gates at all times. The periodic divider has 17 stages clocked by CLK and SLP through a NAND. Its last stage first rises after 2^16 = 65,536 rising clock edges (64 frames of 1024 cycles) and clears the latch. It is held cleared while awake. The ready counter has 6 stages, counts only while awake and not yet ready, and its last stage sets READY after 32 edges. READY is cleared by SLP and set at once by EN low, so a start-up from an empty cell releases RUNL with RUN as before. Thirty-two cycles covers the regulator's restart of about 10 cycles three times over.
 
 | Device group | Size | Reason |
 |---|---|---|
-| Stages 1 to 5 of the divider, stage 1 of the ready counter | l=0.15, w=0.42 | The first stages toggle at up to 60 kHz, so their capacitance sets the dynamic current |
-| Later stages | l=0.5, w=0.42 | Leakage at ff_hot; with l=0.15 everywhere the block drew 106 nA asleep at ff_hot |
-| NOR and Q inverter in each stage | l=1 | Slower than the one-inverter skew between the stage's clock phases, so neither latch races through |
-| Latch, ready latch, output gates | standard, l=0.5 | Static leakage |
+| Clock inverters, pass gates and keepers of divider stages 1 to 5 | l=0.15, w=0.42 | These stages toggle at up to 30 kHz, so their capacitance sets the dynamic current |
+| Every device of divider stages 6 to 17 and of the ready counter | l=1, with l=2 for the NOR and Q inverter | They toggle at 1 kHz or less asleep, or not at all, so leakage at ff_hot sets their length |
+| NOR and Q inverter of stages 1 to 5 | l=1 | Slower than the one-inverter skew between the stage's clock phases, so neither latch races through |
+| Latch and its keeper | standard, l=1 | Static leakage |
+| Other gates | standard, l=0.5 | Static leakage |
 
 ## Results
 
-All figures come from the schematic, with `signoff sim signoff/foyerpump.toml wake_trip --corner C --samples 0` unless stated. The bench ramps the cell from 0 V to vdd in 1 ms, sets the latch with a SLEEP pulse at 1.3 ms, holds VIN at 0.8 V behind 100 kOhm until 2 ms and then ramps it to 1.4 V at 0.15 V/ms. The current asleep is averaged over 24 clock cycles (1.6 to 2.0 ms) with VIN at 0.8 V.
+All figures come from the schematic. `benches/wake_trip.sp` ramps the cell from 0 V to vdd in 0.5 ms, sets the latch with a SLEEP pulse at 0.6 ms and holds VIN at 0.8 V behind 100 kOhm. CLK runs for 14 cycles from 0.8 ms and is held low elsewhere, since the divider has no bearing on the threshold. The current asleep is averaged over the last 12 of them. At 1.3 ms VIN steps to 1.02 V and then ramps to 1.22 V at 0.08 V/ms. The bench integrates with Gear for the reason given under the failures below.
 
-| Corner | wake_v | Wake block asleep | Start-up detector asleep (VIN 0.8 V) |
-|---|---|---|---|
-| tt | 1.104 V | 7.3 nA | 41.8 nA |
-| ss_cold | 1.107 V | 4.2 nA | 29.6 nA |
-| ff_hot | 1.108 V | 48.5 nA | 56.1 nA |
+| Corner | wake_v | Wake block asleep | Start-up detector asleep | CPU time of the run |
+|---|---|---|---|---|
+| tt | 1.102 V | 6.4 nA | 41.8 nA | 17.6 s |
+| ss_cold | 1.105 V | 3.5 nA | 29.6 nA | 17.6 s |
+| ff_hot | 1.106 V | 37.8 nA | 56.1 nA | 22.1 s |
 
-Over mismatch at tt (`--samples 10`, stopped after the first five samples for time), wake_v lay between 1.102 and 1.107 V, against the nominal 1.104 V. Four of those samples drew 6.0 to 9.0 nA asleep. Sample 3 drew 464 nA while its wake_v was normal (1.106 V). That run has not been examined, and the wake_voc_mismatch row has not yet been run with all ten samples.
+Each row is `signoff sim signoff/foyerpump.toml wake_trip --corner C --samples 0` under `/usr/bin/time`, on one core of a shared machine. The first cut's bench took 220 to 260 s of wall time a corner.
 
-The wake block's current was measured as one figure. The split between comparator, latch and divider was not measured.
+Over mismatch at tt (`--samples 10 -j 2`), wake_v lay between 1.100 and 1.105 V against the nominal 1.102 V, and the block drew 5.3 to 12.0 nA asleep. Seven of the ten samples drew more than the nominal, and six drew more than the 10 nA budget.
 
-The wake_trip bench takes about 220 s of wall time a corner at tt and ss_cold and 260 s at ff_hot, each run on one core of a shared machine.
+On an earlier revision of this bench with the same netlist, a 2.5 ms ramp (0.08 V/ms) read wake_v = 1.1024 V at tt and a 10 ms ramp over the same span read 1.1006 V, so the shorter ramp reads 1.8 mV high.
+
+### Current asleep by line
+
+A copy of the block with each group on its own supply meter was run in the wake_trip circuit with Gear, with the current averaged over 24 clock cycles at VIN 0.8 V (run on this netlist, outside the project). The latch and gates line holds everything but the comparator and the two counters.
+
+| Line | tt | ff_hot |
+|---|---|---|
+| Wake comparator | 1.53 nA | 2.36 nA |
+| Latch and gates | 0.04 nA | 0.05 nA |
+| Periodic divider, clock running | 4.83 nA | 35.2 nA |
+| Periodic divider, CLK held low | 0.70 nA | 18.9 nA |
+| Ready counter and ready latch | 0.21 nA | 0.26 nA |
+| Block | 6.6 nA | 37.8 nA |
+
+At ff_hot half of the divider's current is leakage. The ready counter's six stages at l=1 leak 0.26 nA there, so most of it comes from divider stages 1 to 5 at l=0.15. Those stages could not be lengthened, as the failures below describe.
 
 ## Clears, divider and ready delay
 
-`benches/wake_divider.sp` (`make wake-divider`) holds one wake block for each check, all on a fixed 1.8 V buffer with BIASN from an lvt diode carrying 29 nA. It covers the clear by EN low, by TEST high (with a second SLEEP pulse while TEST is high), and by a VIN step to 1.4 V. It also starts a divider from a preset count of 2^16 - 8 with `.ic` on its stage outputs and on the masters of the stages whose slave is open, and prints the edges to the clear (8 expected) and READY's delay after it in cycles. Another copy counts from zero and prints the periods of its first three stages in clock cycles. A last copy rides a start-up ramp from 0 V with its own detector and prints the delay from RUN to RUNL.
+`benches/wake_divider.sp` (`make wake-divider`, outside CI) holds one wake block for each check, all on a 1.8 V buffer with BIASN from an lvt diode carrying 29 nA. It integrates with the trapezoidal method and a 1 us step limit, as the whole-circuit decks do. It covers the clear by EN low, by TEST high (with a second SLEEP pulse while TEST is high), and by a VIN step to 1.4 V. A copy counts from zero, prints the periods of its first three stages in clock cycles and stays asleep for 107 cycles with the clock running, which is the hold check. A last copy rides a start-up ramp from 0 V with its own detector and prints the delay from RUN to RUNL.
 
-This deck has not produced figures yet. Its one run at tt sat in the operating point's gmin stepping for about four minutes and was stopped. The divider was seen counting only in a plain ngspice run of the wake_trip deck at tt on an earlier revision of the stage (every device at l=0.15 but the long NOR and Q inverter), where its first five stages counted in binary from the SLEEP pulse. The periodic clear after 65,536 cycles, the ready delay and RUNL on a start-up ramp are not verified.
+The periodic clear is checked from a preset count. The first cut set the preset with `.ic`, and its operating point sat in gmin stepping for minutes, as did a plain operating point of the new deck. The deck therefore starts with `uic`, with every source rising from 0 V over the first microsecond. The preset copy is put to sleep at 2 us with every stage cleared, so stages 2 to 17 have their slave open. A 50 uA current pulse of 0.2 us on the master of each of stages 16 down to 4, from the top so that no rising output reaches a stage still to be set, then sets those outputs high. The count is 2^16 - 8 before the first clock edge, and the clear is expected after 8 edges, which is 65,536 edges from zero. The deck also prints the preset stages' levels and READY's delay after the clear in cycles.
+
+This version of the deck has not been run, so it has produced no figures yet. The periodic clear after 65,536 edges, the ready delay of 32 cycles and RUNL on a start-up ramp remain unverified.
 
 ## Planted fault
 
-The fault `tests/faults/wake_inputs_swapped.patch` swaps the comparator's inputs. On a copy of the project with the patch applied, `signoff sim signoff/foyerpump.toml wake_trip --corner tt --samples 0` woke at once after the SLEEP pulse and read wake_v = 0.790 V, so the wake_voc row fails.
+The fault `tests/faults/wake_inputs_swapped.patch` swaps the comparator's inputs. On a copy of the project with the patch applied, `signoff sim signoff/foyerpump.toml wake_trip --corner tt --samples 0` woke at once after the SLEEP pulse and read wake_v = 0.800 V on the current bench and netlist, so the wake_voc row fails. The patch applies to the current netlist unchanged.
 
 ## Design failures met
 
-- **Latch set at power-up.** At ff_hot SLP rose with EN on the cell ramp, before any SLEEP pulse. The clear NMOS sat on top of the latch's pull-down stack, and as EN rose it shared LATCH_B's charge with the discharged node below it, far enough to flip the latch. The clear device now sits at the foot of the stack. The run at ff_hot then kept SLP at 1.2 mV until the SLEEP pulse (`slp_before_sleep_v`).
-- **Stage stuck at mid-rail.** With the clock phases taken straight from CIN and one inverter, a divider stage stopped with its master near 0.82 V and the block drew 10 to 13 uA at tt. Both latches were open together for the inverter's delay while the data loop was just as fast. CIN now drives one inverter only, both phases come from local inverters, and each latch's output gate is long (l=1). The tt run then drew 7.8 nA.
-- **Early wakes from ringing.** At tt the latch cleared after 35 cycles at VIN 0.8 V, with EN_B and the last divider stage swinging for a few steps at a clock edge while EN stayed high. The trapezoidal steps rang there. The wake decks integrate with Gear, and the same run then woke at VIN 1.104 V.
-- **Sample currents of 0.7 to 1.9 uA.** Three of the first ten mismatch samples read 0.7 to 1.9 uA asleep with ngspice's default step limit. Sample 2 read 5.9 nA when rerun with a 0.5 us maximum step, which the bench now sets.
-- **Leakage at ff_hot.** With every stage at l=0.15 the block drew 106 nA asleep at ff_hot. Stages 6 to 17 of the divider and 2 to 6 of the ready counter went to l=0.5, which gave 48.5 nA at ff_hot and 7.3 nA at tt.
+- **Latch set at power-up.** At ff_hot SLP rose with EN on the cell ramp, before any SLEEP pulse. The clear NMOS sat on top of the latch's pull-down stack, and as EN rose it shared LATCH_B's charge with the discharged node below it, far enough to flip the latch. The clear device now sits at the foot of the stack. The first cut's run at ff_hot then kept SLP at 1.2 mV until the SLEEP pulse (`slp_before_sleep_v`), and the current bench reads 0.7 uV there.
+- **Stage stuck at mid-rail.** With the clock phases taken straight from CIN and one inverter, a divider stage stopped with its master near 0.82 V and the block drew 10 to 13 uA at tt. Both latches were open together for the inverter's delay while the data loop was just as fast. CIN now drives one inverter only, both phases come from local inverters, and each latch's output gate is long (l=1). The first cut's tt run then drew 7.8 nA.
+- **Latch cleared by the clock in trapezoidal runs.** In whole-circuit runs (trapezoidal, 1 us step limit) SLP fell about 28 cycles after entry at a CLK rising edge while CLEAR_B read high. The suspected path was the latch's hold devices, gated by SLP itself, which the CLK pin reaches through the gate capacitance of the clock pass gate (w=2) and the divider's NAND. The loop now closes through an internal keeper inverter (LATCH), and SLP is a buffer outside it. This did not cure the fault. A block deck under `signoff sim` (the wake_trip circuit with the cell behind 10 Ohm, CLK running from 0.3 ms, trapezoidal, `tran 1u`) still lost SLP at a CLK rising edge: at tt after 11 cycles and at ff_hot after 2 cycles on this netlist, and at ff_hot after 3 cycles on the first cut's netlist, which had held for 120 cycles at tt in the same deck. Variants with only the new latch or only the longer stages also lost SLP at ff_hot after 2 cycles. The node that starts the clear has not been found, and the fault is open.
+- **Current reading biased by trapezoidal ringing.** With the trapezoidal method and a 1 us step limit, the wake meter's branch current alternated in sign by about 0.35 uA for the whole of each clock cycle, and its average read 16.5 nA at tt against 6.7 nA with Gear (first cut of the new bench, 24 cycles). A split-supply copy of the block put the excess in the divider (14.7 nA trapezoidal with 1 us steps, 4.8 nA with Gear, 4.8 nA trapezoidal with 0.1 us steps). The block's state was not affected. wake_trip keeps Gear for the meter's sake.
+- **Divider stages stuck when lengthened.** With stages 2 to 5 at l=0.35 or l=0.5 (NOR and Q inverter still at l=1), wake_trip read 0.65 uA asleep at ff_hot, with the two-phase stage and with the non-overlapping stage below alike. In a split-supply run of the non-overlapping stage at l=0.35, stage 2's master followed its clock while its slave stayed at 0 V, so stage 2 never counted and the divider's current was 0.65 uA while clocked against 9.6 nA with CLK held low. The likely cause is the weak l=1 NOR that drives the master's output losing to the slave's node when the slave opens, so the master's keeper rewrites the master. This has not been confirmed on the two-phase stage. Stages 1 to 5 stay at l=0.15.
+
+  The first cut's sample 3 drew 464 nA asleep with a normal threshold, the same signature of a stage that stops counting. On the current netlist and bench, all ten samples at tt drew 5.3 to 12.0 nA (`signoff sim signoff/foyerpump.toml wake_trip --corner tt --samples 10 -j 2`). The first cut's sample 3 was not rerun on its own netlist, so whether the latch's new keeper, the longer later stages or the bench's changed steps cleared it is not established.
+- **Non-overlapping enables tried and set aside.** A stage whose master and slave are opened by two cross-coupled NOR enables, each waiting for the other's copy two inverters on, is meant to remove the race. In wake_trip it drew 22.3 nA at tt and 29.7 nA at ff_hot with stages 2 to 5 at l=0.5, and with every gate of stages 1 to 5 at l=0.15 the divider alone drew 13.9 nA at tt and 68.6 nA at ff_hot (split-supply runs). Its seven toggling enable nodes per stage cost more dynamic current than the 10 nA budget at tt allows, and with the 1 us step limit the bench then had it took about 62 s of CPU a corner. The block keeps the two-phase stage.
+- **Leakage at ff_hot.** With every stage at l=0.15 the first cut drew 106 nA asleep at ff_hot, and 48.5 nA with stages 6 to 17 at l=0.5. Stages 6 to 17 and the whole ready counter are now at l=1 (l=2 for the NOR and Q inverter), and the latch at l=1. The remaining leakage at ff_hot is in divider stages 1 to 5.
