@@ -87,7 +87,7 @@ The fault `tests/faults/wake_inputs_swapped.patch` swaps the comparator's inputs
 
 - **Latch set at power-up.** At ff_hot SLP rose with EN on the cell ramp, before any SLEEP pulse. The clear NMOS sat on top of the latch's pull-down stack, and as EN rose it shared LATCH_B's charge with the discharged node below it, far enough to flip the latch. The clear device now sits at the foot of the stack. The first cut's run at ff_hot then kept SLP at 1.2 mV until the SLEEP pulse (`slp_before_sleep_v`), and the current bench reads 0.7 uV there.
 - **Stage stuck at mid-rail.** With the clock phases taken straight from CIN and one inverter, a divider stage stopped with its master near 0.82 V and the block drew 10 to 13 uA at tt. Both latches were open together for the inverter's delay while the data loop was just as fast. CIN now drives one inverter only, both phases come from local inverters, and each latch's output gate is long (l=1). The first cut's tt run then drew 7.8 nA.
-- **Latch cleared by the clock in trapezoidal runs.** In whole-circuit runs (trapezoidal, 1 us step limit) SLP fell about 28 cycles after entry at a CLK rising edge while CLEAR_B read high. The suspected path was the latch's hold devices, gated by SLP itself, which the CLK pin reaches through the gate capacitance of the clock pass gate (w=2) and the divider's NAND. The loop now closes through an internal keeper inverter (LATCH), and SLP is a buffer outside it. This did not cure the fault. A block deck under `signoff sim` (the wake_trip circuit with the cell behind 10 Ohm, CLK running from 0.3 ms, trapezoidal, `tran 1u`) still lost SLP at a CLK rising edge: at tt after 11 cycles and at ff_hot after 2 cycles on this netlist, and at ff_hot after 3 cycles on the first cut's netlist, which had held for 120 cycles at tt in the same deck. Variants with only the new latch or only the longer stages also lost SLP at ff_hot after 2 cycles. In a shortened run of that deck at tt, LATCH_B rose to 1.89 V at the failing edge while CLEAR_B stayed at 1.80 V and PERIOD, WAKE and EN_B stayed within 0.5 mV of 0 V, so the latch was flipped without any clear, from a level above VBUF. Driving SLP from LATCH through two inverters, to take the output inverter's gate off the CLK pin's path, changed nothing (same edges at tt and ff_hot) and was not kept. The path that lifts LATCH_B has not been found, and the fault is open.
+- **Latch cleared by the clock in trapezoidal runs.** In whole-circuit runs (trapezoidal, 1 us step limit) SLP fell about 28 cycles after entry at a CLK rising edge while CLEAR_B read high. The suspected path was the latch's hold devices, gated by SLP itself, which the CLK pin reaches through the gate capacitance of the clock pass gate (w=2) and the divider's NAND. The loop now closes through an internal keeper inverter (LATCH), and SLP is a buffer outside it. This did not cure the fault. A block deck under `signoff sim` (the wake_trip circuit with the cell behind 10 Ohm, CLK running from 0.3 ms, trapezoidal, `tran 1u`) still lost SLP at a CLK rising edge: at tt after 11 cycles and at ff_hot after 2 cycles on this netlist, and at ff_hot after 3 cycles on the first cut's netlist, which had held for 120 cycles at tt in the same deck. Variants with only the new latch or only the longer stages also lost SLP at ff_hot after 2 cycles. In a shortened run of that deck at tt, LATCH_B rose to 1.89 V at the failing edge while CLEAR_B stayed at 1.80 V and PERIOD, WAKE and EN_B stayed within 0.5 mV of 0 V, so the latch was flipped without any clear, from a level above VBUF. Driving SLP from LATCH through two inverters, to take the output inverter's gate off the CLK pin's path, changed nothing (same edges at tt and ff_hot) and was not kept. With the cell as an ideal source instead of behind 10 Ohm, the deck held SLP through 18 cycles at tt but still lost it at the second edge at ff_hot (runs of 0.6 ms). The path that lifts LATCH_B has not been found, and the fault is open.
 - **Current reading biased by trapezoidal ringing.** With the trapezoidal method and a 1 us step limit, the wake meter's branch current alternated in sign by about 0.35 uA for the whole of each clock cycle, and its average read 16.5 nA at tt against 6.7 nA with Gear (first cut of the new bench, 24 cycles). A split-supply copy of the block put the excess in the divider (14.7 nA trapezoidal with 1 us steps, 4.8 nA with Gear, 4.8 nA trapezoidal with 0.1 us steps). The block's state was not affected. wake_trip keeps Gear for the meter's sake.
 - **Divider stages stuck when lengthened.** With stages 2 to 5 at l=0.35 or l=0.5 (NOR and Q inverter still at l=1), wake_trip read 0.65 uA asleep at ff_hot, with the two-phase stage and with the non-overlapping stage below alike. In a split-supply run of the non-overlapping stage at l=0.35, stage 2's master followed its clock while its slave stayed at 0 V, so stage 2 never counted and the divider's current was 0.65 uA while clocked against 9.6 nA with CLK held low. The likely cause is the weak l=1 NOR that drives the master's output losing to the slave's node when the slave opens, so the master's keeper rewrites the master. This has not been confirmed on the two-phase stage. Stages 1 to 5 stay at l=0.15.
 
