@@ -47,12 +47,14 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .csparam period={period}
 .csparam t_voc_step={t_voc_step}
 .csparam t_asleep_until={t_voc_step}
+.csparam sleep_window_cycles=64
 .save i(vcell) v(vbuf) v(vin) v(xtop.xcontrol.run) v(xtop.xcontrol.runl) v(xtop.xcontrol.slp) v(xtop.xcontrol.vlog)
 + v(xtop.xcontrol.xlogic.raw_ser1) v(xtop.xcontrol.xlogic.raw_ser2) v(xtop.xcontrol.xlogic.raw_ser3)
 + v(xtop.xcontrol.xlogic.raw_sns) v(xtop.xcontrol.xlogic.raw_rst) v(xtop.xcontrol.xlogic.raw_tst) v(xtop.xcontrol.xlogic.raw_stop)
 + v(xtop.xcontrol.cmp)
-* KLU takes about a fifth less CPU here and gives the same figures
-.option klu
+* KLU takes about a fifth less CPU here and gives the same figures. The tighter truncation
+* tolerance keeps the wake latch from a false flip at the clock edges asleep (wake note).
+.option klu trtol=1
 .tran 1u {t_test+4*t_step+t_latency}
 
 .include tracking_measure.inc

@@ -1,7 +1,7 @@
 * Sleep current measurement
 .control
 let half = vdd/2
-let window = 64*period
+let window = sleep_window_cycles*period
 
 * find the entry, which must leave a whole window before the TEG steps up
 meas tran t_entry when v(xtop.xcontrol.slp)=$&half rise=1

@@ -6,7 +6,7 @@ foyerpump sleep entry
 .param period={1/60k}
 * RUN rises by 0.95 ms at every corner, so the request at 1.2 ms finds the shifters released
 .param t_sleep=1.2m
-.param t_stop={t_sleep+84*period}
+.param t_stop={t_sleep+52*period}
 
 * storage cell ramped from empty
 vcell cell 0 pwl(0 0 1m {vdd})
@@ -34,9 +34,11 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .csparam vdd={vdd}
 .csparam period={period}
 .csparam t_asleep_until={t_stop}
+.csparam sleep_window_cycles=32
 .save i(vcell) v(vbuf) v(vin) v(xtop.xcontrol.slp) v(xtop.xcontrol.runl) v(xtop.xcontrol.vlog)
-* KLU takes about a fifth less CPU here and gives the same figures
-.option klu
+* KLU takes about a fifth less CPU here and gives the same figures. The tighter truncation
+* tolerance keeps the wake latch from a false flip at the clock edges asleep (wake note).
+.option klu trtol=1
 .tran 1u {t_stop}
 
 .control

@@ -2,11 +2,11 @@
 
 .param period = {1/60k}
 .param t_sleep = {2*period}
-.param t_from = {16*period}
-.param t_to = {t_from + 64*period}
-* The TEG jumps to 0.9 V after the current window and then rises at 0.3 V/ms
+.param t_from = {8*period}
+.param t_to = {t_from + 16*period}
+* The clock stops after the current window, and the TEG then steps to 1.02 V and rises at 0.08 V/ms
 .param t_ramp = {t_to + 20u}
-.param t_stop = {t_ramp + 1.3m}
+.param t_stop = {t_ramp + 2.5m}
 
 * one measured supply for each block
 vsupply_bias bias_supply 0 {vdd}
@@ -22,9 +22,10 @@ vlow low 0 0
 * bandgap reference, clock and the TEG below the window, then ramped through V_wake
 vref ref_source 0 1.2
 rref ref_source vref 1k
-vclk clk_source 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+vclk clk_pulse 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
+bclk clk_source 0 v = v(clk_pulse)*(time < t_to)
 rclk clk_source clk 1k
-vteg teg 0 pwl(0 0.5 {t_ramp} 0.5 {t_ramp+1u} 0.9 {t_stop} 1.29)
+vteg teg 0 pwl(0 0.5 {t_ramp} 0.5 {t_ramp+1u} 1.02 {t_stop} 1.22)
 rteg teg vin 100k
 
 * wake block with its enable low for the first cycle, so its latch and counters start cleared, and
@@ -60,9 +61,9 @@ rpad ipad 0 1meg
 .csparam t_ramp = {t_ramp}
 .save i(vsupply_bias) i(vsupply_ldo) i(vsupply_comparator) i(vsupply_startup) i(vsupply_wake)
 + i(vsupply_shift) i(vsupply_sensor) i(vsupply_pump) v(vin) v(slp)
-.option klu
-* The step limit keeps the latch from a false flip at the clock edges (sleep note)
-.tran 1u {t_stop} 0 0.2u
+* The tighter truncation tolerance keeps the wake latch from a false flip at the clock edges (wake note)
+.option klu trtol=1
+.tran 1u {t_stop}
 
 .control
 run

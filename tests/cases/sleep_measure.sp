@@ -11,6 +11,7 @@ sleep measurement on known signals
 .csparam t_test={t_test}
 .csparam t_voc_step={t_voc_step}
 .csparam t_asleep_until={t_voc_step}
+.csparam sleep_window_cycles=64
 
 .subckt known_logic
 vser1 raw_ser1 0 0

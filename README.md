@@ -100,9 +100,10 @@ on them reaches the outputs on the third clock edge, and a search starts within 
 | Block | File | Function |
 |---|---|---|
 | pump_core | `circuits/pump_core.spice`, `layout/pump_core.py` | Ladder, switches, drivers, non-overlapping phases, sense array and replica |
-| startup | `circuits/startup.spice` | Charge diode, EN and RUN detector, OV comparator |
-| bias | `circuits/bias.spice` | Self-biased 10 nA reference with start-up |
-| ldo | `circuits/ldo.spice` | 1.4 V logic supply, PMOS pass device, 111 pF output capacitor |
+| startup | `circuits/startup.spice` | Charge diode with a standard-Vt switch that opens asleep, EN and RUN detector, OV comparator |
+| wake | `circuits/wake.spice` | Sleep latch, wake comparator on VIN, periodic wake divider, the 32-cycle ready delay, and the gates that halt the pump and hold the logic asleep |
+| bias | `circuits/bias.spice` | Self-biased 10 nA reference with start-up, switched off asleep |
+| ldo | `circuits/ldo.spice` | 1.4 V logic supply, PMOS pass device behind a standard-Vt sleep header, 111 pF output capacitor |
 | sensor | `circuits/sensor.spice`, `layout/sensor.py` | Regulated cascode on REP, steering, integrator; the hold loop's break is the port pair SAMPLE and G, which the top joins |
 | comparator | `circuits/comparator.spice`, `layout/comparator.py` | Two-stage subthreshold comparator, input pair in a cross-quad |
 | lvlshift | `circuits/lvlshift.spice` | VLOG to VBUF shifter with a forced value while RUN is low |
@@ -144,7 +145,9 @@ circuit at Voc 0.5 V, start-up at low Voc and over a whole frame, and the contro
 frame), and `make crossings` runs each block's shortest bench at the crossings of the operating ranges.
 `make flow` takes the search logic through the stock OpenROAD flow and writes its slack, route and
 power reports into `build/flow`. `make model` runs the model bench at tt, and `make model-sweep`
-copies the sweep from Voc 1.0 to 2.0 V that the bench writes into `doc/model_sweep.csv`. `make datasheet-plots`
+copies the sweep from Voc 0.5 to 2.0 V that the bench writes into `doc/model_sweep.csv`, with the
+model asleep below the sense window. `make wake-divider` runs the wake block's clears, ready delay and
+periodic wake outside CI. `make datasheet-plots`
 redraws the datasheet's plots. `make test` runs the flow first, because the flow and controller
 benches read its reports.
 `make logic` runs the search logic's reset test over a whole frame, on the RTL and on the routed netlist
