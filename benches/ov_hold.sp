@@ -35,9 +35,8 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .csparam period={period}
 .save v(vbuf) v(xtop.xcontrol.run) v(xtop.xcontrol.ov) v(xtop.xcontrol.slp) v(xtop.xcontrol.xlogic.raw_sns)
 + v(xtop.xcontrol.xlogic.raw_stop)
-* KLU takes about a fifth less CPU here and gives the same figures. The tighter truncation
-* tolerance keeps the wake latch from a false flip at the clock edges asleep (wake note).
-.option klu trtol=1
+* KLU takes about a fifth less CPU here and gives the same figures
+.option klu
 .tran 1u {t_stop}
 
 .include ov_hold_measure.inc

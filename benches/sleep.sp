@@ -52,9 +52,8 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 + v(xtop.xcontrol.xlogic.raw_ser1) v(xtop.xcontrol.xlogic.raw_ser2) v(xtop.xcontrol.xlogic.raw_ser3)
 + v(xtop.xcontrol.xlogic.raw_sns) v(xtop.xcontrol.xlogic.raw_rst) v(xtop.xcontrol.xlogic.raw_tst) v(xtop.xcontrol.xlogic.raw_stop)
 + v(xtop.xcontrol.cmp)
-* KLU takes about a fifth less CPU here and gives the same figures. The tighter truncation
-* tolerance keeps the wake latch from a false flip at the clock edges asleep (wake note).
-.option klu trtol=1
+* KLU takes about a fifth less CPU here and gives the same figures
+.option klu
 .tran 1u {t_test+4*t_step+t_latency}
 
 .include tracking_measure.inc

@@ -36,9 +36,8 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .csparam t_asleep_until={t_stop}
 .csparam sleep_window_cycles=32
 .save i(vcell) v(vbuf) v(vin) v(xtop.xcontrol.slp) v(xtop.xcontrol.runl) v(xtop.xcontrol.vlog)
-* KLU takes about a fifth less CPU here and gives the same figures. The tighter truncation
-* tolerance keeps the wake latch from a false flip at the clock edges asleep (wake note).
-.option klu trtol=1
+* KLU takes about a fifth less CPU here and gives the same figures
+.option klu
 .tran 1u {t_stop}
 
 .control

@@ -99,8 +99,13 @@ xmn_latch_keep LATCH LATCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.121
 xmp_latch_keep LATCH LATCH_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * latch outputs
-xmn_sleep_out SLP LATCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the headers' gates outside
-xmp_sleep_out SLP LATCH_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* SLP is taken from the keeper's output, not from LATCH_B. A set or clear removes itself through
+* SLP (RUNL forces SLEEP low, SLP cuts the comparator and clears the divider), so SLP must move only
+* once the keeper has flipped; taken from LATCH_B it won that race and left the latch half set.
+xmn_sleep_drive SLP_DRIVE LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_sleep_drive SLP_DRIVE LATCH VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sleep_out SLP SLP_DRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the headers' gates outside
+xmp_sleep_out SLP SLP_DRIVE VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_awake_out SLPB SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmp_awake_out SLPB SLP VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -61,8 +61,7 @@ rpad ipad 0 1meg
 .csparam t_ramp = {t_ramp}
 .save i(vsupply_bias) i(vsupply_ldo) i(vsupply_comparator) i(vsupply_startup) i(vsupply_wake)
 + i(vsupply_shift) i(vsupply_sensor) i(vsupply_pump) v(vin) v(slp)
-* The tighter truncation tolerance keeps the wake latch from a false flip at the clock edges (wake note)
-.option klu trtol=1
+.option klu
 .tran 1u {t_stop}
 
 .control
