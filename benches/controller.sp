@@ -34,8 +34,8 @@ rmsel1 msel1 0 1k
 rpad ipad 0 1meg
 
 * pump on its own supply, everything else on the cell
-xpump vin rep sgate clk en halt stop ser1 ser2 ser3 sns ph1 ph2 pump_supply 0 pump_core
-xcontrol vin rep sgate ph1 ph2 en halt stop ser1 ser2 ser3 sns vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump_control
+xpump vin rep sgate clk en ov stop ser1 ser2 ser3 sns ph1 ph2 pump_supply 0 pump_core
+xcontrol vin rep sgate ph1 ph2 en ov stop ser1 ser2 ser3 sns vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump_control
 
 .save i(vcell) v.xcontrol.xlogic.vload_probe#branch v(xcontrol.run) v(sns)
 * KLU takes about a fifth less CPU here and gives the same figures

@@ -32,7 +32,7 @@ def sleep_deck(folder):
     """Text of the wake block's deck, which must exist"""
     path = folder / "sleep.sp"
     if not path.is_file():
-        raise measure.MeasureError(f"no sleep deck {path}; the model takes V_wake and the sleep current from it")
+        raise measure.MeasureError(f"no sleep deck {path}; the model takes the sleep current from it")
     return path.read_text()
 
 
@@ -84,10 +84,15 @@ class Bench:
             if not (self.folder / output).exists():
                 raise measure.MeasureError(f"{deck.name} wrote no {output}")
 
-    # V_wake and the sleep current from the wake block's deck, with the READY delay of its design
+    # the sleep current from the blocks asleep and V_wake from the wake block's bench, with the READY
+    # delay of its design
     def sleep(self):
         self.run_deck("sleep", sleep_deck(DECKS))
-        parameters = measure.sleep_parameters((self.folder / "sleep.log").read_text())
+        wake = (ROOT / "benches" / "wake_trip.sp").read_text().split("\n", 1)[1]
+        self.run_deck("wake_trip", wake)
+        # the wake block's own bench prints the threshold as wake_v
+        threshold = re.sub(r"(?m)^wake_v\b", "v_wake", (self.folder / "wake_trip.log").read_text())
+        parameters = measure.sleep_parameters((self.folder / "sleep.log").read_text() + "\n" + threshold)
         progress(f"V_wake {parameters['v_wake']:.3f} V, sleep current {parameters['i_sleep'] * 1e9:.1f} nA")
         parameters["wake_delay_cycles"] = WAKE_DELAY_CYCLES
         return parameters

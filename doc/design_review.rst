@@ -288,7 +288,7 @@ also on the pending list (``signoff/pending``).
      - Standard-Vt switches driven by SLP in the regulator's pass path and the charge diode's path, the
        logic's clock stopped in reset, and a line-by-line leakage budget.
      - sleep_current_corners at ff_hot; the start-up note.
-     - Not built. The sleep mode is on the pending list.
+     - Partly built. The regulator has a standard-Vt header on SLP, the reference switches off on SLP, and the charge diode has a standard-Vt switch that cuts its leakage into VIN from 55.3 to 0.002 nA at ff_hot (charge-path deck, schematic). The wake block gates the logic's clock. The top does not wire the wake block in yet, so sleep_current_corners is not in CI; on the wired top sleep_entry read 61.4 nA at tt (schematic, not CI). The line-by-line ff_hot budget and the rows are on the pending list.
    * - DR34
      - high
      - Drawing the sensor and the regulator would remove the probes that their stability benches alter,
@@ -303,16 +303,16 @@ also on the pending list (``signoff/pending``).
      - OV enters the logic through a synchroniser, and a search with OV high during a trial raises
        neither SLEEP nor STOP.
      - Logic bench case; a whole-circuit case with the cell above OV.
-     - Not built. The sleep mode is on the pending list.
+     - Built in the logic. The RTL synchronises OV and a search that saw it in a trial raises neither SLEEP nor STOP; the judged logic bench covers OV at the first and last settling cycles and late in the last trial, and the reset tests include OV (``make logic``). On the wired top the above-OV deck read no sleep entry and no STOP at tt (schematic, not CI); that row waits for the wake block to be wired in (pending).
    * - DR36
      - medium
      - A part asleep at a Voc between the highest no-trip Voc and V_wake would never wake.
      - A divider of CLK clears the sleep latch every 64 frames.
      - Logic bench case for the periodic wake; the model's sweep from Voc 0.5 V.
-     - Not built. The sleep mode is on the pending list.
+     - Built in the logic bench and the model: the periodic wake after 65,536 cycles at Voc 1.0 V wakes, trips and holds M = 2, and the model's sweep from Voc 0.5 V records how each point wakes. The wake block's 17-stage divider is drawn in the schematic, but its periodic clear has no transistor figures yet (pending).
    * - DR37
      - medium
      - New rows and drawn blocks could push CI past what two cores finish in 120 minutes.
      - A table of CPU-minutes for each row and fault in the CPU note, kept with each landing.
      - The CPU note's table; CI's wall and CPU figures.
-     - Covered. The CPU note holds the table. The clean-clone CI run took 31 min 36 s and 168.5 CPU-minutes, 11.5 under the budget, and a whole-circuit row costs about 9 CPU-minutes a corner, so the sleep rows must share one transient.
+     - Covered. KLU on the whole-circuit decks took 21 to 24% off their CPU (CPU note). The CPU note holds the table. The clean-clone CI run took 31 min 36 s and 168.5 CPU-minutes, 11.5 under the budget, and a whole-circuit row costs about 9 CPU-minutes a corner, so the sleep rows must share one transient.

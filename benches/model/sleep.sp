@@ -1,12 +1,10 @@
-* Sleep current and V_wake
+* Sleep current
 
 .param period = {1/60k}
 .param t_sleep = {2*period}
-.param t_from = {8*period}
+.param t_from = {24*period}
 .param t_to = {t_from + 16*period}
-* The clock stops after the current window, and the TEG then steps to 1.02 V and rises at 0.08 V/ms
-.param t_ramp = {t_to + 20u}
-.param t_stop = {t_ramp + 2.5m}
+.param t_stop = {t_to + 1u}
 
 * one measured supply for each block
 vsupply_bias bias_supply 0 {vdd}
@@ -19,13 +17,12 @@ vsupply_sensor sensor_supply 0 {vdd}
 vsupply_pump pump_supply 0 {vdd}
 vlow low 0 0
 
-* bandgap reference, clock and the TEG below the window, then ramped through V_wake
+* bandgap reference, clock and the TEG below the window
 vref ref_source 0 1.2
 rref ref_source vref 1k
-vclk clk_pulse 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
-bclk clk_source 0 v = v(clk_pulse)*(time < t_to)
+vclk clk_source 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
 rclk clk_source clk 1k
-vteg teg 0 pwl(0 0.5 {t_ramp} 0.5 {t_ramp+1u} 1.02 {t_stop} 1.22)
+vteg teg 0 0.5
 rteg teg vin 100k
 
 * wake block with its enable low for the first cycle, so its latch and counters start cleared, and
@@ -58,7 +55,6 @@ rpad ipad 0 1meg
 .csparam vdd = {vdd}
 .csparam t_from = {t_from}
 .csparam t_to = {t_to}
-.csparam t_ramp = {t_ramp}
 .save i(vsupply_bias) i(vsupply_ldo) i(vsupply_comparator) i(vsupply_startup) i(vsupply_wake)
 + i(vsupply_shift) i(vsupply_sensor) i(vsupply_pump) v(vin) v(slp)
 .option klu
@@ -81,6 +77,4 @@ if slp_low gt half
   echo "i_sleep = $&total"
 end
 
-* read VIN where the latch clears
-meas tran v_wake find v(vin) when v(slp)=$&half fall=1 from=$&t_ramp
 .endc

@@ -39,7 +39,15 @@ frame with the sensor off.
 **Below the sense window.** If no trial trips, the output is too small to rank and may be reversed,
 because the pump drains the cell once Voc falls below VBUF/(M + 1). The logic then raises STOP, which
 opens every pump switch until the next search, and keeps M. The cell then loses only the controller's
-own current.
+own current. A search that saw OV high in any trial proves nothing and raises no STOP.
+
+**Sleep (in progress).** The logic also raises SLEEP after a search with no trip, and a wake block
+(`circuits/wake.spice`) holds a sleep latch that stops the pump, holds the logic in reset with its
+clock stopped, switches off the reference and heads off the regulator and the charge diode. The latch
+clears when VIN passes V_wake, every 65,536 clock cycles, on EN low and on TEST high. On its own bench
+the wake block clears at V_wake = 1.102 / 1.105 / 1.106 V at tt / ss_cold / ff_hot and within 1.100 to
+1.105 V over ten mismatch samples at tt, and draws 6.4 nA asleep at tt (wake_trip, schematic). The
+top does not wire the wake block in yet, so this version does not sleep; the pending list says why.
 
 **Test mode.** With TEST high, M is forced to MSEL + 1. With TSENSE also high, the sensor's copy is
 steered to IPAD, which a tester holds between 0.5 and 1.2 V. The pad current is 1/101 of the output
@@ -214,6 +222,7 @@ logic itself.
 | sensor | circuits/sensor.spice | layout/sensor.py (C-only extraction merged by tools/merge_parallel.py), signoff/sensor.toml | model/ (sensor) | sensor_loop, tester, tracking, model |
 | comparator | circuits/comparator.spice | layout/comparator.py (C-only extraction), signoff/comparator.toml | model/ (trip against VREF) | comparator_trip, tracking |
 | startup | circuits/startup.spice | schematic only | none | enable_trip, startup |
+| wake | circuits/wake.spice | schematic only | model/ (sleep latch) | wake_trip (not in the top yet) |
 | bias | circuits/bias.spice | schematic only | none | bias_start, regulation |
 | ldo | circuits/ldo.spice | schematic only | none | regulation, controller |
 | lvlshift | circuits/lvlshift.spice | schematic only | none | lvlshift_levels (crossings), tracking |

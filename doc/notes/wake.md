@@ -94,3 +94,6 @@ The fault `tests/faults/wake_inputs_swapped.patch` swaps the comparator's inputs
   The first cut's sample 3 drew 464 nA asleep with a normal threshold, the same signature of a stage that stops counting. On the current netlist and bench, all ten samples at tt drew 5.3 to 12.0 nA (`signoff sim signoff/foyerpump.toml wake_trip --corner tt --samples 10 -j 2`). The first cut's sample 3 was not rerun on its own netlist, so whether the latch's new keeper, the longer later stages or the bench's changed steps cleared it is not established.
 - **Non-overlapping enables tried and set aside.** A stage whose master and slave are opened by two cross-coupled NOR enables, each waiting for the other's copy two inverters on, is meant to remove the race. In wake_trip it drew 22.3 nA at tt and 29.7 nA at ff_hot with stages 2 to 5 at l=0.5, and with every gate of stages 1 to 5 at l=0.15 the divider alone drew 13.9 nA at tt and 68.6 nA at ff_hot (split-supply runs). Its seven toggling enable nodes per stage cost more dynamic current than the 10 nA budget at tt allows, and with the 1 us step limit the bench then had it took about 62 s of CPU a corner. The block keeps the two-phase stage.
 - **Leakage at ff_hot.** With every stage at l=0.15 the first cut drew 106 nA asleep at ff_hot, and 48.5 nA with stages 6 to 17 at l=0.5. Stages 6 to 17 and the whole ready counter are now at l=1 (l=2 for the NOR and Q inverter), and the latch at l=1. The remaining leakage at ff_hot is in divider stages 1 to 5.
+- **Latch set and cleared only part way in the whole circuit.** In the sleep-entry deck at tt (whole circuit, the logic a stand-in that requests sleep at 1.2 ms) SLP rose at entry and fell again at the next CLK rising edge, 8.3 us later, with CLEAR_B, PERIOD, WAKE and EN all at their rails, and the cell then drew 0.87 uA with the pump running again. Whether it held depended on the saved vectors, the step limit (it held with 0.2 us) and the truncation tolerance (it held with `trtol=1`), which marks a latch left near its balance point. The cause was a race: SLP was taken from LATCH_B by a faster inverter than the keeper, and SLP removes its own set (RUNL forces the SLEEP shifter low within a few nanoseconds) and its own clears (SLP cuts the comparator and clears the divider). SLP is now driven from the keeper's output LATCH through two inverters, so it moves only once the keeper has flipped. The same deck then held the latch with ngspice's defaults and read 61.4 nA over 32 cycles (`signoff sim signoff/foyerpump.toml sleep_entry --corner tt`, on the top with the wake block wired in), and the above-OV deck read no sleep entry and no STOP (`ov_hold`, tt, vdd 1.9 V).
+- **Whole-circuit decks slower with the block wired in.** With the wake block in the top, the tracking deck at tt and Voc 2.0 V ran for more than 17 minutes of CPU without finishing, against about 7 minutes for the same deck before, and was stopped; the full sleep deck and the start-up deck were stopped with it. The cause has not been found. The helper's trapezoidal runs of the block alone showed its divider's branch currents ringing for the whole of each clock cycle, which would hold the step small, but that was not confirmed in the whole circuit. The top therefore holds the blocks awake and does not instantiate the wake block yet.
+- **Sleep state read in the model's block deck.** The model's deck of every block asleep on its own meter (benches/model/sleep.sp) read the latch cleared near VIN 0.81 V when VIN was ramped from 0.5 V after the current window, while this block's own bench ramped from 0.5 V read 1.1025 V at tt (a copy of wake_trip with the ramp from 0.5 V over 7.5 ms). The cause is not found. The model now takes V_wake from this block's own bench and only the sleep current from the deck of every block asleep.
