@@ -315,4 +315,4 @@ also on the pending list (``signoff/pending``).
      - New rows and drawn blocks could push CI past what two cores finish in 120 minutes.
      - A table of CPU-minutes for each row and fault in the CPU note, kept with each landing.
      - The CPU note's table; CI's wall and CPU figures.
-     - Covered. KLU on the whole-circuit decks took 21 to 24% off their CPU (CPU note). The CPU note holds the table. The clean-clone CI run took 31 min 36 s and 168.5 CPU-minutes, 11.5 under the budget, and a whole-circuit row costs about 9 CPU-minutes a corner, so the sleep rows must share one transient.
+     - Covered. KLU on the whole-circuit decks took 21 to 24% off their CPU (CPU note), and the clean-clone CI run at commit bd485b5 took 34 min 24 s and 173.9 CPU-minutes with the wake block's rows. The whole-circuit sleep rows are not in CI yet, because the wake block slowed the tracking deck past 17 CPU-minutes at tt (pending). The CPU note holds the table. The run before it, at commit d0d19d0, took 31 min 36 s and 168.5 CPU-minutes.

@@ -35,10 +35,15 @@ def run_case(tmp_path, entry=4e-3, wakes=(), drawn=0.05, tst=0, release=STEP + 3
         "CURRENT": ROOT / "benches" / "sleep_current.inc",
         "WAKE": ROOT / "benches" / "sleep_wake.inc",
     }
-    text = (CASES / "sleep_measure.sp").read_text()
+    return run_deck(tmp_path, "sleep_measure.sp", fields)
+
+
+def run_deck(tmp_path, template, fields):
+    """Fill a case deck, run it and return its numeric figures and its output"""
+    text = (CASES / template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
-    deck = tmp_path / "case.sp"
+    deck = tmp_path / template
     deck.write_text(text)
     print(f"running {deck}")
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
@@ -100,16 +105,8 @@ def test_missing_entry_fails(tmp_path):
 def run_ov_case(tmp_path, slp="0 0 1 0", ov="0 0 0.9m 0 0.901m 1.9", searched=4.0e-3, stop=0):
     fields = {"SLP": slp, "OV": ov, "SEARCHED": searched, "SEARCHED_END": searched + 1e-6, "STOP": stop,
               "MEASURE": ROOT / "benches" / "ov_hold_measure.inc"}
-    text = (CASES / "ov_hold_measure.sp").read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    deck = tmp_path / "ov_case.sp"
-    deck.write_text(text)
-    print(f"running {deck}")
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
-    output = run.stdout + run.stderr
-    print(output[-2000:])
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+.\deE]+)$", output)}
+    figures, _ = run_deck(tmp_path, "ov_hold_measure.sp", fields)
+    return figures
 
 
 def test_entry_above_ov_is_counted(tmp_path):

@@ -85,7 +85,7 @@ and every input may swing to VBUF.
 ## Results
 
 The table comes from the whole `signoff run` of every configuration that `.ci/run` made on a clean
-clone with an empty HOME (commit d0d19d0), written by `tools/datasheet_rows.py` from that run's
+clone with an empty HOME (commit bd485b5), written by `tools/datasheet_rows.py` from that run's
 `spec/values.csv`. The whole circuit's configuration ended SIGNOFF OPEN, with model_copy_agreement
 missed at tt and on the pending list, and pump_core, sensor and comparator each ended SIGNOFF PASS.
 Typical is the tt figure at each Voc or buffer voltage of the row, worst is the figure nearest the
@@ -93,40 +93,43 @@ limit over every corner, Voc, buffer voltage and mismatch sample. Source says wh
 the drawn blocks are their C-only extractions, with parallel units merged for pump_core and the
 sensor, so they carry wiring capacitance but no wiring resistance, and the model rows use the
 real-number model with parameters from block runs at the same corner. Rows after tracking_reset are
-the project's own, from the design review.
+the project's own, from the design review. wake_voc and wake_voc_mismatch judge the wake block alone
+with the start-up detector, which the top does not wire in yet.
 
 | Row | Limit | Unit | Typical | Worst | At | Source |
 |---|---|---|---|---|---|---|
-| tracking_typical | ≥ 85 | % | 101.2, 100.4 | 100.4 | tt vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| tracking | ≥ 85 | % | 101.2, 100.4 | 100.4 | tt vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_typical | ≥ 85 | % | 101.1, 100.4 | 100.4 | tt vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking | ≥ 85 | % | 101.1, 100.4 | 100.4 | ff_hot vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
 | pump_efficiency | ≥ 55 | % | 91.85 | 91.73 | ff_hot vdd=1.8 voc=2.0 | extracted pump_core |
-| startup_enable | ≥ 0.75, ≤ 1.05 | V | 0.8967 | 0.8503 | ff_hot voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| startup_reach | ≥ 1.5 | V | 1.833 | 1.806 | ss_cold voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| enable_mismatch | ≥ 0.75, ≤ 1.05 | V | see worst | 0.863 | tt sample 3 | schematic |
-| controller_current | ≤ 0.8 | uA | 0.2902 | 0.2902 | tt | schematic blocks, extracted pump_core, sensor and comparator |
-| regulation_vout | ≥ 1.33, ≤ 1.47 | V | 1.377, 1.383 | 1.371 | ss_cold vdd=1.6 | schematic |
-| regulation_mismatch | ≥ 1.33, ≤ 1.47 | V | see worst | 1.357 | tt vdd=1.6 sample 3 | schematic |
-| regulation_phase_margin | ≥ 50 | deg | 72.74, 67.17 | 67.17 | tt vdd=1.8 | schematic |
+| startup_enable | ≥ 0.75, ≤ 1.05 | V | 0.8966 | 0.8503 | ff_hot voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| startup_reach | ≥ 1.5 | V | 1.835 | 1.806 | ss_cold voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| enable_mismatch | ≥ 0.75, ≤ 1.05 | V | see worst | 0.864 | tt sample 5 | schematic |
+| controller_current | ≤ 0.8 | uA | 0.2874 | 0.2874 | tt | schematic blocks, extracted pump_core, sensor and comparator |
+| regulation_vout | ≥ 1.33, ≤ 1.47 | V | 1.376, 1.382 | 1.369 | ss_cold vdd=1.6 | schematic |
+| regulation_mismatch | ≥ 1.33, ≤ 1.47 | V | see worst | 1.358 | tt vdd=1.6 sample 1 | schematic |
+| regulation_phase_margin | ≥ 50 | deg | 72.82, 67.25 | 67.25 | tt vdd=1.8 | schematic |
 | sensor_phase_margin | ≥ 50 | deg | 84.78 | 84.78 | tt | schematic blocks, extracted sensor |
-| tester_copy | ≤ 15 | % | 0.458, 0.153 | 8.74 | ff_hot voc=1.2 | schematic blocks, extracted pump_core and sensor |
-| tester_copy_mismatch | ≤ 15 | % | see worst | 9.883 | tt voc=1.2 sample 3 | schematic blocks, extracted pump_core and sensor |
+| tester_copy | ≤ 15 | % | 0.458, 0.154 | 8.741 | ff_hot voc=1.2 | schematic blocks, extracted pump_core and sensor |
+| tester_copy_mismatch | ≤ 15 | % | see worst | 9.477 | tt voc=1.2 sample 3 | schematic blocks, extracted pump_core and sensor |
 | bias_startup | ≥ 90 | % | 100 | 100 | tt | schematic |
 | model_agreement | ≤ 10 | % | 1.388 | 3.356 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
-| model_net_power (stretch) | ≥ 40 | % | 82.3 | 80.69 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
+| model_net_power (stretch) | ≥ 40 | % | 82.35 | 80.75 | ff_hot voc=2.0 | model in Icarus, parameters from block runs |
 | logic_bench | ≤ 0 |  | 0 | 0 | tt | Icarus |
 | logic_reset | ≤ 0 |  | 0 | 0 | tt | Icarus |
 | flow_routing | ≤ 0 |  | 0 | 0 | tt | OpenROAD flow reports |
-| flow_slack_slow | ≥ 0 | ns | 1.74 | 1.74 | tt | OpenROAD flow reports |
-| flow_slack_fast | ≥ 0 | ns | 0.2096 | 0.2096 | tt | OpenROAD flow reports |
+| flow_slack_slow | ≥ 0 | ns | 1.446 | 1.446 | tt | OpenROAD flow reports |
+| flow_slack_fast | ≥ 0 | ns | 0.2131 | 0.2131 | tt | OpenROAD flow reports |
 | tracking_reset | ≤ 0 |  | 0, 0 | 0 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core, sensor and comparator |
 | release_window | ≥ 1.4, ≤ 1.58 | V | 1.51 | 1.521 | ss_cold | schematic |
-| release_mismatch | ≥ 1.4, ≤ 1.58 | V | see worst | 1.54 | tt sample 6 | schematic |
+| release_mismatch | ≥ 1.4, ≤ 1.58 | V | see worst | 1.538 | tt sample 4 | schematic |
 | enable_fast_ramp | ≥ 0.75, ≤ 1.05 | V | 0.8978 | 0.8478 | ff_hot | schematic |
-| tracking_low_buffer | ≥ 85 | % | 100.9, 100.4 | 100.4 | tt vdd=1.6 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| tracking_bottom_voc | ≥ 85 | % | 103.3 | 103.3 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_low_buffer | ≥ 85 | % | 101, 100.4 | 100.4 | tt vdd=1.6 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_bottom_voc | ≥ 85 | % | 102 | 102 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core, sensor and comparator |
 | tracking_mid_voc | ≥ 85 | % | 100.5 | 100.5 | tt vdd=1.8 voc=1.5 | schematic blocks, extracted pump_core, sensor and comparator |
 | model_window_tracking | ≥ 85 | % | 100 | 92.21 | ss_cold voc=2.0 | model in Icarus, parameters from block runs |
 | model_copy_agreement | ≤ 10 | % | 32.34 | 32.34 | tt voc=2.0 | model in Icarus, parameters from block runs |
+| wake_voc | ≥ 1.05, ≤ 1.2 | V | 1.102 | 1.102 | tt | schematic |
+| wake_voc_mismatch | ≥ 1.05, ≤ 1.2 | V | see worst | 1.1 | tt sample 5 | schematic |
 
 Each drawn block passes its own configuration with zero DRC errors in KLayout and Magic and an LVS
 match (same run):
@@ -138,8 +141,8 @@ match (same run):
 | comparator | comparator_offset_extracted (the project's own) | 3.32 mV | 3.76 mV | -1.84 mV | within ±12 mV |
 
 The comparator's offset is read on a 1 mV/us ramp, so it holds the extracted delay too (3.43 us at
-tt against 1.99 us on the schematic). The controller's 0.290 uA is 0.181 uA of analog current from
-transistors and 0.109 uA of logic current from the post-route power report (Liberty ss_n40C_1v40 and
+tt against 1.99 us on the schematic). The controller's 0.287 uA is 0.181 uA of analog current from
+transistors and 0.106 uA of logic current from the post-route power report (Liberty ss_n40C_1v40 and
 tt_025C_1v80 scaled to 1.4 V, the larger taken).
 
 ## Plots
@@ -153,7 +156,11 @@ and the frame average less the controller's power, against the available Voc²/4
 at tt with its parameters from the tt block runs (`make model-sweep`, recorded in
 `doc/model_sweep.csv`). The search settles on the best fixed M everywhere except at Voc 1.40 and
 1.45 V, just above the crossover of M = 1 and M = 2, where it keeps M = 2 and delivers 96.4 and 92.7%
-of the best. It never raises STOP between 1.0 and 2.0 V.
+of the best. It never raises STOP between 1.0 and 2.0 V. Below 1.0 V the model's search finds no
+trip, the model sleeps, and it wakes only by the periodic wake (V_wake 1.102 V), searches again and
+sleeps again, so the cell loses 0.118 to 0.126 uW there (the sleep current of 66 nA from the model's
+block deck of every block asleep, and each search's trials). The circuit itself does not sleep yet
+(see Sleep in How it works), so below the window it loses the controller's 0.30 uA instead.
 
 ![Pump efficiency](pump_eff.png)
 

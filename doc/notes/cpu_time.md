@@ -213,3 +213,23 @@ clock edge when the step limit was 1 us (the sleep note). `signoff sim signoff/f
 --corner tt --at voc=1.2 --at vdd=1.8` with `.option klu method=gear` took 1,766 s of user time for its
 one run, about four times the trapezoidal run with KLU, and read power_pct 100.749 against 101.179.
 The whole-circuit decks keep the trapezoidal method.
+
+## The clean-clone CI run with KLU and the wake block's rows
+
+`.ci/run` on a clean clone with an empty HOME at commit bd485b5 took 34 min 24 s of wall time and
+173.9 CPU-minutes of user time (`/usr/bin/time -v`) on an 8-core machine, within the 60-minute limit
+and the budget of about 180 CPU-minutes. The whole circuit's configuration spent 1,279 s on its rows
+and 526 s on its four planted faults. Against the run at commit d0d19d0 (168.5 CPU-minutes), KLU on
+the whole-circuit decks and the tester took off more than the new runs added:
+
+| Rows | Bench and runs | CPU-minutes |
+|---|---|---|
+| wake_voc, wake_voc_mismatch | wake_trip, 3 corners and 10 samples at tt, about 20 to 25 s each | 5.4 |
+| (model parameters) | the model bench's sleep deck and its run of wake_trip, 3 corners, about 40 to 70 s and 21 to 25 s each | 4.2 |
+| wake_inputs_swapped (fault) | wake_trip of a patched copy | under 0.5 |
+| integrator_first_size (fault) | the model bench of a patched copy now also runs the two sleep decks | about 4 more |
+
+The sleep rows of the whole circuit are not in CI yet. On the top with the wake block wired in, one
+sleep-entry run took 131 s at tt and one above-OV run 402 s (both with other simulations sharing
+the machine), and the tracking deck ran past 17 minutes of CPU at tt without finishing (wake note), so
+the wake block's cost in the whole-circuit decks must be understood before those rows can land.

@@ -126,14 +126,16 @@ plates brought out as ports, which the bench writes from the netlist.
 | i_controller | bias, unloaded ldo, comparator, start-up detector and seven level shifters, plus the logic's share from the post-route power report | controller.sp, 450 us transient, and the report (101 nA at tt) | 269 nA |
 | i_sensor_idle | sensor with SNS low | controller.sp | 0.03 nA |
 | t_comparator | VREF crossing to CMP on a 4 mV/us ramp | controller.sp | 1.27 us |
-| v_wake | VIN at which the wake comparator clears the latch | sleep.sp, printed as `v_wake = V` | 1.1 V (design aim, entered by hand) |
-| i_sleep | controller current from the cell while asleep | sleep.sp, printed as `i_sleep = A` | 60 nA (design aim, entered by hand) |
+| v_wake | VIN at which the wake comparator clears the latch | the wake block's own bench (benches/wake_trip.sp), whose `wake_v` the bench reads as v_wake | 1.102 V |
+| i_sleep | controller current from the cell while asleep | sleep.sp, every block asleep on its own meter, averaged over 16 cycles from 22 cycles after the sleep request | 66.0 nA |
 | wake_delay_cycles | the READY delay after a wake | the wake block's design, fixed in the bench | 32 |
 
-The bench fails when `benches/model/sleep.sp` is missing, before any deck runs, and when its log
-lacks either figure, prints one twice, or gives one that is not a number or lies outside 0.5 to
-2.0 V or 0.1 nA to 1 uA. The wake_voc and sleep_current rows judge the figures themselves. Until
-the deck exists, the three lines in `tests/cases/model_params_tt.txt` hold the design aims.
+The bench fails when `benches/model/sleep.sp` is missing, before any deck runs, and when the two
+logs lack either figure, print one twice, or give one that is not a number or lies outside 0.5 to
+2.0 V or 0.1 nA to 1 uA. The wake_voc row judges V_wake itself. V_wake comes from the wake block's
+own bench because the deck of every block asleep read the latch cleared near VIN 0.81 V on a ramp
+from 0.5 V, against 1.10 V on the block's bench from the same start (wake note). The tt figures in the
+table are from `make model-sweep` on the commit that first wired this in.
 
 No parameter deck contains the figure that the model is judged on: none runs the loaded pump with
 its capacitors at Voc 2.0 V.
@@ -207,12 +209,12 @@ over that period. The shares of the best fixed M are left empty where no fixed M
 Window_tracking_pct is still the worst of Voc 1.0 to 2.0 V. You can rerun the sweep alone on the
 kept parameter file with `make model-sweep-params` (about a minute in Icarus).
 
-`doc/model_sweep.csv` is from `python3 benches/model_bench.py --sweep-only
-tests/cases/model_params_tt.txt`, the tt parameters of the clean-clone CI run with v_wake, i_sleep
-and wake_delay_cycles entered by hand at 1.1 V, 60 nA and 32. From Voc 0.5 to 0.95 V the model
-sleeps after every search and wakes only by the divider, since Voc never reaches V_wake, and the woken
-search sleeps again. Each period is 65,763 cycles, and the net power is -0.116 uW at 0.5 V and
--0.108 uW at 0.95 V, nearly all of it the sleep current. From Voc 1.0 V up the model never sleeps,
+`doc/model_sweep.csv` is from `make model-sweep` at tt, with V_wake 1.102 V and a sleep current of
+66.0 nA from the block runs. From Voc 0.5 to 0.95 V the model sleeps after every search and wakes
+only by the divider, since Voc never reaches V_wake, and the woken search sleeps again. Each period
+is 65,763 cycles, and the net power is -0.126 uW at 0.5 V and -0.118 uW at 0.95 V, nearly all of it
+the sleep current. (The first sweep, with the design aims of 1.1 V and 60 nA entered by hand, read
+-0.116 and -0.108 uW.) From Voc 1.0 V up the model never sleeps,
 and every row from 1.0 to 2.0 V equals the sweep recorded before sleep, to the last digit. At
 0.95 V the M = 2 and M = 3 trials reach the comparator 30.1 cycles after their release, which is
 past the cap once the synchroniser's two cycles are added, although a fixed M = 2 would deliver
