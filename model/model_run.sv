@@ -48,6 +48,18 @@ module model_run;
     end
   endtask
 
+  // a cycle of the frame average, with the frame's M and STOP read near its end
+  real frame_iout, frame_control;
+  int frame_stages, frame_stop;
+  task automatic add_frame_cycle(input int n);
+    frame_iout += iout;
+    frame_control += model.control_current;
+    if (n == FRAME - 2) begin
+      frame_stages = stages(ser);
+      frame_stop = stop;
+    end
+  endtask
+
   // Trial timing: cycles from the integrator's release to the comparator's rise, for each M of
   // the averaged frame's search; -1 marks a trial that never trips
   real trial_cycles[1:4];
@@ -63,10 +75,10 @@ module model_run;
   always @(posedge slp) if (recording) entries++;
 
   initial begin
-    int sensing_cycles, hold_cycles, frame_stages, frame_stop, period, awake_cycles, wake_cause;
+    int sensing_cycles, hold_cycles, period, awake_cycles, wake_cause;
     int wakes;
     bit asleep, asleep_again, woken;
-    real frame_iout, frame_control, hold_iout, hold_control;
+    real hold_iout, hold_control;
 
     if ($value$plusargs("voc=%f", voc)) $display("model_run: Voc %.3f V", voc);
     else $fatal(1, "model_run: give +voc=V");
@@ -136,8 +148,7 @@ module model_run;
       for (int n = 0; n < FRAME; n++) begin
         @(posedge clk);
         #1;
-        frame_iout += iout;
-        frame_control += model.control_current;
+        add_frame_cycle(n);
 
         // the hold, once the held M has run for 16 cycles
         if (sns) sensing_cycles++;
@@ -145,10 +156,6 @@ module model_run;
           hold_iout += iout;
           hold_control += model.control_current;
           hold_cycles++;
-        end
-        if (n == FRAME - 2) begin
-          frame_stages = stages(ser);
-          frame_stop = stop;
         end
       end
       period = FRAME;
@@ -196,12 +203,7 @@ module model_run;
         for (int n = 0; n < FRAME; n++) begin
           @(posedge clk);
           #1;
-          frame_iout += iout;
-          frame_control += model.control_current;
-          if (n == FRAME - 2) begin
-            frame_stages = stages(ser);
-            frame_stop = stop;
-          end
+          add_frame_cycle(n);
         end
         period = FRAME;
       end
