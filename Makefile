@@ -207,9 +207,11 @@ crossings: rtl extract
 	done; \
 	exit $$failed
 
-# The wake block's clears, divider and ready delay, and the start-up charge path asleep, outside CI
+# The wake counters' count and current (Gear), the wake block's clears, divider and ready delay,
+# and the start-up charge path asleep, outside CI
 .PHONY: wake-divider
 wake-divider:
 	@mkdir -p build/wake
-	signoff sim tools/wake_blocks.toml wake_divider charge_path --corner tt,ss_cold,ff_hot -j 2 --out build/wake 2>&1 \
+	rm -rf build/wake/runs
+	signoff sim tools/wake_blocks.toml wake_toggle wake_divider charge_path --corner tt,ss_cold,ff_hot -j 2 --out build/wake/runs 2>&1 \
 	  | tee build/wake/wake_divider.log

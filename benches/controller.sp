@@ -1,6 +1,7 @@
 foyerpump controller current
 .include ../circuits/foyerpump.spice
 .include ../circuits/mppt.spice
+.include ../circuits/wake_count_digital.spice
 
 .param voc=2.0
 .param period={1/60k}

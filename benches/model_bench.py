@@ -59,7 +59,8 @@ class Bench:
     def run_deck(self, name, body, probe=False, outputs=()):
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
-        lines = [self.header, f".include {self.netlist}"]
+        # the cells leave the wake block's counters to the decks (circuits/wake_count.spice)
+        lines = [self.header, f".include {self.netlist}", f".include {ROOT / 'circuits' / 'wake_count.spice'}"]
         if probe:
             lines.append(".include pump_core_probe.spice")
         lines += [body, ".end", ""]
@@ -88,7 +89,9 @@ class Bench:
     # delay of its design
     def sleep(self):
         self.run_deck("sleep", sleep_deck(DECKS))
-        wake = (ROOT / "benches" / "wake_trip.sp").read_text().split("\n", 1)[1]
+        # the bench's title and its includes are left out, since run_deck writes both
+        wake = "\n".join(line for line in (ROOT / "benches" / "wake_trip.sp").read_text().splitlines()[1:]
+                         if not line.startswith(".include "))
         self.run_deck("wake_trip", wake)
         # the wake block's own bench prints the threshold as wake_v
         threshold = re.sub(r"(?m)^wake_v\b", "v_wake", (self.folder / "wake_trip.log").read_text())

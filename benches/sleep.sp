@@ -1,6 +1,10 @@
 foyerpump sleep below the window and wake
 .include ../circuits/foyerpump.spice
 .include ../circuits/mppt.spice
+.include ../circuits/wake_count_digital.spice
+* The wake counters run as their event-driven view here, so the sleep current that this deck prints
+* leaves out their own current and judges nothing; sleep_entry, with the transistor counters, gives
+* the sleep current rows.
 
 .param voc=1.3
 .param voc_asleep=0.5

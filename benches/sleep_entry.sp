@@ -1,12 +1,13 @@
 foyerpump sleep entry
 .include ../circuits/foyerpump.spice
 .include sleep_entry_logic.spice
+.include ../circuits/wake_count.spice
 
 .param voc=0.5
 .param period={1/60k}
 * RUN rises by 0.95 ms at every corner, so the request at 1.2 ms finds the shifters released
 .param t_sleep=1.2m
-.param t_stop={t_sleep+52*period}
+.param t_stop={t_sleep+84*period}
 
 * storage cell ramped from empty
 vcell cell 0 pwl(0 0 1m {vdd})
@@ -34,10 +35,14 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .csparam vdd={vdd}
 .csparam period={period}
 .csparam t_asleep_until={t_stop}
-.csparam sleep_window_cycles=32
+.csparam sleep_window_cycles=64
 .save i(vcell) v(vbuf) v(vin) v(xtop.xcontrol.slp) v(xtop.xcontrol.runl) v(xtop.xcontrol.vlog)
-* KLU takes about a fifth less CPU here and gives the same figures
-.option klu
+* KLU takes about a fifth less CPU here and gives the same figures. The transistor wake counters'
+* nodes carry about 1 fF, whose charge passes the default truncation check unseen, so that with
+* trapezoidal steps across the clock edges their supply current read 13.1 nA at tt (and 109 nA with
+* xmu=0.45); chgtol=1e-16 holds the steps to them and reads 4.0 nA, near the 4.8 nA of the block's
+* own Gear run (wake note), for half again the CPU.
+.option klu chgtol=1e-16
 .tran 1u {t_stop}
 
 .control

@@ -3,15 +3,21 @@
 let half = vdd/2
 
 * count wakes before the step
+* Each edge is looked for only once a level shows that it happened, since a measure that finds
+* nothing stops the run's figures.
 let wakes = 0
-let t_fall = -1
-meas tran t_fall when v(xtop.xcontrol.slp)=$&half fall=1 from=$&t_entry to=$&t_voc_step
-if t_fall gt 0
+let t_set = t_entry + period
+meas tran slp_low min v(xtop.xcontrol.slp) from=$&t_set to=$&t_voc_step
+if slp_low lt half
   let wakes = 1
-  let t_second = -1
-  meas tran t_second when v(xtop.xcontrol.slp)=$&half fall=2 from=$&t_entry to=$&t_voc_step
-  if t_second gt 0
-    let wakes = 2
+  meas tran t_fall when v(xtop.xcontrol.slp)=$&half fall=1 from=$&t_entry to=$&t_voc_step
+  meas tran slp_back max v(xtop.xcontrol.slp) from=$&t_fall to=$&t_voc_step
+  if slp_back gt half
+    meas tran t_back when v(xtop.xcontrol.slp)=$&half rise=1 from=$&t_fall to=$&t_voc_step
+    meas tran slp_low_again min v(xtop.xcontrol.slp) from=$&t_back to=$&t_voc_step
+    if slp_low_again lt half
+      let wakes = 2
+    end
   end
 end
 echo "sleep_wakes = $&wakes"

@@ -1,6 +1,7 @@
 foyerpump start-up
 .include ../circuits/foyerpump.spice
 .include ../circuits/mppt.spice
+.include ../circuits/wake_count_digital.spice
 
 .param voc=2.0
 .param period={1/60k}
@@ -36,7 +37,7 @@ bhalf half 0 v = v(vbuf)/2
 
 xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 
-.save v(vbuf) v(half) v(xtop.en) v(xtop.xcontrol.run) v(xtop.ov) v(xtop.xcontrol.xlogic.raw_sns)
+.save v(vbuf) v(half) v(xtop.en) v(xtop.xcontrol.run) v(xtop.xcontrol.ov) v(xtop.xcontrol.xlogic.raw_sns)
 * KLU takes about a fifth less CPU here and gives the same figures
 .option klu
 .tran 1u {t_stop} uic
@@ -54,7 +55,7 @@ meas tran release_v find v(vbuf) when v(xtop.xcontrol.run)=v(half) rise=1 td=$&t
 * Both feed end_margin_ms, so a run too short to reach them fails instead of printing stale figures.
 meas tran t_run when v(xtop.xcontrol.run)=v(half) rise=1 td=$&t_alive
 meas tran t_search when v(xtop.xcontrol.xlogic.raw_sns)=0.7 fall=1 td=$&t_run
-meas tran t_ov_fall when v(xtop.ov)=v(half) fall=2 td=$&t_run
+meas tran t_ov_fall when v(xtop.xcontrol.ov)=v(half) fall=2 td=$&t_run
 let run_ms = 1e3*t_run
 let search_end_ms = 1e3*t_search
 let ov_second_fall_ms = 1e3*t_ov_fall

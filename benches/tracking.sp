@@ -1,13 +1,17 @@
 foyerpump tracking
 .include ../circuits/foyerpump.spice
 .include ../circuits/mppt.spice
+.include ../circuits/wake_count_digital.spice
 
 .param voc=2.0
 .param period={1/60k}
 * test-mode windows after the search and its hold
 * The test pins change a quarter cycle after a clock edge, because an input edge on a clock
-* edge stops the co-simulation with a time reversal.
-.param t_test={288.25*period}
+* edge stops the co-simulation with a time reversal. The search ends by cycle 156 at Voc 2.0 V,
+* 206 at Voc 1.2 V and 239 at Voc 1.0 V at tt (CPU note), so the hold window (the 24 cycles before
+* t_test) starts later where Voc is lower, and the deck prints how many cycles after the search's end
+* it starts (search_margin_cycles), which a row holds to at least 12.
+.param t_test={(voc >= 1.9 ? 216.25 : voc >= 1.1 ? 264.25 : 288.25)*period}
 .param t_step={24*period}
 * The logic moves M on the third rising edge after a test pin changes (two synchroniser flops
 * and the output register), 2.25 periods later, so each averaged window ends 2 periods late.

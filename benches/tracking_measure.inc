@@ -45,6 +45,11 @@ echo "m_settled = $&m_settled"
 let stop_flag = stop_level gt 0.7
 echo "stopped = $&stop_flag"
 
+* cycles from the search's end (SNS falling) to the start of the hold window
+meas tran t_searched when v(xtop.xcontrol.xlogic.raw_sns)=0.7 fall=1 from=$&t_trial
+let search_margin_cycles = (t_hold - t_searched)/period
+echo "search_margin_cycles = $&search_margin_cycles"
+
 * TEG pin excursion from the first trial to the end of the hold
 meas tran vin_min_v min v(vin) from=$&t_trial to=$&t_test
 meas tran vin_max_v max v(vin) from=$&t_trial to=$&t_test

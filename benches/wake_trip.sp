@@ -1,4 +1,5 @@
 wake threshold on a VIN ramp and the wake block's current asleep
+.include ../circuits/wake_count.spice
 
 * Integrate with Gear for the current reading only. With trapezoidal 1 us steps the block holds its
 * state, but the supply meter's average is biased by ringing (16.5 nA against 6.6 nA at tt).
@@ -40,7 +41,8 @@ vtest test 0 0
 
 * detector and wake block under test
 xstartup vin vref slp en run ov biasn startup_buf 0 startup
-xwake vin vref biasn sleep en run test clk ov slp slpb halt runl clkl wake_buf 0 wake
+xwake vin vref biasn sleep en run test clk ov period_wake ready_wake slp slpb halt runl clkl wake_buf 0 wake
+xwake_count clk slp slpb en period_wake ready_wake wake_buf 0 wake_count
 
 * gate loads of the headers, pump_core, the shifters and the logic, estimated
 cslp slp 0 100f

@@ -288,7 +288,7 @@ also on the pending list (``signoff/pending``).
      - Standard-Vt switches driven by SLP in the regulator's pass path and the charge diode's path, the
        logic's clock stopped in reset, and a line-by-line leakage budget.
      - sleep_current_corners at ff_hot; the start-up note.
-     - Partly built. The regulator has a standard-Vt header on SLP, the reference switches off on SLP, and the charge diode has a standard-Vt switch that cuts its leakage into VIN from 55.3 to 0.002 nA at ff_hot (charge-path deck, schematic). The wake block gates the logic's clock. The top does not wire the wake block in yet, so sleep_current_corners is not in CI; on the wired top sleep_entry read 61.4 nA at tt (schematic, not CI). The line-by-line ff_hot budget and the rows are on the pending list.
+     - Built, one row open. The regulator has a standard-Vt header on SLP, the reference switches off on SLP, the charge diode has a standard-Vt switch (leakage into VIN at ff_hot 55.3 to 0.002 nA, charge-path deck), and the wake block stops the logic's clock. sleep_entry (whole circuit, transistor wake counters) reads 65.0 / 46.8 / 86.3 nA at tt / ss_cold / ff_hot, so sleep_current_corners is met at ff_hot (limit 150 nA) and sleep_current at tt misses 60 nA by the counters' current (pending). The line-by-line figures are in the wake note.
    * - DR34
      - high
      - Drawing the sensor and the regulator would remove the probes that their stability benches alter,
@@ -303,16 +303,16 @@ also on the pending list (``signoff/pending``).
      - OV enters the logic through a synchroniser, and a search with OV high during a trial raises
        neither SLEEP nor STOP.
      - Logic bench case; a whole-circuit case with the cell above OV.
-     - Built in the logic. The RTL synchronises OV and a search that saw it in a trial raises neither SLEEP nor STOP; the judged logic bench covers OV at the first and last settling cycles and late in the last trial, and the reset tests include OV (``make logic``). On the wired top the above-OV deck read no sleep entry and no STOP at tt (schematic, not CI); that row waits for the wake block to be wired in (pending).
+     - Built. The RTL synchronises OV and a search that saw it in a trial raises neither SLEEP nor STOP; the judged logic bench covers OV at the first and last settling cycles and late in the last trial, and the reset tests include OV (``make logic``). In the whole circuit the above-OV deck (ov_hold, tt, VBUF 1.9 V) reads no sleep entry and no STOP; sleep_above_ov and stop_above_ov run in CI.
    * - DR36
      - medium
      - A part asleep at a Voc between the highest no-trip Voc and V_wake would never wake.
      - A divider of CLK clears the sleep latch every 64 frames.
      - Logic bench case for the periodic wake; the model's sweep from Voc 0.5 V.
-     - Built in the logic bench and the model: the periodic wake after 65,536 cycles at Voc 1.0 V wakes, trips and holds M = 2, and the model's sweep from Voc 0.5 V records how each point wakes. The wake block's 17-stage divider is drawn in the schematic, but its periodic clear has no transistor figures yet (pending).
+     - Built. The logic bench's periodic wake after 65,536 cycles at Voc 1.0 V wakes, trips and holds M = 2, and the model's sweep from Voc 0.5 V records each point's wakes. On transistors the wake counters' stages count at every corner (``benches/wake_toggle.sp``, Gear: 2, 4, 8 and 16 cycles, stages 5 and 6 first high on the 16th and 32nd edges); the 65,536-edge clear itself is checked on the counters' event-driven view (``tests/test_wake_count_view.py``), not on transistors (pending). The first two-phase stage did not count and was replaced (wake note).
    * - DR37
      - medium
      - New rows and drawn blocks could push CI past what two cores finish in 120 minutes.
      - A table of CPU-minutes for each row and fault in the CPU note, kept with each landing.
      - The CPU note's table; CI's wall and CPU figures.
-     - Covered. KLU on the whole-circuit decks took 21 to 24% off their CPU (CPU note), and the clean-clone CI run at commit bd485b5 took 34 min 24 s and 173.9 CPU-minutes with the wake block's rows. The whole-circuit sleep rows are not in CI yet, because the wake block slowed the tracking deck past 17 CPU-minutes at tt (pending). The CPU note holds the table. The run before it, at commit d0d19d0, took 31 min 36 s and 168.5 CPU-minutes.
+     - Covered; the CPU note holds the table. The wake block's 578-MOSFET counters made the tracking deck 2.9 times as costly, so the whole-circuit decks that judge the search carry their event-driven view, and the tracking deck's hold window now starts earlier at higher Voc, held at least 12 cycles after the search by the tracking_search_margin rows. CI's wall and CPU figures with the sleep rows are in the CPU note.

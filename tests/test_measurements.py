@@ -48,10 +48,15 @@ def trials(trips):
     return {"RST": "pwl(" + " ".join(rst) + ")", "CMP": "pwl(" + " ".join(cmp) + ")"}
 
 
-def tracking(tmp_path, hold, fixed, ser=(0, 1.4, 0), tst=0, trips=(5.5, 7.25, None, 9.0)):
+def search(end):
+    """SNS high from the first trial's start to the search's end"""
+    return f"pwl(0 0 0.95m 0 0.9501m 1.4 {end:.7g} 1.4 {end + 1e-7:.7g} 0)"
+
+
+def tracking(tmp_path, hold, fixed, ser=(0, 1.4, 0), tst=0, trips=(5.5, 7.25, None, 9.0), sns=None):
     currents = dict(IHOLD=f"{hold}u", I1=f"{fixed[0]}u", I2=f"{fixed[1]}u", I3=f"{fixed[2]}u", I4=f"{fixed[3]}u")
     return run_deck(tmp_path, "tracking_measure.sp", SER1=ser[0], SER2=ser[1], SER3=ser[2], TST=tst, **currents,
-                    **trials(trips))
+                    SNS=sns or search(3.4e-3), **trials(trips))
 
 
 def test_trial_timing_from_release_to_trip(tmp_path):
@@ -101,7 +106,7 @@ def test_unknown_output_is_counted(tmp_path):
 def test_missing_signal_fails(tmp_path):
     text = (CASES / "tracking_measure.sp").read_text().replace("vrun run 0", "vrun other 0")
     (tmp_path / "broken.sp").write_text(text)
-    figures, output = run_deck(tmp_path, "tracking_measure.sp", SER1="0", SER2="1.4", SER3="0", TST="0",
+    figures, output = run_deck(tmp_path, "tracking_measure.sp", SER1="0", SER2="1.4", SER3="0", TST="0", SNS=search(3.4e-3),
                                IHOLD="3u", I1="2u", I2="2u", I3="2u", I4="2u", **trials((5.5, 7.25, None, 9.0)),
                                MEASURE=str(ROOT / "benches" / "tracking_measure.inc"))
     assert "power_pct" in figures
@@ -110,3 +115,17 @@ def test_missing_signal_fails(tmp_path):
     broken.write_text(filled)
     run = subprocess.run(["ngspice", "-b", str(broken)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
     assert re.search(r"(?i)error", run.stdout + run.stderr)
+
+
+def test_search_margin_from_search_end_to_hold(tmp_path):
+    # the hold window starts 24 cycles before t_test = 288.25 cycles, at 4.404 ms
+    hold_start = 288.25 * PERIOD - 0.4e-3
+    for end in (3.4e-3, 4.0e-3):
+        figures, _ = tracking(tmp_path, 3.0, (2.0, 2.5, 1.0, 3.3), sns=search(end))
+        assert figures["search_margin_cycles"] == pytest.approx((hold_start - end) / PERIOD, abs=0.05)
+
+
+def test_search_margin_needs_the_search_end(tmp_path):
+    figures, output = tracking(tmp_path, 3.0, (2.0, 2.5, 1.0, 3.3), sns="0")
+    assert "search_margin_cycles" not in figures
+    assert re.search(r"meas tran t_searched .* failed", output)

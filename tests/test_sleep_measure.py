@@ -72,12 +72,11 @@ def test_late_entry_prints_no_current(tmp_path):
 
 
 def test_wakes_are_counted(tmp_path):
-    figures, _ = run_case(tmp_path)
-    assert figures["sleep_wakes"] == 0
-    figures, _ = run_case(tmp_path, wakes=[(4.5e-3, 4.6e-3)])
-    assert figures["sleep_wakes"] == 1
-    figures, _ = run_case(tmp_path, wakes=[(4.5e-3, 4.6e-3), (5.0e-3, 5.1e-3)])
-    assert figures["sleep_wakes"] == 2
+    # signoff takes a measure that finds nothing as a failed run, so none may fail on the way
+    for wakes, count in (((), 0), ([(4.5e-3, 4.6e-3)], 1), ([(4.5e-3, 4.6e-3), (5.0e-3, 5.1e-3)], 2)):
+        figures, output = run_case(tmp_path, wakes=wakes)
+        assert figures["sleep_wakes"] == count
+        assert "failed" not in output
 
 
 def test_wake_and_release_timing(tmp_path):

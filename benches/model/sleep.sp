@@ -30,7 +30,8 @@ rteg teg vin 100k
 ven_wake en_wake 0 pwl(0 0 {period} 0 {period+10n} {vdd})
 vsleep sleep 0 pwl(0 0 {t_sleep} 0 {t_sleep+10n} {vdd} {t_sleep+period} {vdd} {t_sleep+period+10n} 0)
 xstartup vin vref slp en run ov biasn startup_supply 0 startup
-xwake vin vref biasn sleep en_wake run low clk ov slp slpb halt runl clkl wake_supply 0 wake
+xwake vin vref biasn sleep en_wake run low clk ov period_wake ready_wake slp slpb halt runl clkl wake_supply 0 wake
+xwake_count clk slp slpb en_wake period_wake ready_wake wake_supply 0 wake_count
 
 * references and the logic supply, switched off by SLP
 xbias slp slpb vbn vbp bias_supply 0 bias
@@ -57,7 +58,9 @@ rpad ipad 0 1meg
 .csparam t_to = {t_to}
 .save i(vsupply_bias) i(vsupply_ldo) i(vsupply_comparator) i(vsupply_startup) i(vsupply_wake)
 + i(vsupply_shift) i(vsupply_sensor) i(vsupply_pump) v(vin) v(slp)
-.option klu
+* The wake counters' nodes carry about 1 fF, whose charge passes the default truncation check
+* unseen; chgtol=1e-16 holds the steps to them, as in the whole circuit's sleep entry deck.
+.option klu chgtol=1e-16
 .tran 1u {t_stop}
 
 .control

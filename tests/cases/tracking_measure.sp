@@ -17,7 +17,7 @@ tracking measurement on known signals
 vser1 raw_ser1 0 @SER1@
 vser2 raw_ser2 0 @SER2@
 vser3 raw_ser3 0 @SER3@
-vsns raw_sns 0 0
+vsns raw_sns 0 @SNS@
 vrst raw_rst 0 @RST@
 vtst raw_tst 0 @TST@
 vstop raw_stop 0 0

@@ -41,13 +41,18 @@ because the pump drains the cell once Voc falls below VBUF/(M + 1). The logic th
 opens every pump switch until the next search, and keeps M. The cell then loses only the controller's
 own current. A search that saw OV high in any trial proves nothing and raises no STOP.
 
-**Sleep (in progress).** The logic also raises SLEEP after a search with no trip, and a wake block
-(`circuits/wake.spice`) holds a sleep latch that stops the pump, holds the logic in reset with its
-clock stopped, switches off the reference and heads off the regulator and the charge diode. The latch
-clears when VIN passes V_wake, every 65,536 clock cycles, on EN low and on TEST high. On its own bench
-the wake block clears at V_wake = 1.102 / 1.105 / 1.106 V at tt / ss_cold / ff_hot and within 1.100 to
-1.105 V over ten mismatch samples at tt, and draws 6.4 nA asleep at tt (wake_trip, schematic). The
-top does not wire the wake block in yet, so this version does not sleep; the pending list says why.
+**Sleep.** The logic also raises SLEEP after a search with no trip, and the wake block
+(`circuits/wake.spice`, with its counters in `circuits/wake_count.spice`) holds a sleep latch that
+stops the pump, holds the logic in reset with its clock stopped, switches off the reference and heads
+off the regulator and the charge diode. The latch clears when VIN passes V_wake, every 65,536 clock
+cycles, on EN low and on TEST high, and the logic leaves reset 32 cycles after a wake. On its own bench
+the wake block clears at V_wake = 1.102 / 1.105 / 1.106 V at tt / ss_cold / ff_hot (wake_trip,
+schematic). In the whole circuit at tt (schematic blocks, extracted pump_core) the harvester sleeps
+after the search at Voc 0.5 V, stays asleep until Voc steps to 1.3 V, wakes within a cycle, leaves
+reset 31.5 cycles after the step and holds 100.6% of the best fixed M (sleep). Asleep it draws 65.0 /
+46.8 / 86.3 nA from the cell at tt / ss_cold / ff_hot (sleep_entry), against 0.30 uA awake; the
+typical figure misses the 60 nA row by the wake counters' current (pending). The whole-circuit decks
+that judge the search run the counters as an event-driven view of the same stages (see Views).
 
 **Test mode.** With TEST high, M is forced to MSEL + 1. With TSENSE also high, the sensor's copy is
 steered to IPAD, which a tester holds between 0.5 and 1.2 V. The pad current is 1/101 of the output
@@ -158,9 +163,8 @@ at tt with its parameters from the tt block runs (`make model-sweep`, recorded i
 1.45 V, just above the crossover of M = 1 and M = 2, where it keeps M = 2 and delivers 96.4 and 92.7%
 of the best. It never raises STOP between 1.0 and 2.0 V. Below 1.0 V the model's search finds no
 trip, the model sleeps, and it wakes only by the periodic wake (V_wake 1.102 V), searches again and
-sleeps again, so the cell loses 0.118 to 0.126 uW there (the sleep current of 66 nA from the model's
-block deck of every block asleep, and each search's trials). The circuit itself does not sleep yet
-(see Sleep in How it works), so below the window it loses the controller's 0.30 uA instead.
+sleeps again, so the cell loses 0.114 to 0.122 uW there (the sleep current of 63.3 nA from the model's
+block deck of every block asleep, and each search's trials).
 
 ![Pump efficiency](pump_eff.png)
 
@@ -189,11 +193,14 @@ The charge diode alone must first bring the empty cell to the enable trip, and i
 0.45 to 0.6 V. The whole circuit started from an empty cell at Voc 1.2, 1.4 and 1.6 V at tt, with EN
 at 0.89 V and the cell at 1.83 to 1.84 V after 22 ms, so the minimum start-up Voc is 1.2 V or less at
 tt. Lower Voc and the other corners were not run. These are `make startup-low-voc` runs on the
-schematic blocks with the extracted pump_core.
+schematic blocks with the extracted pump_core, before the charge path had its sleep switch. With the
+switch and the wake block in place, the same bench at Voc 1.2 V (`signoff sim signoff/foyerpump.toml
+startup --corner tt --at voc=1.2 --at t_stop=12.5e-3`) tripped EN at 0.891 V, raised RUN at 7.98 ms
+(7.35 ms before) and ended its first search at 10.41 ms, with the cell at 1.835 V at 12.5 ms.
 
-Below the sense window (Voc under about 1.0 V) no trial trips and the logic stops the pump. At Voc
-0.5 V the whole circuit raised STOP and kept M = 2, and the cell lost only the controller's 0.30 uA
-(`make tracking-low-voc`, tt).
+Below the sense window (Voc under about 1.0 V) no trial trips and the logic stops the pump. Before
+the sleep mode, at Voc 0.5 V the whole circuit raised STOP and kept M = 2, and the cell lost the
+controller's 0.30 uA (`make tracking-low-voc`, tt); it now sleeps there (Sleep above).
 
 ## Area
 
@@ -229,7 +236,8 @@ logic itself.
 | sensor | circuits/sensor.spice | layout/sensor.py (C-only extraction merged by tools/merge_parallel.py), signoff/sensor.toml | model/ (sensor) | sensor_loop, tester, tracking, model |
 | comparator | circuits/comparator.spice | layout/comparator.py (C-only extraction), signoff/comparator.toml | model/ (trip against VREF) | comparator_trip, tracking |
 | startup | circuits/startup.spice | schematic only | none | enable_trip, startup |
-| wake | circuits/wake.spice | schematic only | model/ (sleep latch) | wake_trip (not in the top yet) |
+| wake | circuits/wake.spice | schematic only | model/ (sleep latch) | wake_trip, sleep, sleep_entry, ov_hold, tracking, startup, controller |
+| wake_count | circuits/wake_count.spice; event-driven view circuits/wake_count_digital.spice | schematic only | model/ (periodic wake and ready delay) | wake_trip, sleep_entry and wake_divider on transistors; sleep, ov_hold, tracking, startup and controller on the event-driven view |
 | bias | circuits/bias.spice | schematic only | none | bias_start, regulation |
 | ldo | circuits/ldo.spice | schematic only | none | regulation, controller |
 | lvlshift | circuits/lvlshift.spice | schematic only | none | lvlshift_levels (crossings), tracking |

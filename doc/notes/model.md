@@ -127,7 +127,7 @@ plates brought out as ports, which the bench writes from the netlist.
 | i_sensor_idle | sensor with SNS low | controller.sp | 0.03 nA |
 | t_comparator | VREF crossing to CMP on a 4 mV/us ramp | controller.sp | 1.27 us |
 | v_wake | VIN at which the wake comparator clears the latch | the wake block's own bench (benches/wake_trip.sp), whose `wake_v` the bench reads as v_wake | 1.102 V |
-| i_sleep | controller current from the cell while asleep | sleep.sp, every block asleep on its own meter, averaged over 16 cycles from 22 cycles after the sleep request | 66.0 nA |
+| i_sleep | controller current from the cell while asleep | sleep.sp, every block asleep on its own meter with the transistor wake counters, averaged over 16 cycles from 22 cycles after the sleep request | 63.3 nA |
 | wake_delay_cycles | the READY delay after a wake | the wake block's design, fixed in the bench | 32 |
 
 The bench fails when `benches/model/sleep.sp` is missing, before any deck runs, and when the two
@@ -209,11 +209,14 @@ over that period. The shares of the best fixed M are left empty where no fixed M
 Window_tracking_pct is still the worst of Voc 1.0 to 2.0 V. You can rerun the sweep alone on the
 kept parameter file with `make model-sweep-params` (about a minute in Icarus).
 
-`doc/model_sweep.csv` is from `make model-sweep` at tt, with V_wake 1.102 V and a sleep current of
-66.0 nA from the block runs. From Voc 0.5 to 0.95 V the model sleeps after every search and wakes
-only by the divider, since Voc never reaches V_wake, and the woken search sleeps again. Each period
-is 65,763 cycles, and the net power is -0.126 uW at 0.5 V and -0.118 uW at 0.95 V, nearly all of it
-the sleep current. (The first sweep, with the design aims of 1.1 V and 60 nA entered by hand, read
+`doc/model_sweep.csv` is from `make model` at tt (its sweep copied as `make model-sweep` does), with
+V_wake 1.102 V and a sleep current of 63.3 nA from the block runs. The sleep deck now sets
+chgtol=1e-16 and runs the six-NAND wake counters, which count; the earlier 66.0 nA was read on the
+two-phase counters, which did not (wake note), and with ngspice's default chgtol. From Voc 0.5 to
+0.95 V the model sleeps after every search and wakes only by the divider, since Voc never reaches
+V_wake, and the woken search sleeps again. Each period is 65,763 cycles, and the net power is
+-0.122 uW at 0.5 V and -0.114 uW at 0.95 V, nearly all of it the sleep current (-0.126 and -0.118 uW
+with 66.0 nA). (The first sweep, with the design aims of 1.1 V and 60 nA entered by hand, read
 -0.116 and -0.108 uW.) From Voc 1.0 V up the model never sleeps,
 and every row from 1.0 to 2.0 V equals the sweep recorded before sleep, to the last digit. At
 0.95 V the M = 2 and M = 3 trials reach the comparator 30.1 cycles after their release, which is

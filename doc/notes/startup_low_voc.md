@@ -19,3 +19,13 @@ The other corners were not run.
 The runs were `signoff sim signoff/foyerpump.toml startup --corner tt --at voc=1.2,1.4,1.6 --at
 t_stop=22e-3`, with the start-up detector as it was before its output PMOS became standard-Vt
 devices. On the detector alone that change moved the rising EN trip by under 1 mV at tt.
+
+## With the charge switch and the wake block
+
+The charge diode now has a standard-Vt switch in series, which SLP opens asleep, and the top carries
+the wake block. `signoff sim signoff/foyerpump.toml startup --corner tt --at voc=1.2 --at
+t_stop=12.5e-3` (schematic blocks, extracted pump_core, 799 s of CPU) tripped EN at 0.891 V and RUN at
+1.508 V, raised RUN at 7.98 ms against 7.35 ms before, ended the first search at 10.41 ms and left the
+cell at 1.835 V at 12.5 ms (peak 1.843 V). The harvester still starts from an empty cell at Voc 1.2 V
+at tt, 0.63 ms later. That run read the second OV fall from a node that the wired top no longer has
+and printed no figure for it; the deck now reads OV inside the top.
