@@ -39,7 +39,7 @@ at worst over mismatch). The open item is the project's own model_copy_agreement
 M = 1 at Voc 1.0 V 32% high at tt. All five planted faults were caught: the replica on the array's
 drain (LVS), the output switch on the wrong phase (pump_efficiency), the search keeping the slowest M
 (logic_bench), the integrator's first size (model_window_tracking) and the wake comparator's inputs
-swapped (wake_voc). The sleep mode is built in its parts but not yet wired into the top (pending).
+swapped (wake_voc). Since that run the wake block is wired into the top and the sleep rows run in CI; the CPU note records the CI run that carries them.
 
 `signoff/pending` lists every row that is not met yet, every part of the specification that is not
 built yet, and the reason for each. CI prints it.

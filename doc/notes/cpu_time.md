@@ -233,3 +233,33 @@ The sleep rows of the whole circuit are not in CI yet. On the top with the wake 
 sleep-entry run took 131 s at tt and one above-OV run 402 s (both with other simulations sharing
 the machine), and the tracking deck ran past 17 minutes of CPU at tt without finishing (wake note), so
 the wake block's cost in the whole-circuit decks must be understood before those rows can land.
+
+## The wake block in the whole circuit
+
+On the first 1.2 ms of the tracking deck at tt (Voc 2.0 V, plain ngspice with the signoff deck's
+options, one thread each, six side by side), the top without the wake block took 91 s of CPU, with
+the whole wake block 263 s, without its divider 151 s and without both counters 108 s, with time-point
+and iteration counts within 3% of one another: the cost grows with the devices, and the counters'
+578 MOSFETs outnumber the rest of the circuit. Device bypass cut the whole tracking deck by 12% (433
+against 490 s) but moved p_uw_m1 by 0.5% and is not used. The whole-circuit decks that judge the
+search, the start-up and the wake therefore carry the counters' event-driven view, and only the sleep
+entry deck, which judges the current asleep, carries the transistor counters.
+
+The tracking deck's hold window now starts 24 cycles before t_test = 216.25 cycles at Voc 1.9 V and
+above, 264.25 from 1.1 V and 288.25 below, instead of 288.25 everywhere; the forced-M windows follow.
+The tracking_search_margin rows hold the window at least 12 cycles after the search's end (29.7 to 63.7
+cycles at tt, 30.7 at ss_cold and Voc 2.0 V in the runs of the wake note).
+
+| Run (schematic blocks, extracted pump_core, tt unless named) | CPU |
+|---|---|
+| tracking, Voc 2.0 V at ss_cold, with the wake block and the shorter hold | 422 s |
+| tracking, Voc 1.2 V at VBUF 1.8 and 1.6 V | 931 s for the two |
+| tracking, Voc 1.5 V | 458 s |
+| startup, Voc 2.0 V | 360 s |
+| sleep (one transient for sleep_wakes, wake_tracking, wake_release and wake_reset) | 771 s |
+| sleep_entry at tt, ss_cold and ff_hot, transistor counters, chgtol=1e-16 | 944 s for the three |
+| ov_hold | 170 s |
+| wake_trip, one corner, transistor counters | about 20 s |
+
+These ran alongside one another on the 8-core machine, so each is the run's user time on a shared
+machine. The CI run that carries them is below.
