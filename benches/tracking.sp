@@ -11,7 +11,7 @@ foyerpump tracking
 * 206 at Voc 1.2 V and 239 at Voc 1.0 V at tt (CPU note), so the hold window (the 24 cycles before
 * t_test) starts later where Voc is lower, and the deck prints how many cycles after the search's end
 * it starts (search_margin_cycles), which a row holds to at least 12.
-.param t_test={(voc >= 1.9 ? 216.25 : voc >= 1.1 ? 264.25 : 288.25)*period}
+.param t_test={(voc >= 1.9 ? 232.25 : voc >= 1.1 ? 264.25 : 288.25)*period}
 .param t_step={24*period}
 * The logic moves M on the third rising edge after a test pin changes (two synchroniser flops
 * and the output register), 2.25 periods later, so each averaged window ends 2 periods late.

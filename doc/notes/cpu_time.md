@@ -245,7 +245,7 @@ against 490 s) but moved p_uw_m1 by 0.5% and is not used. The whole-circuit deck
 search, the start-up and the wake therefore carry the counters' event-driven view, and only the sleep
 entry deck, which judges the current asleep, carries the transistor counters.
 
-The tracking deck's hold window now starts 24 cycles before t_test = 216.25 cycles at Voc 1.9 V and
+The tracking deck's hold window now starts 24 cycles before t_test = 232.25 cycles at Voc 1.9 V and
 above, 264.25 from 1.1 V and 288.25 below, instead of 288.25 everywhere; the forced-M windows follow.
 The tracking_search_margin rows hold the window at least 12 cycles after the search's end (29.7 to 63.7
 cycles at tt, 30.7 at ss_cold and Voc 2.0 V in the runs of the wake note).
@@ -263,3 +263,8 @@ cycles at tt, 30.7 at ss_cold and Voc 2.0 V in the runs of the wake note).
 
 These ran alongside one another on the 8-core machine, so each is the run's user time on a shared
 machine. The CI run that carries them is below.
+
+The clean-clone CI run at commit 50d7e64 (t_test 216.25 cycles at Voc 1.9 V and above) failed
+tracking_search_margin at ff_hot and Voc 2.0 V: the hold window started 5.7 cycles after the search's
+end (the other five points 21.7 to 44.7 cycles). The deck now starts the hold 16 cycles later at that
+Voc, which puts that point at about 21.7 cycles; no CI run has carried the change yet.
