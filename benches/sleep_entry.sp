@@ -39,9 +39,10 @@ xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 .save i(vcell) v(vbuf) v(vin) v(xtop.xcontrol.slp) v(xtop.xcontrol.runl) v(xtop.xcontrol.vlog)
 * KLU takes about a fifth less CPU here and gives the same figures. The transistor wake counters'
 * nodes carry about 1 fF, whose charge passes the default truncation check unseen, so that with
-* trapezoidal steps across the clock edges their supply current read 13.1 nA at tt (and 109 nA with
-* xmu=0.45); chgtol=1e-16 holds the steps to them and reads 4.0 nA, near the 4.8 nA of the block's
-* own Gear run (wake note), for half again the CPU.
+* trapezoidal steps across the clock edges their supply current swung with the solver's options (13.1
+* nA at tt by default, 109 nA with xmu=0.45, on the first toggle stage); chgtol=1e-16 holds the steps
+* to them, for half again the CPU. The counters' own Gear bench (benches/wake_toggle.sp) gives the
+* current to compare with (wake note).
 .option klu chgtol=1e-16
 .tran 1u {t_stop}
 
