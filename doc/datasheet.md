@@ -25,8 +25,7 @@ cell and needs only a 60 kHz clock and a 1.2 V bandgap reference from the patch.
 
 **Start-up.** From an empty cell, a diode from VIN charges VBUF. At 0.9 V the enable detector
 starts the pump at M = 2, and at 1.5 V it releases the search logic. Above 1.85 V the OV comparator
-stops the pump until the cell falls back by 30 mV, so the pump never drives the 1.8 V devices past
-their rating.
+stops the pump until the cell falls back by 30 mV.
 
 **Search and hold.** Every 1024 clock cycles (17 ms) the logic tries each M in turn. For each trial
 it sets M, diverts the output through the sense array for 16 settling cycles, then releases the
