@@ -14,7 +14,7 @@ rclock clocksource clock 1k
 
 * blocks under test
 xbias 0 buf vbn vbp buf 0 bias
-xldo vref vbn vbp 0 vlog buf 0 ldo
+xldo vref vbn vbp 0 vlog vsense buf 0 ldo
 
 * logic load
 * The 1.4 pF capacitor stands for the logic's switched capacitance, so the inverter draws

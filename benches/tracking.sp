@@ -18,7 +18,8 @@ foyerpump tracking
 .param t_latency={2*period}
 
 * storage cell ramped from empty, so EN and RUN reset the logic
-vcell cell 0 pwl(0 0 1m {vdd})
+.param ramp=1m
+vcell cell 0 pwl(0 0 {ramp} {vdd})
 rcell cell vbuf 10
 
 * TEG behind its source resistance

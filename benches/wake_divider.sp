@@ -19,7 +19,8 @@ vlow vin_low 0 pwl(0 0 1u 0.8)
 vclock clocksource 0 pulse(0 {vdd} 20u 10n 10n 8.32u 16.667u)
 rclock clocksource clk 1k
 
-* common levels
+* common levels, and the regulator's divider tap at its regulated level, above VREF
+vsense vsense 0 pwl(0 0 1u 1.25)
 vhigh high 0 pwl(0 0 1u {vdd})
 vzero zero 0 0
 
@@ -42,19 +43,19 @@ rstep step vin_step 100k
 cstep vin_step 0 25p
 
 * clear by EN low
-xenable vin_low vref biasn sleep enable high zero clk zero period_enable ready_enable slp_enable slpb_enable halt_enable runl_enable clkl_enable buf 0 wake
+xenable vin_low vref vsense biasn sleep enable high zero clk zero period_enable ready_enable slp_enable slpb_enable halt_enable runl_enable clkl_enable buf 0 wake
 xenable_count clk slp_enable slpb_enable enable period_enable ready_enable buf 0 wake_count
 
 * clear by TEST, and no set while TEST is high
-xtest vin_low vref biasn sleep_twice high high test clk zero period_test ready_test slp_test slpb_test halt_test runl_test clkl_test buf 0 wake
+xtest vin_low vref vsense biasn sleep_twice high high test clk zero period_test ready_test slp_test slpb_test halt_test runl_test clkl_test buf 0 wake
 xtest_count clk slp_test slpb_test high period_test ready_test buf 0 wake_count
 
 * clear by the wake comparator
-xcompare vin_step vref biasn sleep high high zero clk zero period_compare ready_compare slp_compare slpb_compare halt_compare runl_compare clkl_compare buf 0 wake
+xcompare vin_step vref vsense biasn sleep high high zero clk zero period_compare ready_compare slp_compare slpb_compare halt_compare runl_compare clkl_compare buf 0 wake
 xcompare_count clk slp_compare slpb_compare high period_compare ready_compare buf 0 wake_count
 
 * divider from zero, asleep for more than 100 clock cycles with no clear
-xzero vin_low vref biasn sleep high high zero clk zero period_zero ready_zero slp_zero slpb_zero halt_zero runl_zero clkl_zero buf 0 wake
+xzero vin_low vref vsense biasn sleep high high zero clk zero period_zero ready_zero slp_zero slpb_zero halt_zero runl_zero clkl_zero buf 0 wake
 xzero_count clk slp_zero slpb_zero high period_zero ready_zero buf 0 wake_count
 
 * start-up ramp from 0 V with its own detector, which RUNL must follow, with CLK low below the ramp
@@ -62,7 +63,7 @@ vramp ramp 0 pwl(0 0 1m {vdd})
 rramp ramp ramp_buf 10
 rramp_teg ramp_vin 0 100k
 xramp_startup ramp_vin vref ramp_slp ramp_en ramp_run ramp_ov ramp_biasn ramp_buf 0 startup
-xramp ramp_vin vref ramp_biasn zero ramp_en ramp_run zero zero ramp_ov period_ramp ready_ramp ramp_slp ramp_slpb ramp_halt ramp_runl ramp_clkl ramp_buf 0 wake
+xramp ramp_vin vref vsense ramp_biasn zero ramp_en ramp_run zero zero ramp_ov period_ramp ready_ramp ramp_slp ramp_slpb ramp_halt ramp_runl ramp_clkl ramp_buf 0 wake
 xramp_count zero ramp_slp ramp_slpb ramp_en period_ramp ready_ramp ramp_buf 0 wake_count
 
 * gate loads, estimated

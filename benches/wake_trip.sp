@@ -35,13 +35,16 @@ vclock clocksource 0 pwl(0 0 800u 0 800.01u {vdd} 808.33u {vdd} 808.34u 0 816.66
 + 1025u {vdd} 1025.01u 0 1033.34u 0)
 rclock clocksource clk 1k
 
+* the regulator's divider tap at its regulated level, above VREF
+vsense vsense 0 1.25
+
 * sleep request from the logic's shifter, one pulse after RUN
 vsleep sleep 0 pwl(0 0 0.6m 0 0.6001m {vdd} 0.62m {vdd} 0.6201m 0)
 vtest test 0 0
 
 * detector and wake block under test
 xstartup vin vref slp en run ov biasn startup_buf 0 startup
-xwake vin vref biasn sleep en run test clk ov period_wake ready_wake slp slpb halt runl clkl wake_buf 0 wake
+xwake vin vref vsense biasn sleep en run test clk ov period_wake ready_wake slp slpb halt runl clkl wake_buf 0 wake
 xwake_count clk slp slpb en period_wake ready_wake wake_buf 0 wake_count
 
 * gate loads of the headers, pump_core, the shifters and the logic, estimated

@@ -30,9 +30,12 @@ xmn_sense KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 xmn_kick GATEP KICK KICK_FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sleep
-* SLP pulls VBN to ground and GATEP to VBUF, so the core and every mirror off it stop. KICK then
-* rises to VBUF, so the kick device is cut at its source instead of fighting GATEP's pull-up; on
-* a wake it pulls GATEP down at once and the core restarts within a few cycles.
+* SLP pulls VBN to ground and GATEP to VBUF, so the core and every mirror off it stop. A standard
+* PMOS pulls KICK to VBUF while asleep, and the kick device is cut at its source instead of fighting
+* GATEP's pull-up; on a wake it pulls GATEP down at once and the core restarts within a few cycles.
+* Left to the leak device, KICK took about 1 ms to rise at ss_cold, so a wake after a short sleep
+* waited that long for the reference.
+xmp_kick_charge KICK SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake
 xmn_sleep_core VBN SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake
 xmp_sleep_mirror GATEP SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake
 xmn_kick_enable KICK_FOOT SLPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; in series with the kick, which only needs nA

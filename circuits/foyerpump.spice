@@ -16,11 +16,12 @@ xcontrol VIN REP SGATE PH1 PH2 EN HALT STOP SER1 SER2 SER3 SNS VBUF VSS VREF CLK
 * references and supplies
 xbias SLP SLPB VBN VBP VBUF VSS bias
 xstartup VIN VREF SLP EN RUN OV BIASN VBUF VSS startup
-xldo VREF VBN VBP SLP VLOG VBUF VSS ldo
+xldo VREF VBN VBP SLP VLOG VSENSE VBUF VSS ldo
 
 * sleep latch, wake comparator and periodic wake
-* The logic and the shifters see RUNL, which is low while asleep and for a few cycles after a wake.
-xwake VIN VREF BIASN SLEEP EN RUN TEST CLK OV PERIOD READY SLP SLPB HALT RUNL CLKL VBUF VSS wake
+* The logic and the shifters see RUNL, which rises only with VLOG in its window (from the regulator's
+* divider tap VSENSE), and after a wake only once READY has counted its cycles too.
+xwake VIN VREF VSENSE BIASN SLEEP EN RUN TEST CLK OV PERIOD READY SLP SLPB HALT RUNL CLKL VBUF VSS wake
 xcount CLK SLP SLPB EN PERIOD READY VBUF VSS wake_count
 
 * search logic on VLOG

@@ -1,6 +1,6 @@
 * Logic supply regulator
 
-.subckt ldo VREF VBN VBP SLP VLOG VBUF VSS
+.subckt ldo VREF VBN VBP SLP VLOG VSENSE VBUF VSS
 
 * tail, three unit sinks (30 nA)
 xmn_tail_1 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,7 +43,10 @@ xc_out_4 VLOG VSS sky130_fd_pr__cap_mim_m3_1 w=118 l=118
 * divider, 33 nA
 * The upper leg is 6% above 1/6 of the lower one, which centres VLOG between the idle
 * level and the droop under the logic load.
-xr_top VLOG FB VSS sky130_fd_pr__res_high_po_0p35 l=6350
+* VSENSE taps the upper leg at 0.889 of VLOG for the wake block's supply detector, so it passes VREF
+* at VLOG = 1.35 V, inside the 1.33 to 1.47 V window and 60 mV below the regulated level.
+xr_top VLOG VSENSE VSS sky130_fd_pr__res_high_po_0p35 l=4700
+xr_sense VSENSE FB VSS sky130_fd_pr__res_high_po_0p35 l=1650
 xr_bottom_1 FB DIVIDER_1 VSS sky130_fd_pr__res_high_po_0p35 l=6000
 xr_bottom_2 DIVIDER_1 DIVIDER_2 VSS sky130_fd_pr__res_high_po_0p35 l=6000
 xr_bottom_3 DIVIDER_2 DIVIDER_3 VSS sky130_fd_pr__res_high_po_0p35 l=6000

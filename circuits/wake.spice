@@ -1,6 +1,6 @@
 * Sleep latch and wake
 
-.subckt wake VIN VREF BIASN SLEEP EN RUN TEST CLK OV PERIOD READY SLP SLPB HALT RUNL CLKL VBUF VSS
+.subckt wake VIN VREF VSENSE BIASN SLEEP EN RUN TEST CLK OV PERIOD READY SLP SLPB HALT RUNL CLKL VBUF VSS
 
 * wake comparator
 * A standard NMOS on VREF against an lvt NMOS on VIN balances where VIN is about VREF less their
@@ -90,13 +90,59 @@ xmp_halt_sleep HALT_B SLP HALT_NOR VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=
 xmn_halt_out HALT HALT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_halt_out HALT HALT_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* logic reset, RUN and not SLP and READY
-xmn_reset_run RESET_B RUN RESET_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_reset_awake RESET_1 SLPB RESET_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn_reset_ready RESET_2 READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmp_reset_run RESET_B RUN VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_reset_awake RESET_B SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_reset_ready RESET_B READY VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* logic supply detector
+* VSENSE is the regulator's divider tap at 0.889 of VLOG, so the detector passes VREF at VLOG =
+* 1.35 V. The wake comparator's scheme with an equal standard pair: a tail from the start-up string,
+* cut while asleep, and a current-limited second stage whose output sits low while VSENSE is below
+* VREF, as it is with VLOG down.
+xmn_good_tail GOOD_TAIL BIASN GOOD_TAIL_ON VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1/19 of the string, about 1.5 nA
+xmn_good_tail_switch GOOD_TAIL_ON SLPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard, pA asleep
+xmn_good_ref GOOD_MIRROR VREF GOOD_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 a side, about 1 mV of offset
+xmn_good_tap GOOD_SENSE VSENSE GOOD_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_good_diode GOOD_MIRROR GOOD_MIRROR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; large for matching
+xmp_good_mirror GOOD_SENSE GOOD_MIRROR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* park the sense node high while asleep, so the second stage stays off with its load cut
+xmp_good_park GOOD_SENSE SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_gain GOOD_OUT GOOD_SENSE VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_good_load GOOD_OUT BIASN GOOD_LOAD_ON VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1/19 of the string
+xmn_good_load_switch GOOD_LOAD_ON SLPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_good_out_park GOOD_OUT SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output buffer, standard and long at the input as for the wake comparator
+xmn_good_low GOOD_LOW GOOD_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_low GOOD_LOW GOOD_OUT VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_good_high GOOD GOOD_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_high GOOD GOOD_LOW VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* supply latch, armed by RUN and not SLP and READY, set by the detector, cleared while disarmed
+* Armed only once READY is up, the latch reads VLOG when the release is due: after a short sleep
+* VLOG still sits near its level while the regulator restarts. Once set it holds through the
+* droop at each clock edge, which can dip below the detector's trip.
+xmn_arm_run ARM_B RUN ARM_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_arm_awake ARM_1 SLPB ARM_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_arm_ready ARM_2 READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_arm_run ARM_B RUN VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_arm_awake ARM_B SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_arm_ready ARM_B READY VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_arm_out ARM ARM_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_arm_out ARM ARM_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the sleep latch's scheme, clear device at the foot
+xmn_good_set GOOD_LATCH_B GOOD GOOD_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_good_hold GOOD_LATCH_B GOOD_LATCH GOOD_N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_good_clear GOOD_N ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_set GOOD_P GOOD VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_hold GOOD_LATCH_B GOOD_LATCH GOOD_P VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_clear GOOD_LATCH_B ARM VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_good_keep GOOD_LATCH GOOD_LATCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_keep GOOD_LATCH GOOD_LATCH_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 18 fF on each node, as on the sleep latch, so no solver step across a CLK edge flips it
+xc_good_latch GOOD_LATCH VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc_good_latch_b GOOD_LATCH_B VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* logic reset, armed and the supply latch set
+xmn_reset_arm RESET_B ARM RESET_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn_reset_good RESET_1 GOOD_LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmp_reset_arm RESET_B ARM VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_reset_good RESET_B GOOD_LATCH VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_reset_out RUNL RESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives seven shifters' force inputs and the logic's reset
 xmp_reset_out RUNL RESET_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -7,7 +7,7 @@ R1 to R3, and a review of the first whole circuit, made by reading its netlists 
 tracking bench at Voc values that its rows did not cover, added DR14 to DR20. A review of the drawn core,
 the model and the logic, which also ran the logic benches against single-edit mutants and pump_eff on an
 RC extraction, added DR21 to DR32, and a review of the plan for the sleep mode and the remaining layouts
-added DR33 to DR37. Each row names the test or run that covers the finding and its status with the
+added DR33 to DR37. A whole-circuit run with a fast cell ramp added R4. Each row names the test or run that covers the finding and its status with the
 design as it stands. Every item that is not met is
 also on the pending list (``signoff/pending``).
 
@@ -316,3 +316,9 @@ also on the pending list (``signoff/pending``).
      - A table of CPU-minutes for each row and fault in the CPU note, kept with each landing.
      - The CPU note's table; CI's wall and CPU figures.
      - Covered; the CPU note holds the table. The wake block's 578-MOSFET counters made the tracking deck 2.9 times as costly, so the whole-circuit decks that judge the search carry their event-driven view, and the tracking deck's hold window now starts earlier at higher Voc, held at least 12 cycles after the search by the tracking_search_margin rows. CI's wall and CPU figures with the sleep rows are in the CPU note.
+   * - R4
+     - high
+     - The logic left reset at VLOG 0 V after a 20 us cell ramp, and 1.24 V after a short sleep.
+     - A VLOG detector gates RUNL; the reference's kick is charged asleep.
+     - release_vlog, release_vlog_wake, release_wake_rises, tracking_fast_ramp.
+     - Met (release note).

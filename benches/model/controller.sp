@@ -19,7 +19,7 @@ rvin vin_source vin 100k
 
 * references and the logic supply, unloaded: the logic's own current comes from the post-route report
 xbias 0 bias_supply vbn vbp bias_supply 0 bias
-xldo vref vbn vbp 0 vlog ldo_supply 0 ldo
+xldo vref vbn vbp 0 vlog vsense ldo_supply 0 ldo
 
 * comparator with the integrator reset, and a second one on a slow trial's ramp
 xcomparator low vref cmp vbn vbp comparator_supply 0 comparator

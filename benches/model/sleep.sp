@@ -30,12 +30,12 @@ rteg teg vin 100k
 ven_wake en_wake 0 pwl(0 0 {period} 0 {period+10n} {vdd})
 vsleep sleep 0 pwl(0 0 {t_sleep} 0 {t_sleep+10n} {vdd} {t_sleep+period} {vdd} {t_sleep+period+10n} 0)
 xstartup vin vref slp en run ov biasn startup_supply 0 startup
-xwake vin vref biasn sleep en_wake run low clk ov period_wake ready_wake slp slpb halt runl clkl wake_supply 0 wake
+xwake vin vref vsense biasn sleep en_wake run low clk ov period_wake ready_wake slp slpb halt runl clkl wake_supply 0 wake
 xwake_count clk slp slpb en_wake period_wake ready_wake wake_supply 0 wake_count
 
 * references and the logic supply, switched off by SLP
 xbias slp slpb vbn vbp bias_supply 0 bias
-xldo vref vbn vbp slp vlog ldo_supply 0 ldo
+xldo vref vbn vbp slp vlog vsense ldo_supply 0 ldo
 
 * level shifters forced by RUNL, their inputs low as the logic's outputs are once VLOG has gone
 xshift_ser1 low runl low ser1 vlog shift_supply 0 lvlshift

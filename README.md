@@ -103,7 +103,7 @@ on them reaches the outputs on the third clock edge, and a search starts within 
 |---|---|---|
 | pump_core | `circuits/pump_core.spice`, `layout/pump_core.py` | Ladder, switches, drivers, non-overlapping phases, sense array and replica |
 | startup | `circuits/startup.spice` | Charge diode with a standard-Vt switch that opens asleep, EN and RUN detector, OV comparator |
-| wake | `circuits/wake.spice` | Sleep latch, wake comparator on VIN, and the gates that halt the pump, hold the logic in reset and stop its clock asleep |
+| wake | `circuits/wake.spice` | Sleep latch, wake comparator on VIN, the logic supply detector that holds the logic in reset until VLOG is in its window, and the gates that halt the pump, hold the logic in reset and stop its clock asleep |
 | wake_count | `circuits/wake_count.spice`, `circuits/wake_count_digital.spice` | The wake block's periodic wake divider (65,536 clock edges) and 32-cycle ready delay, static ripple counters on VBUF; the whole-circuit decks run its event-driven view (wake note) |
 | bias | `circuits/bias.spice` | Self-biased 10 nA reference with start-up, switched off asleep |
 | ldo | `circuits/ldo.spice` | 1.4 V logic supply, PMOS pass device behind a standard-Vt sleep header, 111 pF output capacitor |

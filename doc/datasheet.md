@@ -24,8 +24,8 @@ cell and needs only a 60 kHz clock and a 1.2 V bandgap reference from the patch.
 ## How it works
 
 **Start-up.** From an empty cell, a diode from VIN charges VBUF. At 0.9 V the enable detector
-starts the pump at M = 2, and at 1.5 V it releases the search logic. Above 1.85 V the OV comparator
-stops the pump until the cell falls back by 30 mV.
+starts the pump at M = 2, and at 1.5 V it releases the search logic, once the logic's 1.4 V supply
+has passed 1.35 V. Above 1.85 V the OV comparator stops the pump until the cell falls back by 30 mV.
 
 **Search and hold.** Every 1024 clock cycles (17 ms) the logic tries each M in turn. For each trial
 it sets M, diverts the output through the sense array for 16 settling cycles, then releases the
@@ -44,7 +44,8 @@ own current. A search that saw OV high in any trial proves nothing and raises no
 (`circuits/wake.spice`, with its counters in `circuits/wake_count.spice`) holds a sleep latch that
 stops the pump, holds the logic in reset with its clock stopped, switches off the reference and heads
 off the regulator and the charge diode. The latch clears when VIN passes V_wake, every 65,536 clock
-cycles, on EN low and on TEST high, and the logic leaves reset 32 cycles after a wake. On its own bench
+cycles, on EN low and on TEST high, and the logic leaves reset 32 cycles after a wake, and not before
+its supply has passed 1.35 V. On its own bench
 the wake block clears at V_wake = 1.102 / 1.105 / 1.106 V at tt / ss_cold / ff_hot (wake_trip,
 schematic). In the whole circuit at tt (schematic blocks, extracted pump_core) the harvester sleeps
 after the search at Voc 0.5 V, stays asleep until Voc steps to 1.3 V, wakes within a cycle, leaves

@@ -19,6 +19,8 @@ An off lvt PMOS (`xmp_leak`) leaks into node KICK, which drives `xmn_kick` on th
 
 The path is needed. With it removed, a 1 ms ramp to 1.6 V left the core at 0.57 nA (6% of its started value) 2 ms after the ramp at ss_cold, while tt started by itself.
 
+Asleep, SLP pulls VBN to ground and GATEP to VBUF, and a standard PMOS on SLPB (`xmp_kick_charge`, w=0.42 l=1) holds KICK at VBUF, while the kick's foot switch on SLPB keeps the kick off GATEP. On a wake the kick pulls GATEP down at once. Left to the leak device alone, KICK rose so slowly at ss_cold that after a 12-cycle sleep the reference, and with it VLOG, took about 1 ms to return, twice the 32-cycle ready delay, and the logic left reset with VLOG at 1.24 V (the release note). The same PMOS, with its gate still low while the cell rises through its threshold, also charges KICK on a fast cell ramp, so at ss_cold the reference now starts within about 0.1 ms of a 20 us ramp.
+
 ## Verification
 
 The testbench `benches/bias_start.sp` ramps the storage cell from 0 V to `{vdd}` over 1 ms through 10 Ohm and loads two copies of the cell with a unit nfet and a unit pfet each. One copy is left alone. The other gets a 50 nA, 20 us kick into VBN at 1.2 ms, which places it in the started state whatever its own start-up did. `on_pct` is the lower of the two unit-device currents of the first copy, averaged from 2.5 to 3 ms, as a share of the same current in the kicked copy. A copy stuck in the zero-current state reads near 0%.

@@ -6,7 +6,7 @@ The regulator is a PMOS pass device (`xmp_pass`, lvt w=8 l=0.5) driven by a sing
 
 The OTA is an NMOS pair at 15 nA a side, with a tail of three unit sinks on VBN. The GATE side is loaded by an lvt diode in parallel with a bleed source that carries 13 of its 15 nA. The bleed is a ratio copy of one unit sink (`xmn_replica` into `xmp_replica`), so the gain, the branch current over the diode current, is set by device ratios at about 7. The OTHER side has a plain diode. The pass device works in weak inversion over the whole load range, so its VSG tracks the GATE diode over the corners.
 
-The upper leg of the divider is 6.35 MOhm against 36 MOhm below, 6% above the 1/6 ratio, so VLOG idles at 1.416 V and falls to about 1.38 V under 240 nA and the logic's droop. The 15 to 20 mV of droop after each clock edge is the logic charge (2 pC) over C_out.
+The upper leg of the divider is 6.35 MOhm against 36 MOhm below, 6% above the 1/6 ratio, so VLOG idles at 1.416 V and falls to about 1.38 V under 240 nA and the logic's droop. The upper leg is split at 1.65 MOhm above FB, and that tap, VSENSE (0.889 of VLOG), goes out to the wake block's supply detector, which then trips at VLOG = 1.35 V; it loads the tap with a gate only. The 15 to 20 mV of droop after each clock edge is the logic charge (2 pC) over C_out.
 
 | Port | Direction | Level | Description |
 |---|---|---|---|

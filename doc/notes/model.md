@@ -99,6 +99,10 @@ falling clock edges, the wake block's READY delay, and so leaves reset in the ho
 and starts its search three edges later. The pump runs at M = 2 meanwhile. After run low the delay
 is skipped, because RUN itself times the release there, and the logic's start-up is therefore as
 before. The variables `wake_cause` and `wakes` record the last wake and the number of wakes.
+The circuit also holds the release until VLOG has passed 1.35 V (wake note). The model's regulator
+has no start-up, so it leaves that condition out: in the release runs (release note) the release
+came at RUN at power-up wherever the cell ramped over 1 ms, and 32.5 cycles after the Voc step
+after a short sleep at ss_cold, which READY's delay sets.
 
 ## Parameters
 

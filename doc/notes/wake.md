@@ -2,12 +2,13 @@
 
 ## Design
 
-The wake block holds the sleep state on VBUF. A set-reset latch is set by SLEEP and cleared by EN low, by TEST high, by the wake comparator and by the periodic wake divider. A clear always wins over a set, so the latch cannot be set while TEST is high or EN is low. The block gates the pump, the logic's reset and the logic's clock from the latch state, and a ready counter holds the logic in reset for 32 clock cycles after each wake. The divider and the ready counter form a block of their own, `wake_count` (`circuits/wake_count.spice`), which the top instantiates beside `wake`; the reason is under "Views of the counters" below.
+The wake block holds the sleep state on VBUF. A set-reset latch is set by SLEEP and cleared by EN low, by TEST high, by the wake comparator and by the periodic wake divider. A clear always wins over a set, so the latch cannot be set while TEST is high or EN is low. The block gates the pump, the logic's reset and the logic's clock from the latch state, a ready counter holds the logic in reset for 32 clock cycles after each wake, and a supply detector holds it in reset until VLOG has passed 1.35 V, at power-up and after every wake. The divider and the ready counter form a block of their own, `wake_count` (`circuits/wake_count.spice`), which the top instantiates beside `wake`; the reason is under "Views of the counters" below.
 
 | Port | Direction | Function |
 |---|---|---|
 | VIN | in | TEG pin, gate load only (the wake comparator's lvt input) |
 | VREF | in | 1.2 V reference, gate load only |
+| VSENSE | in | The regulator's divider tap at 0.889 of VLOG, gate load only |
 | BIASN | in | Gate of the start-up string's lvt foot diode, which the comparator's tail and load mirror |
 | SLEEP | in | Sleep request from the logic's level shifter |
 | PERIOD, READY | in | From wake_count: the periodic wake, and high once 32 clock cycles have passed after a wake |
@@ -16,7 +17,7 @@ The wake block holds the sleep state on VBUF. A set-reset latch is set by SLEEP 
 | CLK | in | 60 kHz clock pin |
 | SLP, SLPB | out | Latch state, high while asleep, and its complement |
 | HALT | out | OV or SLP, for pump_core's halt input |
-| RUNL | out | RUN and not SLP and READY, the logic's reset and the shifters' force input |
+| RUNL | out | RUN and not SLP and READY, once the supply latch has seen VLOG above 1.35 V; the logic's reset and the shifters' force input |
 | CLKL | out | CLK passed while awake, held low while asleep |
 
 CLKL is passed from the pin by a transmission gate rather than buffered, so the logic's clock charge still comes from the CLK pin and not from the cell. Note that CLKL therefore has the pin's drive through about 2 kOhm of pass gate.
@@ -29,9 +30,15 @@ The latch is a static complex gate, LATCH_B = not((SLEEP or LATCH) and CLEAR_B),
 
 A standard NMOS on VREF (w=8 l=4) and an lvt NMOS on VIN (w=4 l=4) share a tail, with an lvt PMOS mirror (w=4 l=8) as load. The pair balances where VIN is about VREF less the threshold difference of the two device types, plus n Vt ln 2 from the width ratio, which puts the trip near 1.1 V. The tail and the second-stage load are lvt NMOS of w=0.42 l=4 on BIASN, each about 1/19 of the string current. Each has a standard-Vt series switch driven by SLP, so the comparator draws nothing while awake. While awake the sense node is parked at VBUF and the second stage's output is held low, so the comparator cannot clear the latch at sleep entry while its tail settles.
 
+### Supply detector and latch
+
+The logic must leave reset only with VLOG in its 1.33 to 1.47 V window. The regulator's reference can take about 1 ms to start at ss_cold from the cell's rise, and a charged cell put in place rises in tens of microseconds, so RUN alone does not time it (design failures below). The detector compares VSENSE, a tap of the regulator's own divider at 0.889 of VLOG, with VREF, so it trips at VLOG = 1.35 V, 20 mV inside the window and about 60 mV below the regulated level, and tracks VREF as VLOG does. It is the wake comparator's scheme with an equal pair: standard NMOS of w=8 l=4 on VREF and VSENSE (32 um2 a side, about 1 mV of offset), an lvt PMOS mirror of w=4 l=8, a tail and a second-stage load of lvt w=0.42 l=4 on BIASN (about 1.5 nA each), and an output pair of inverters. Its tail and load have standard-Vt switches on SLPB, so asleep it draws nothing, its sense node is parked at VBUF and its output held low. With VLOG down the tap side is off and the output sits low, which is the safe state.
+
+The detector sets a second latch of the sleep latch's scheme, with 18 fF on each node. The latch is cleared while ARM, RUN and not SLP and READY, is low, and RUNL is ARM and the latch. Armed only once READY is up, it reads VLOG when the release is due: after a short sleep VLOG still sits near its level while the regulator restarts, so a detector armed at the wake would pass a falling VLOG. Once set it holds through the droop at each clock edge, which can dip below the detector's trip at the worst mismatch sample (regulation_mismatch reads 1.358 V at its lowest).
+
 ### Divider and ready counter (wake_count)
 
-`wake_count CLK SLP SLPB EN PERIOD READY VBUF VSS` holds both counters, their clock gates, the ready latch and its own EN complement. Both counters are ripple chains of one static toggle stage (`wake_toggle`) with an asynchronous clear. The stage is an edge-triggered D flip-flop of six NAND gates, three set-reset latches, with D taken from its own Q_B and its clock the complement of CIN, so it toggles on each falling edge of CIN. The two input latches take D at the clock's rising edge and shut it out until the next one, so the stage has a single clock phase and no window in which two latches are open together. RB low clears it through the three gates that a clear must hold (Q low, Q_B high). The periodic divider has 17 stages clocked by CLK and SLP through a NAND. Its last stage first rises after 2^16 = 65,536 rising clock edges (64 frames of 1024 cycles) and clears the latch. It is held cleared while awake. The ready counter has 6 stages, counts only while awake and not yet ready, and its last stage sets READY after 32 edges. READY is cleared by SLP and set at once by EN low, so a start-up from an empty cell releases RUNL with RUN as before. Thirty-two cycles covers the regulator's restart of about 10 cycles three times over.
+`wake_count CLK SLP SLPB EN PERIOD READY VBUF VSS` holds both counters, their clock gates, the ready latch and its own EN complement. Both counters are ripple chains of one static toggle stage (`wake_toggle`) with an asynchronous clear. The stage is an edge-triggered D flip-flop of six NAND gates, three set-reset latches, with D taken from its own Q_B and its clock the complement of CIN, so it toggles on each falling edge of CIN. The two input latches take D at the clock's rising edge and shut it out until the next one, so the stage has a single clock phase and no window in which two latches are open together. RB low clears it through the three gates that a clear must hold (Q low, Q_B high). The periodic divider has 17 stages clocked by CLK and SLP through a NAND. Its last stage first rises after 2^16 = 65,536 rising clock edges (64 frames of 1024 cycles) and clears the latch. It is held cleared while awake. The ready counter has 6 stages, counts only while awake and not yet ready, and its last stage sets READY after 32 edges. READY is cleared by SLP and set at once by EN low, so at power-up the supply latch alone waits for VLOG. Thirty-two cycles is longer than the regulator's restart at every corner now that the reference's kick is charged while asleep (bias note); the supply latch holds the release if it is not.
 
 | Device group | Size | Reason |
 |---|---|---|
