@@ -39,7 +39,7 @@ rpad ipad 0 1g
 
 xtop vin vbuf 0 vref clk test tsense msel1 msel0 ipad foyerpump
 
-.save v(vbuf) v(xtop.xcontrol.runl) v(xtop.xcontrol.vlog) v(xtop.xcontrol.slp)
+.save v(vbuf) v(xtop.xcontrol.runl) v(xtop.xcontrol.vlog)
 .option klu
 .tran 1u {t_stop}
 

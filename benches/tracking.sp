@@ -18,9 +18,16 @@ foyerpump tracking
 .param t_latency={2*period}
 
 * storage cell ramped from empty, so EN and RUN reset the logic
+* By default a stiff cell ramped over 1 ms. The fast-ramp row puts a charged cell in place in 20 us
+* behind 100 Ohm with 10 nF on the pin, the reference behind 10 kOhm and the clock behind 2 kOhm.
 .param ramp=1m
+.param cell_r=10
+.param cell_c=0
+.param ref_r=1k
+.param clk_r=1k
 vcell cell 0 pwl(0 0 {ramp} {vdd})
-rcell cell vbuf 10
+rcell cell vbuf {cell_r}
+ccell vbuf 0 {cell_c}
 
 * TEG behind its source resistance
 vteg teg 0 {voc}
@@ -28,9 +35,9 @@ rteg teg vin 100k
 
 * bandgap reference and clock from the patch
 vref ref_src 0 1.2
-rref ref_src vref 1k
+rref ref_src vref {ref_r}
 vclk clk_src 0 pulse(0 {vdd} {period/2} 10n 10n {period/2-10n} {period})
-rclk clk_src clk 1k
+rclk clk_src clk {clk_r}
 
 * test pins: search first, then M forced to 1 to 4 with the sensor off
 vtest test_src 0 pwl(0 0 {t_test} 0 {t_test+10n} {vdd})

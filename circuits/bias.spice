@@ -33,8 +33,8 @@ xmn_kick GATEP KICK KICK_FOOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=
 * SLP pulls VBN to ground and GATEP to VBUF, so the core and every mirror off it stop. A standard
 * PMOS pulls KICK to VBUF while asleep, and the kick device is cut at its source instead of fighting
 * GATEP's pull-up; on a wake it pulls GATEP down at once and the core restarts within a few cycles.
-* Left to the leak device, KICK took about 1 ms to rise at ss_cold, so a wake after a short sleep
-* waited that long for the reference.
+* The leak device alone takes about 1 ms to lift KICK at ss_cold, longer than the 32-cycle ready
+* delay after a short sleep.
 xmp_kick_charge KICK SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake
 xmn_sleep_core VBN SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake
 xmp_sleep_mirror GATEP SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; standard Vt, pA while awake

@@ -37,9 +37,11 @@ comparator extracted, wake counters as their event-driven view):
 | 20 us ramp, ff_hot | 0.009 ms, 0.000 V; 0.022 ms, 0.350 V; 0.558 ms, 1.413 V |
 | short sleep, ss_cold | 0.014 ms, 0.013 V; after the wake 2.342 ms, 1.243 V |
 
-The tracking deck at ss_cold on a 20 us ramp (its own cell, 10 Ohm and no pin capacitor) held
-100.3% with M = 1 on that circuit, because there the sleep latch did not set before the search, so
-tracking_fast_ramp did not show the fault; the release rows did.
+The tracking deck at ss_cold on a 20 us ramp with its default stiff cell (10 Ohm, no pin
+capacitor, VREF and CLK behind 1 kOhm) held 100.3% with M = 1 on that circuit. With the cell behind
+100 Ohm and 10 nF on the pin, VREF behind 10 kOhm and CLK behind 2 kOhm, the conditions that
+tracking_fast_ramp now sets, it kept M = 2: the M = 1 trial counted 12.78 cycles against 6.96 for
+M = 2, and the hold delivered 6.41 uW against 8.49 uW at M = 1, 75.6% against the row's 85%.
 
 ## The sleep latch set at RUN's trip
 
@@ -83,4 +85,6 @@ Same commands and decks as above:
 | short sleep, ss_cold | 0.134 ms, 1.427 V; after the wake 2.342 ms, 1.415 V, 32.5 cycles after the step |
 
 After the short sleep at ss_cold the release is again set by READY's 32 cycles, so the model's
-wake delay of 32 cycles stands.
+wake delay of 32 cycles stands. tracking_fast_ramp on the mended circuit (ss_cold, the same
+conditions) keeps M = 1 with trials of 5.83 and 6.96 cycles for M = 1 and 2, and holds 100.3%, with
+the hold window 90.7 cycles after the search's end.
