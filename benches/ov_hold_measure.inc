@@ -7,7 +7,10 @@ let half = vdd/2
 meas tran t_run when v(xtop.xcontrol.run)=$&half rise=1
 meas tran t_ov when v(xtop.xcontrol.ov)=$&half rise=1
 meas tran t_searched when v(xtop.xcontrol.xlogic.raw_sns)=0.7 fall=1 from=$&t_run
-meas tran ov_low min v(xtop.xcontrol.ov) from=$&t_ov to=$&t_stop
+* OV's lowest level from 0.1 us after its rise: $& passes t_ov with seven digits, so a window that
+* opens at the crossing itself can take in a sample of the edge below half
+let t_ov_after = t_ov + 100n
+meas tran ov_low min v(xtop.xcontrol.ov) from=$&t_ov_after to=$&t_stop
 let end_margin_cycles = (t_stop - t_searched)/period
 let ov_rise_cycles = (t_ov - t_run)/period
 echo "end_margin_cycles = $&end_margin_cycles"

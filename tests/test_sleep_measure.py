@@ -126,6 +126,15 @@ def test_case_without_ov_prints_no_entries(tmp_path):
     assert "sleep_entries" not in figures
 
 
+def test_fast_ov_edge_still_counts_as_held(tmp_path):
+    # OV rises in 10 ps and then stays up, so the case holds and its entries are printed; the edge's
+    # first sample lies within the rounding of the crossing time that the measure passes on
+    figures = run_ov_case(tmp_path, ov="0 0 0.9m 0 0.90000001m 1.9")
+    assert figures["sleep_entries"] == 0
+    figures = run_ov_case(tmp_path, ov="0 0 0.9m 0 0.90000001m 1.9", slp="0 0 4.1m 0 4.101m 1.9")
+    assert figures["sleep_entries"] == 1
+
+
 def test_search_past_the_run_prints_no_entries(tmp_path):
     figures = run_ov_case(tmp_path, searched=5.5e-3)
     assert "sleep_entries" not in figures
