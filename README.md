@@ -28,18 +28,19 @@ The datasheet (`doc/datasheet.md`) is the user guide. It gives every row of the 
 the project's own, with its typical and worst figure, where the worst occurs and whether it comes from
 the model, the schematic blocks or the extracted pump_core, sensor and comparator.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit bd485b5) took 34 min 24 s and 173.9
-CPU-minutes on an 8-core machine. pump_core, the sensor and the comparator each ended SIGNOFF PASS on
-their own configurations, with zero DRC errors, an LVS match and their rows met on the extracted
-blocks. The whole circuit ended SIGNOFF OPEN: every row of the specification is met, including
-tracking at every corner (100.4 to 101.1%), pump efficiency on the extracted core (91.7% at worst),
-the model's agreement with the transistors (3.4% at worst), the logic's bench and reset test, the
-flow's routing and slack, and the wake block's threshold (1.102 to 1.106 V over the corners, 1.100 V
-at worst over mismatch). The open item is the project's own model_copy_agreement, whose model reads
-M = 1 at Voc 1.0 V 32% high at tt. All five planted faults were caught: the replica on the array's
-drain (LVS), the output switch on the wrong phase (pump_efficiency), the search keeping the slowest M
-(logic_bench), the integrator's first size (model_window_tracking) and the wake comparator's inputs
-swapped (wake_voc). Since that run the wake block is wired into the top and the sleep rows run in CI; the CPU note records the CI run that carries them.
+The last `.ci/run` on a clean clone with an empty HOME (commit e77131c) exited 0 after 70 min 17 s
+and 320.7 CPU-minutes on an 8-core machine, over the 60-minute and 180 CPU-minute budget (pending,
+CPU note). pump_core, the sensor and the comparator each ended SIGNOFF PASS on their own
+configurations, with zero DRC errors, an LVS match and their rows met on the extracted blocks. The
+whole circuit ended SIGNOFF OPEN with 46 of 48 rows met, including tracking at every corner (100.3 to
+101.2%), pump efficiency on the extracted core (91.7% at worst), the logic's release only with VLOG in
+its window at every corner, on a 1 ms and a 20 us cell ramp and after a short sleep (VLOG 1.400 V at
+worst), the sleep rows and the wake block's threshold (1.102 to 1.106 V over the corners). The open
+rows are model_copy_agreement, whose model reads M = 1 at Voc 1.0 V 32% high at tt, and sleep_current,
+66.3 nA at tt against 60 nA. All six planted faults were caught: the replica on the array's drain
+(LVS), the output switch on the wrong phase (pump_efficiency), the search keeping the slowest M
+(logic_bench), the integrator's first size (model_window_tracking), the wake comparator's inputs
+swapped (wake_voc) and the supply detector's inputs swapped (release_vlog_wake).
 
 `signoff/pending` lists every row that is not met yet, every part of the specification that is not
 built yet, and the reason for each. CI prints it.

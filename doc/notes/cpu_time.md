@@ -267,4 +267,42 @@ machine. The CI run that carries them is below.
 The clean-clone CI run at commit 50d7e64 (t_test 216.25 cycles at Voc 1.9 V and above) failed
 tracking_search_margin at ff_hot and Voc 2.0 V: the hold window started 5.7 cycles after the search's
 end (the other five points 21.7 to 44.7 cycles). The deck now starts the hold 16 cycles later at that
-Voc, which puts that point at about 21.7 cycles; no CI run has carried the change yet.
+Voc; the run below reads 54.7 cycles there, and 19.7 cycles at its lowest (ss_cold, Voc 1.2 V).
+
+## The clean-clone CI run with the release rows
+
+`.ci/run` on a clean clone with an empty HOME at commit e77131c exited 0 after 70 min 17 s of wall
+time and 320.7 CPU-minutes of user time (`/usr/bin/time -v`, 19,239 s; 460% of a core on average) on
+the 8-core machine, with nothing else running on it. That is over the 60-minute limit and nearly
+twice the budget of about 180 CPU-minutes; two cores would need about 160 minutes, more than CI's
+120. pump_core, the sensor and the comparator each ended SIGNOFF PASS; the whole circuit ended
+SIGNOFF OPEN, with 46 of 48 spec items met (model_copy_agreement and sleep_current open and
+pending) in 2,852 s and all 5 planted faults caught in 1,010 s. No clean-clone run between commit
+bd485b5 (173.9 CPU-minutes) and this one was timed, so the sleep rows that landed in between are
+counted here for the first time.
+
+signoff does not report each run's CPU. The table gives each run folder's time from its deck's
+start to its log's last write, which on this run, with every process single-threaded and at most
+eight side by side, is close to the run's CPU time:
+
+| Rows | Bench and runs | Seconds |
+|---|---|---|
+| tracking and its rows at other buffers, Voc and ramps | tracking, 11 runs, 526 to 754 s each | 6,897 |
+| sleep_current, sleep_current_corners | sleep_entry, 3 corners, transistor counters, chgtol=1e-16 | 1,839 |
+| startup_enable, startup_reach | startup, 3 corners | 1,418 |
+| release_vlog | release, 3 corners, 1 ms and 20 us ramps | 1,392 |
+| sleep_wakes, wake_tracking, wake_release, wake_reset | sleep, tt, one transient | 1,094 |
+| integrator_first_size (fault) | the model bench of a patched copy | 1,010 |
+| controller_current | controller, tt | 567 |
+| release_vlog_wake, release_wake_rises | release_wake, ss_cold | 362 |
+| supply_detector_swapped (fault) | release_wake of a patched copy | 291 |
+| sleep_above_ov, stop_above_ov | ov_hold, tt | 231 |
+| wake_inputs_swapped (fault) | wake_trip of a patched copy | 171 |
+
+The rows added with the release of the logic's reset cost about 45 CPU-minutes (release 1,392 s,
+release_wake 362 s, tracking_fast_ramp 684 s, the supply fault 291 s). Every whole-circuit deck ran
+slower than in the table above it (tracking at ss_cold and Voc 2.0 V 556 against 422 s, sleep 1,094
+against 771 s, sleep_entry about 610 against 315 s a corner), which this run alone cannot split
+between the wake block's added devices and the load of eight runs side by side. Cutting CI back to
+its budget needs the whole-circuit decks' cost itself cut, since the tracking runs alone take 115
+CPU-minutes; that is on the pending list (`cpu_time`).

@@ -87,7 +87,7 @@ The top (`circuits/foyerpump.spice`) wires the block in: HALT to pump_core's OV 
 
 | Run | Figures | CPU |
 |---|---|---|
-| sleep_entry, tt / ss_cold / ff_hot (transistor counters) | entry at 1.2 ms at each corner; 65.0 / 46.8 / 86.3 nA from the cell over 64 cycles from 8 cycles after entry | 327 s of wall time for the three side by side, 944 s of CPU |
+| sleep_entry, tt / ss_cold / ff_hot (transistor counters) | entry at 1.2 ms at each corner; 66.3 / 46.8 / 86.6 nA from the cell over 64 cycles from 8 cycles after entry (65.0 / 46.8 / 86.3 nA before the supply detector and the reference's kick switch; CI run at commit e77131c) | 327 s of wall time for the three side by side, 944 s of CPU, before the supply detector |
 | sleep, tt (event-driven counters) | entry 4.09 ms after the search at Voc 0.5 V, no wake before the step, wake 0.47 cycles after Voc steps to 1.3 V, RUNL 31.5 cycles after the step, no logic output unknown at the first trial, hold 100.56% of the best fixed M (M = 2, 2.52 uW) | 771 s |
 | ov_hold, tt, VBUF 1.9 V, Voc 2.0 V | no sleep entry, STOP low (ov_rise_cycles 10.4) | 170 s |
 | tracking, tt, Voc 1.2 V (VBUF 1.8 and 1.6 V) and 1.5 V | 101.12 / 100.92 / 100.50%, the hold window 29.7 / 35.7 / 63.7 cycles after the search | 931 s for the two at 1.2 V, 458 s at 1.5 V |
