@@ -116,7 +116,7 @@ xmp_good_high GOOD GOOD_LOW VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.
 * supply latch, armed by RUN and not SLP and READY, set by the detector, cleared while disarmed
 * Armed only once READY is up, the latch reads VLOG when the release is due: after a short sleep
 * VLOG still sits near its level while the regulator restarts. Once set it holds through the
-* droop at each clock edge, which can dip below the detector's trip.
+* droop at each clock edge, which comes within about 10 mV of the detector's trip.
 xmn_arm_run ARM_B RUN ARM_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_arm_awake ARM_1 SLPB ARM_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmn_arm_ready ARM_2 READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -19,7 +19,7 @@ An off lvt PMOS (`xmp_leak`) leaks into node KICK, which drives `xmn_kick` on th
 
 The path is needed. With it removed, a 1 ms ramp to 1.6 V left the core at 0.57 nA (6% of its started value) 2 ms after the ramp at ss_cold, while tt started by itself.
 
-Asleep, SLP pulls VBN to ground and GATEP to VBUF, and a standard PMOS on SLPB (`xmp_kick_charge`, w=0.42 l=1) holds KICK at VBUF, while the kick's foot switch on SLPB keeps the kick off GATEP. On a wake the kick pulls GATEP down at once. Left to the leak device alone, KICK rose so slowly at ss_cold that after a 12-cycle sleep the reference, and with it VLOG, took about 1 ms to return, twice the 32-cycle ready delay, and the logic left reset with VLOG at 1.24 V (the release note). The same PMOS, with its gate still low while the cell rises through its threshold, also charges KICK on a fast cell ramp, so at ss_cold the reference now starts within about 0.1 ms of a 20 us ramp.
+Asleep, SLP pulls VBN to ground and GATEP to VBUF, and a standard PMOS on SLPB (`xmp_kick_charge`, w=0.42 l=1) holds KICK at VBUF, while the kick's foot switch on SLPB keeps the kick off GATEP. On a wake the kick pulls GATEP down at once. Left to the leak device alone, KICK rose so slowly at ss_cold that after a 12-cycle sleep the reference, and with it VLOG, took about 1 ms to return, twice the 32-cycle ready delay, and the logic left reset with VLOG at 1.24 V (the release note). The same PMOS, with its gate still low while the cell rises through its threshold, also charges KICK on a fast cell ramp, so on a 20 us ramp at ss_cold VLOG was in its window and the logic released 0.135 ms after the ramp began (release note).
 
 ## Verification
 

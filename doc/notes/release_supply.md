@@ -71,8 +71,8 @@ by 0.5 ms, with the cell at 0.82 V.
   through the clock-edge droop (wake note).
 - **The reference restarts at once after a wake.** A standard PMOS on SLPB holds the kick node at
   VBUF while asleep, so on a wake the kick pulls the mirror on at once (bias note). The same device
-  charges the node while the cell rises through its threshold, so the reference also starts within
-  about 0.1 ms of a 20 us ramp at ss_cold.
+  charges the node while the cell rises through its threshold, so on a 20 us ramp at ss_cold the
+  logic was released with VLOG in its window 0.135 ms after the ramp began.
 
 ## After the mend
 

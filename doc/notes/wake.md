@@ -34,7 +34,7 @@ A standard NMOS on VREF (w=8 l=4) and an lvt NMOS on VIN (w=4 l=4) share a tail,
 
 The logic must leave reset only with VLOG in its 1.33 to 1.47 V window. The regulator's reference can take about 1 ms to start at ss_cold from the cell's rise, and a charged cell put in place rises in tens of microseconds, so RUN alone does not time it (design failures below). The detector compares VSENSE, a tap of the regulator's own divider at 0.889 of VLOG, with VREF, so it trips at VLOG = 1.35 V, 20 mV inside the window and about 60 mV below the regulated level, and tracks VREF as VLOG does. It is the wake comparator's scheme with an equal pair: standard NMOS of w=8 l=4 on VREF and VSENSE (32 um2 a side, about 1 mV of offset), an lvt PMOS mirror of w=4 l=8, a tail and a second-stage load of lvt w=0.42 l=4 on BIASN (about 1.5 nA each), and an output pair of inverters. Its tail and load have standard-Vt switches on SLPB, so asleep it draws nothing, its sense node is parked at VBUF and its output held low. With VLOG down the tap side is off and the output sits low, which is the safe state.
 
-The detector sets a second latch of the sleep latch's scheme, with 18 fF on each node. The latch is cleared while ARM, RUN and not SLP and READY, is low, and RUNL is ARM and the latch. Armed only once READY is up, it reads VLOG when the release is due: after a short sleep VLOG still sits near its level while the regulator restarts, so a detector armed at the wake would pass a falling VLOG. Once set it holds through the droop at each clock edge, which can dip below the detector's trip at the worst mismatch sample (regulation_mismatch reads 1.358 V at its lowest).
+The detector sets a second latch of the sleep latch's scheme, with 18 fF on each node. The latch is cleared while ARM, RUN and not SLP and READY, is low, and RUNL is ARM and the latch. Armed only once READY is up, it reads VLOG when the release is due: after a short sleep VLOG still sits near its level while the regulator restarts, so a detector armed at the wake would pass a falling VLOG. Once set it holds through the droop at each clock edge, which comes within 8 mV of the detector's trip at the worst mismatch sample (regulation_mismatch reads 1.358 V at its lowest).
 
 ### Divider and ready counter (wake_count)
 
