@@ -77,7 +77,7 @@ by 0.5 ms, with the cell at 0.82 V.
 ## After the mend
 
 Same commands and decks as above; the clean-clone CI run at commit e77131c printed the same VLOG
-figures, tracking_fast_ramp 100.29% with a margin of 57.7 cycles, and caught the planted swap of the
+figures, tracking_fast_ramp 100.29% with a margin of 90.7 cycles, and caught the planted swap of the
 detector's inputs (release at 0.0135 ms with VLOG at 0.014 V):
 
 | Run | Releases: time and VLOG there |
