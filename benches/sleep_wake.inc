@@ -11,13 +11,14 @@ meas tran slp_low min v(xtop.xcontrol.slp) from=$&t_set to=$&t_voc_step
 if slp_low lt half
   let wakes = 1
   meas tran t_fall when v(xtop.xcontrol.slp)=$&half fall=1 from=$&t_entry to=$&t_voc_step
-  * from 0.1 us after the fall, since $& passes t_fall with seven digits and a window that opens at
-  * the crossing itself can take in a sample still high
+  * Each window opens 0.1 us after the crossing it follows, since $& passes the crossing time with
+  * seven digits and a window that opens at the crossing itself can take in a sample of the edge.
   let t_fall_after = t_fall + 100n
   meas tran slp_back max v(xtop.xcontrol.slp) from=$&t_fall_after to=$&t_voc_step
   if slp_back gt half
     meas tran t_back when v(xtop.xcontrol.slp)=$&half rise=1 from=$&t_fall to=$&t_voc_step
-    meas tran slp_low_again min v(xtop.xcontrol.slp) from=$&t_back to=$&t_voc_step
+    let t_back_after = t_back + 100n
+    meas tran slp_low_again min v(xtop.xcontrol.slp) from=$&t_back_after to=$&t_voc_step
     if slp_low_again lt half
       let wakes = 2
     end
