@@ -28,8 +28,8 @@ The datasheet (`doc/datasheet.md`) is the user guide. It gives every row of the 
 the project's own, with its typical and worst figure, where the worst occurs and whether it comes from
 the model, the schematic blocks or the extracted pump_core, sensor and comparator.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit e77131c) exited 0 after 70 min 17 s
-and 320.7 CPU-minutes on an 8-core machine, over the 60-minute and 180 CPU-minute budget (pending,
+The last `.ci/run` on a clean clone with an empty HOME (commit 8ea2283) exited 0 after 79 min 47 s
+and 357.7 CPU-minutes on an 8-core machine (320.7 at commit e77131c), over the 60-minute and 180 CPU-minute budget (pending,
 CPU note). pump_core, the sensor and the comparator each ended SIGNOFF PASS on their own
 configurations, with zero DRC errors, an LVS match and their rows met on the extracted blocks. The
 whole circuit ended SIGNOFF OPEN with 46 of 48 rows met, including tracking at every corner (100.3 to

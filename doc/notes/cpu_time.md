@@ -303,6 +303,10 @@ The rows added with the release of the logic's reset cost about 45 CPU-minutes (
 release_wake 362 s, tracking_fast_ramp 684 s, the supply fault 291 s). Every whole-circuit deck ran
 slower than in the table above it (tracking at ss_cold and Voc 2.0 V 556 against 422 s, sleep 1,094
 against 771 s, sleep_entry about 610 against 315 s a corner), which this run alone cannot split
-between the wake block's added devices and the load of eight runs side by side. Cutting CI back to
+between the wake block's added devices and the load of eight runs side by side. A second clean-clone run, at commit 8ea2283 (the two release decks
+sharing one include and one more measure window opened after its crossing; no circuit changed), gave
+the same verdicts, the same release and sleep figures and all 5 faults caught, in 79 min 47 s and
+357.7 CPU-minutes (21,459 s), again with nothing else on the machine: the same work cost 12% more
+CPU between two runs. Cutting CI back to
 its budget needs the whole-circuit decks' cost itself cut, since the tracking runs alone take 115
 CPU-minutes; that is on the pending list (`cpu_time`).
