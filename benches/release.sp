@@ -10,6 +10,8 @@ foyerpump release of the logic's reset
 * the cell charged from 0 V in this time; a charged cell put in place comes up in tens of us
 .param ramp=1m
 .param t_stop=2m
+* the reference at 1.2 V from the start (0) or from the cell (1), benches/release_top.inc
+.param ref_cell=0
 
 * TEG behind its source resistance
 vteg teg 0 {voc}

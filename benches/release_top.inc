@@ -1,6 +1,6 @@
 * Whole circuit for the release decks: a charged cell put in place, the patch's pins, and RUNL, VLOG
 * and VBUF written for benches/release_levels.py. The deck that includes this sets ramp and t_stop
-* and drives the TEG pin vin.
+* and drives the TEG pin vin, and may set ref_cell.
 
 * storage cell, a source behind its resistance, and the buffer pin's own capacitor
 vcell cell 0 pwl(0 0 {ramp} {vdd})
@@ -8,7 +8,9 @@ rcell cell vbuf 100
 cbuf vbuf 0 10n
 
 * bandgap reference and clock from the patch; the clock swings to the buffer
-vref ref_src 0 1.2
+* With ref_cell = 1 the reference runs from the same cell, so it rises with it and can't pass
+* VBUF less 0.3 V; with ref_cell = 0 it is at 1.2 V from the start.
+bref ref_src 0 v = {ref_cell} > 0.5 ? min(1.2, max(0, v(vbuf) - 0.3)) : 1.2
 rref ref_src vref 10k
 bclk clk_src 0 v = v(vbuf)/(1 + exp(-(v(phase) - 0.5)/0.01))
 vphase phase 0 pulse(0 1 {period/2} 10n 10n {period/2-10n} {period})

@@ -13,6 +13,7 @@ foyerpump release of the logic's reset after a short sleep
 .param t_sleep=1.6m
 .param t_voc_step={t_sleep+12*period}
 .param t_stop={t_voc_step+1.5m}
+.param ref_cell=0
 
 * TEG below the window, then stepped up
 vteg teg 0 pwl(0 {voc_asleep} {t_voc_step} {voc_asleep} {t_voc_step+1u} {voc})

@@ -92,26 +92,31 @@ xmp_halt_out HALT HALT_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.121
 
 * logic supply detector
 * VSENSE is the regulator's divider tap at 0.889 of VLOG, so the detector passes VREF at VLOG =
-* 1.35 V. The wake comparator's scheme with an equal standard pair: a tail from the start-up string,
-* cut while asleep, and a current-limited second stage whose output sits low while VSENSE is below
-* VREF, as it is with VLOG down.
+* 1.35 V. An equal standard pair with a tail from the start-up string, cut while asleep, and a
+* current-limited second stage. GOOD needs both stages to conduct: VSENSE above VREF lets the tap's
+* side, on the mirror's diode, pull the sense node up to VBUF, and only then does the second stage's
+* load pull GOOD_OUT low. Unbiased, as while the string and the reference rise with the cell, the
+* sense node lags VBUF, the gain device holds GOOD_OUT at VBUF and GOOD reads low.
 xmn_good_tail GOOD_TAIL BIASN GOOD_TAIL_ON VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1/19 of the string, about 1.5 nA
 xmn_good_tail_switch GOOD_TAIL_ON SLPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; standard, pA asleep
-xmn_good_ref GOOD_MIRROR VREF GOOD_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 a side, about 1 mV of offset
-xmn_good_tap GOOD_SENSE VSENSE GOOD_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_good_tap GOOD_MIRROR VSENSE GOOD_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 32 um2 a side, about 1 mV of offset
+xmn_good_ref GOOD_SENSE VREF GOOD_TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp_good_diode GOOD_MIRROR GOOD_MIRROR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; large for matching
 xmp_good_mirror GOOD_SENSE GOOD_MIRROR VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* park the sense node high while asleep, so the second stage stays off with its load cut
-xmp_good_park GOOD_SENSE SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_good_gain GOOD_OUT GOOD_SENSE VBUF VBUF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_good_load GOOD_OUT BIASN GOOD_LOAD_ON VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 1/19 of the string
 xmn_good_load_switch GOOD_LOAD_ON SLPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_good_out_park GOOD_OUT SLP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output buffer, standard and long at the input as for the wake comparator
-xmn_good_low GOOD_LOW GOOD_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_good_low GOOD_LOW GOOD_OUT VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn_good_high GOOD GOOD_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmp_good_high GOOD GOOD_LOW VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Park GOOD_OUT at VBUF while asleep, so GOOD is low at a wake. Parking the sense node at ground
+* instead drew about 20 uA asleep: VREF's device, its drain at ground, pulled the cut tail's node
+* down, and the VSENSE device then drew current through the mirror's diode.
+xmp_good_out_park GOOD_OUT SLPB VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 18 fF to VBUF, about four times the node's capacitance to ground, holds GOOD_OUT near VBUF while
+* the cell rises below the gain device's threshold; the load then takes about 20 us to pull it down
+xc_good_out GOOD_OUT VBUF sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* output inverter, standard and long at the input as for the wake comparator; GOOD is high with
+* GOOD_OUT pulled low
+xmn_good_low GOOD GOOD_OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_good_low GOOD GOOD_OUT VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * supply latch, armed by RUN and not SLP and READY, set by the detector, cleared while disarmed
 * Armed only once READY is up, the latch reads VLOG when the release is due: after a short sleep
@@ -134,9 +139,11 @@ xmp_good_hold GOOD_LATCH_B GOOD_LATCH GOOD_P VBUF sky130_fd_pr__pfet_01v8 w=0.42
 xmp_good_clear GOOD_LATCH_B ARM VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_good_keep GOOD_LATCH GOOD_LATCH_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_good_keep GOOD_LATCH GOOD_LATCH_B VBUF VBUF sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 18 fF on each node, as on the sleep latch, so no solver step across a CLK edge flips it
+* 18 fF on each node, as on the sleep latch, so no solver step across a CLK edge flips it. GOOD_LATCH_B's
+* is to VBUF, so while the cell rises below the devices' thresholds it follows VBUF and the latch comes
+* up cleared; with both to ground it lagged, 0.07 V with the cell at 0.66 V on a 20 us ramp at tt.
 xc_good_latch GOOD_LATCH VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xc_good_latch_b GOOD_LATCH_B VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc_good_latch_b GOOD_LATCH_B VBUF sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * logic reset, armed and the supply latch set
 xmn_reset_arm RESET_B ARM RESET_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

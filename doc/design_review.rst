@@ -7,7 +7,7 @@ R1 to R3, and a review of the first whole circuit, made by reading its netlists 
 tracking bench at Voc values that its rows did not cover, added DR14 to DR20. A review of the drawn core,
 the model and the logic, which also ran the logic benches against single-edit mutants and pump_eff on an
 RC extraction, added DR21 to DR32, and a review of the plan for the sleep mode and the remaining layouts
-added DR33 to DR37. A whole-circuit run with a fast cell ramp added R4. Each row names the test or run that covers the finding and its status with the
+added DR33 to DR37. Whole-circuit runs with a fast cell ramp added R4, and with the reference on the cell, R5. Each row names the test or run that covers the finding and its status with the
 design as it stands. Every item that is not met is
 also on the pending list (``signoff/pending``).
 
@@ -321,4 +321,11 @@ also on the pending list (``signoff/pending``).
      - The logic left reset at VLOG 0 V after a 20 us cell ramp, and 1.24 V after a short sleep.
      - A VLOG detector gates RUNL; the reference's kick is charged asleep.
      - release_vlog, release_vlog_wake, release_wake_rises, tracking_fast_ramp.
-     - Met (release note).
+     - Met with VREF at 1.2 V before the cell rises (release note); with the reference on the cell, R5.
+   * - R5
+     - high
+     - With VREF rising with the cell, the unbiased supply detector read VLOG good and the logic left
+       reset at VLOG 0 V.
+     - Only a biased detector reads good; its nodes start in the not-good state.
+     - release_vlog_cell_ref, counters on transistors.
+     - Met at tt, ss_cold and ff_hot on the schematic blocks (release note).

@@ -16,7 +16,8 @@ import tomllib
 # drawn blocks in each bench's deck; the rest simulate schematic blocks only
 WHOLE = ("pump_core", "sensor", "comparator")
 DRAWN_IN = {"tracking": WHOLE, "startup": WHOLE, "controller": WHOLE, "sleep": WHOLE, "sleep_entry": WHOLE,
-            "ov_hold": WHOLE, "release": WHOLE, "release_wake": WHOLE, "tester": ("pump_core", "sensor"),
+            "ov_hold": WHOLE, "release": WHOLE, "release_cell": WHOLE, "release_wake": WHOLE,
+            "tester": ("pump_core", "sensor"),
             "pump_eff": ("pump_core",), "sensor_loop": ("sensor",)}
 SOURCES = {"model": "model in Icarus, parameters from block runs", "logic": "Icarus",
            "flow": "OpenROAD flow reports"}

@@ -34,8 +34,9 @@ CPU note). pump_core, the sensor and the comparator each ended SIGNOFF PASS on t
 configurations, with zero DRC errors, an LVS match and their rows met on the extracted blocks. The
 whole circuit ended SIGNOFF OPEN with 46 of 48 rows met, including tracking at every corner (100.3 to
 101.2%), pump efficiency on the extracted core (91.7% at worst), the logic's release only with VLOG in
-its window at every corner, on a 1 ms and a 20 us cell ramp and after a short sleep (VLOG 1.400 V at
-worst), the sleep rows and the wake block's threshold (1.102 to 1.106 V over the corners). The open
+its window at every corner, on a 1 ms and a 20 us cell ramp with VREF at 1.2 V before the cell rose
+and after a short sleep (VLOG 1.400 V at worst; that run had no case of a reference rising with the
+cell, release note), the sleep rows and the wake block's threshold (1.102 to 1.106 V over the corners). The open
 rows are model_copy_agreement, whose model reads M = 1 at Voc 1.0 V 32% high at tt, and sleep_current,
 66.3 nA at tt against 60 nA. All six planted faults were caught: the replica on the array's drain
 (LVS), the output switch on the wrong phase (pump_efficiency), the search keeping the slowest M

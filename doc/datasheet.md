@@ -45,9 +45,15 @@ own current. A search that saw OV high in any trial proves nothing and raises no
 stops the pump, holds the logic in reset with its clock stopped, switches off the reference and heads
 off the regulator and the charge diode. The latch clears when VIN passes V_wake, every 65,536 clock
 cycles, on EN low and on TEST high, and the logic leaves reset 32 cycles after a wake, and not before
-its supply has passed 1.35 V: the release waits for VLOG in its window at every corner, on a cell
-put in place in 20 us as on one charged from empty (VLOG 1.400 to 1.418 V at the release, release
-rows, schematic). On its own bench
+its supply has passed 1.35 V. In the release runs (schematic blocks, extracted pump_core, sensor and
+comparator) the logic left reset once at power-up, with VLOG at 1.400 to 1.422 V, at tt, ss_cold and
+ff_hot: on a cell charged from empty in 1 ms or put in place in 20 us with VREF at 1.2 V before the
+cell rises (release_vlog, wake counters event-driven), and on a cell put in place in 20 us with VREF
+from a bandgap on that cell (release_vlog_cell_ref, counters on transistors); at ss_cold it left
+reset again 32.5 cycles after a wake from a 12-cycle sleep, at 1.415 V (release_vlog_wake). The
+release_vlog_cell_ref runs integrate with Gear: with the trapezoidal rule, three of eleven runs on
+a 20 us ramp with the counters on transistors set the supply latch within one solver step with its
+input low and released the logic at VLOG 0.002 to 0.98 V (release note). On its own bench
 the wake block clears at V_wake = 1.102 / 1.105 / 1.106 V at tt / ss_cold / ff_hot (wake_trip,
 schematic). In the whole circuit at tt (schematic blocks, extracted pump_core) the harvester sleeps
 after the search at Voc 0.5 V, stays asleep until Voc steps to 1.3 V, wakes within a cycle, leaves

@@ -102,7 +102,10 @@ before. The variables `wake_cause` and `wakes` record the last wake and the numb
 The circuit also holds the release until VLOG has passed 1.35 V (wake note). The model's regulator
 has no start-up, so it leaves that condition out: in the release runs (release note) the release
 came at RUN at power-up wherever the cell ramped over 1 ms, and 32.5 cycles after the Voc step
-after a short sleep at ss_cold, which READY's delay sets.
+after a short sleep at ss_cold, which READY's delay sets. On a cell put in place in 20 us the
+circuit releases the logic 0.09 to 0.21 ms after the ramp began (release_cell, ff_hot to ss_cold),
+once VLOG is up, where the model releases it at RUN's rise. The model's own runs raise RUN four
+cycles in with the cell already at its voltage, so none of them times that interval.
 
 ## Parameters
 

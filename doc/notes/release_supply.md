@@ -90,3 +90,88 @@ After the short sleep at ss_cold the release is again set by READY's 32 cycles, 
 wake delay of 32 cycles stands. tracking_fast_ramp on the mended circuit (ss_cold, the same
 conditions) keeps M = 1 with trials of 5.83 and 6.96 cycles for M = 1 and 2, and holds 100.3%, with
 the hold window 90.7 cycles after the search's end.
+
+## A reference that rises with the cell
+
+### Fault
+
+The mend above was judged with VREF an ideal 1.2 V source present before the cell rises. The patch's
+bandgap runs from the same cell, so it can't be at 1.2 V before the cell is. With VREF from a source
+that follows the cell, min(1.2 V, VBUF - 0.3 V) behind 10 kOhm, and the cell put in place in 20 us,
+the logic left reset with VLOG near 0 V. `benches/release_cell.sp` is that case on the whole circuit
+with the wake counters on transistors, and its row, release_vlog_cell_ref, asks for VLOG of at least
+1.33 V at every rise of RUNL at tt, ss_cold and ff_hot. On the circuit before this mend,
+`signoff sim signoff/foyerpump.toml release_cell --corner tt,ss_cold,ff_hot` (the deck as it now
+stands, Gear, 0.4 ms) and, with the event-driven counters, release.sp with the reference on the cell
+(trapezoidal, 1 ms) released the logic at:
+
+| Corner | release_cell, counters on transistors | release.sp, event-driven counters |
+|---|---|---|
+| tt | 0.011 ms, 0.000 V | 0.011 ms, 0.000 V; again at 0.558 ms, 1.410 V |
+| ss_cold | 0.014 ms, 0.000 V | 0.140 ms, 1.415 V (met) |
+| ff_hot | 0.009 ms, 0.001 V | 0.009 ms, 0.001 V; again at 0.542 ms, 1.413 V |
+
+The event-driven view hid the fault at ss_cold, so the new deck carries the counters' netlist.
+
+### Cause
+
+The detector's tail and second-stage load are 1.5 nA mirrors of BIASN, the foot of the start-up
+string, which lags a fast ramp (0.12 V at 14 us at ss_cold). VREF rising with the cell lifted the
+pair's common source so that neither side conducted, the output side's node lagged VBUF by about
+1 V, and the gain PMOS pulled GOOD_OUT up with VBUF. In that arrangement GOOD_OUT high meant VLOG
+good, so an unbiased detector read good until about 0.1 ms. ARM rose with RUN's early trip on the
+fast ramp, READY being set at once by EN low, and the supply latch set at once.
+
+### Mend
+
+- **Only a biased detector reads good.** The pair's inputs are swapped, VSENSE on the mirror's diode
+  side and VREF on the sense side, and GOOD is now GOOD_OUT inverted. GOOD high needs the tail's
+  current through the VSENSE side to lift the sense node to VBUF and the load's current to pull
+  GOOD_OUT down; with either missing, the gain PMOS holds GOOD_OUT at VBUF. Asleep GOOD_OUT is
+  parked at VBUF, so GOOD reads low at a wake until the detector has settled (wake note).
+- **Nodes fixed below the thresholds.** 18 fF from GOOD_OUT to VBUF holds it near VBUF while the
+  cell is below the gain PMOS's threshold, and the supply latch's GOOD_LATCH_B now has its 18 fF to
+  VBUF instead of ground, so the latch comes up cleared. Without them a 2 us ramp at tt (event-driven
+  counters) lifted GOOD to 0.48 of VBUF with the cell at 0.62 V, before ARM rose, and in a run at tt
+  with both latch nodes capacitive to ground GOOD_LATCH_B sat at 0.07 V with the cell at 0.66 V.
+- **Gear in the release decks.** On the mended detector three of eleven trapezoidal runs with the
+  counters on transistors set the supply latch within one step with GOOD at 0 V (wake note, design
+  failures). Two of them, rerun unchanged, repeated to the digit; with Gear both kept the latch
+  cleared, and the ff_hot one did so on the trapezoidal rule with steps held to 50 ns. The release
+  decks (`benches/release_top.inc`) therefore integrate with Gear.
+
+### After the mend
+
+`signoff sim signoff/foyerpump.toml release_cell --corner tt,ss_cold,ff_hot` (schematic blocks,
+pump_core, sensor and comparator extracted, counters on transistors, Gear):
+
+| Corner | Release | VLOG there | VLOG passed 1.35 V |
+|---|---|---|---|
+| tt | 0.1346 ms | 1.4035 V | 0.0998 ms |
+| ss_cold | 0.2123 ms | 1.4126 V | 0.1624 ms |
+| ff_hot | 0.0903 ms | 1.4167 V | 0.0651 ms |
+
+Each run released the logic once. Runs of copies of the deck on the mended circuit (trapezoidal
+unless named) also released once with VLOG in the window: the ideal reference at ss_cold and ff_hot,
+1.4079 and 1.4163 V, and with Gear at tt, 1.4022 V; Voc 1.2 V at ff_hot with Gear, 1.4166 V; a 2 us
+ramp at tt, 1.4099 V; and with the event-driven counters a reference held at 0 V for 0.1 ms at
+ss_cold, 1.4041 V.
+
+The rows met before stay met on the mended circuit (`signoff sim signoff/foyerpump.toml BENCH`,
+schematic blocks with pump_core, sensor and comparator extracted):
+
+| Run | Figures |
+|---|---|
+| release, tt / ss_cold / ff_hot, 1 ms ramp | 0.855 ms, 1.402 V / 0.872 ms, 1.400 V / 0.840 ms, 1.403 V |
+| release, tt / ss_cold / ff_hot, 20 us ramp | 0.121 ms, 1.408 V / 0.161 ms, 1.412 V / 0.090 ms, 1.416 V |
+| release_wake, ss_cold | 0.156 ms, 1.422 V; after the wake 2.342 ms, 1.415 V, 32.5 cycles after the step |
+| tracking_fast_ramp, ss_cold | 100.31%, M = 1, hold window 88.7 cycles after the search |
+| sleep_entry, tt / ss_cold / ff_hot | entry at 1.2 ms; 65.5 / 47.0 / 85.1 nA (a copy that saves more nodes) |
+| wake_trip, tt / ss_cold / ff_hot | V_wake 1.102 / 1.105 / 1.106 V; block asleep 14.1 / 10.7 / 19.3 nA |
+| controller, tt | 0.289 uA |
+| sleep, tt | entry 4.09 ms, no wake before the step, RUNL 31.5 cycles after the step, no logic output unknown, 100.56% |
+| ov_hold, tt | no sleep entry, STOP low |
+| startup, tt | EN at 0.897 V, RUN at 2.41 ms, the buffer at 1.835 V at 6.5 ms |
+
+The planted swap of the detector's inputs (`tests/faults/supply_detector_swapped.patch`, now for the
+mended detector) released the logic at power-up with VLOG at 0.780 V in release_wake at ss_cold.

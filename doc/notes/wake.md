@@ -32,9 +32,11 @@ A standard NMOS on VREF (w=8 l=4) and an lvt NMOS on VIN (w=4 l=4) share a tail,
 
 ### Supply detector and latch
 
-The logic must leave reset only with VLOG in its 1.33 to 1.47 V window. The regulator's reference can take about 1 ms to start at ss_cold from the cell's rise, and a charged cell put in place rises in tens of microseconds, so RUN alone does not time it (design failures below). The detector compares VSENSE, a tap of the regulator's own divider at 0.889 of VLOG, with VREF, so it trips at VLOG = 1.35 V, 20 mV inside the window and about 60 mV below the regulated level, and tracks VREF as VLOG does. It is the wake comparator's scheme with an equal pair: standard NMOS of w=8 l=4 on VREF and VSENSE (32 um2 a side, about 1 mV of offset), an lvt PMOS mirror of w=4 l=8, a tail and a second-stage load of lvt w=0.42 l=4 on BIASN (about 1.5 nA each), and an output pair of inverters. Its tail and load have standard-Vt switches on SLPB, so asleep it draws nothing, its sense node is parked at VBUF and its output held low. With VLOG down the tap side is off and the output sits low, which is the safe state.
+The logic must leave reset only with VLOG in its 1.33 to 1.47 V window. The regulator's reference can take about 1 ms to start at ss_cold from the cell's rise, and a charged cell put in place rises in tens of microseconds, so RUN alone does not time it (design failures below). The detector compares VSENSE, a tap of the regulator's own divider at 0.889 of VLOG, with VREF, so it trips at VLOG = 1.35 V, 20 mV inside the window and about 60 mV below the regulated level, and tracks VREF as VLOG does. It has the wake comparator's parts with an equal pair: standard NMOS of w=8 l=4 on VSENSE and VREF (32 um2 a side, about 1 mV of offset), an lvt PMOS mirror of w=4 l=8, a tail and a second-stage load of lvt w=0.42 l=4 on BIASN (about 1.5 nA each), and one output inverter. Its tail and load have standard-Vt switches on SLPB, so asleep it draws nothing.
 
-The detector sets a second latch of the sleep latch's scheme, with 18 fF on each node. The latch is cleared while ARM, RUN and not SLP and READY, is low, and RUNL is ARM and the latch. Armed only once READY is up, it reads VLOG when the release is due: after a short sleep VLOG still sits near its level while the regulator restarts, so a detector armed at the wake would pass a falling VLOG. Once set it holds through the droop at each clock edge, which comes within 8 mV of the detector's trip at the worst mismatch sample (regulation_mismatch reads 1.358 V at its lowest).
+The detector is arranged so that only a biased detector can report VLOG good. VSENSE drives the side on the mirror's diode and VREF the side on the sense node, so the sense node rises to VBUF only when the tail's current flows through the VSENSE side; only then is the lvt gain PMOS off, and only then can the load, also from BIASN, pull GOOD_OUT low and raise GOOD. While the start-up string and the reference rise with the cell, the tail and load carry almost nothing, the sense node lags VBUF, the gain PMOS holds GOOD_OUT at VBUF and GOOD stays low. 18 fF of MIM from GOOD_OUT to VBUF, about four times the node's capacitance to ground (the inverter's NMOS gate and the load's drain), holds GOOD_OUT near VBUF while the cell is below the gain PMOS's threshold. Asleep, a PMOS on SLPB parks GOOD_OUT at VBUF, so GOOD reads low at a wake until the detector has settled; parking the sense node at ground instead drew about 20 uA asleep (design failures below). The load then takes about 20 us to discharge the capacitor, and on a 20 us cell ramp RUNL rose 25 / 35 / 50 us after VLOG passed 1.35 V at ff_hot / tt / ss_cold (release_cell, schematic; release note).
+
+The detector sets a second latch of the sleep latch's scheme. The latch is cleared while ARM, RUN and not SLP and READY, is low, and RUNL is ARM and the latch. It has 18 fF on each node, GOOD_LATCH's to ground and GOOD_LATCH_B's to VBUF, so that while the cell rises below the devices' thresholds the latch follows into its cleared state whenever ARM rises. Armed only once READY is up, it reads VLOG when the release is due: after a short sleep VLOG still sits near its level while the regulator restarts, so a detector armed at the wake would pass a falling VLOG. Once set it holds through the droop at each clock edge, which comes within 8 mV of the detector's trip at the worst mismatch sample (regulation_mismatch reads 1.358 V at its lowest).
 
 ### Divider and ready counter (wake_count)
 
@@ -59,11 +61,11 @@ All figures come from the schematic. `benches/wake_trip.sp` ramps the cell from 
 
 | Corner | wake_v | Wake block and counters asleep | Start-up detector asleep |
 |---|---|---|---|
-| tt | 1.102 V | 14.0 nA | 41.8 nA |
+| tt | 1.102 V | 14.1 nA | 41.8 nA |
 | ss_cold | 1.105 V | 10.7 nA | 29.6 nA |
-| ff_hot | 1.106 V | 19.2 nA | 56.1 nA |
+| ff_hot | 1.106 V | 19.3 nA | 56.1 nA |
 
-Each row is `signoff sim signoff/foyerpump.toml wake_trip --corner tt,ss_cold,ff_hot --samples 0` on the six-NAND counters, the latch capacitors and SLP's EN gate. Before those changes (two-phase stage, 14 CPU-seconds to 22 a corner) the same bench read 1.102 / 1.105 / 1.106 V and 6.4 / 3.5 / 37.8 nA; the threshold did not move, and the current changed with the counters.
+Each row is `signoff sim signoff/foyerpump.toml wake_trip --corner tt,ss_cold,ff_hot --samples 0` on the six-NAND counters, the latch capacitors, SLP's EN gate and the supply detector as it now stands (14.0 / 10.7 / 19.2 nA with the detector before its inputs were swapped). Before those changes (two-phase stage, 14 CPU-seconds to 22 a corner) the same bench read 1.102 / 1.105 / 1.106 V and 6.4 / 3.5 / 37.8 nA; the threshold did not move, and the current changed with the counters.
 
 Over mismatch at tt (`--samples 10 -j 2`, on the two-phase stage), wake_v lay between 1.100 and 1.105 V against the nominal 1.102 V. The mismatch run has not been repeated on the present counters outside CI; CI's wake_voc_mismatch row runs it.
 
@@ -71,7 +73,7 @@ On an earlier revision of this bench with the same netlist, a 2.5 ms ramp (0.08 
 
 ### Current asleep by line
 
-`benches/wake_toggle.sp` (`make wake-divider`) runs the counters alone with Gear and a 50 ns step limit, asleep with CLK at 60 kHz, and reads 13.0 / 10.2 / 17.6 nA at tt / ss_cold / ff_hot. The wake block and counters together read 14.0 / 10.7 / 19.2 nA in wake_trip, so the comparator, latch and gates take about 1 to 1.6 nA. Most of the counters' current is the gate charge of stage 1, which toggles at 30 kHz: every stage is at l=1 because shorter stages miscounted (failures below). The budget's 10 nA line for the comparator, latch and divider is exceeded at tt and ff_hot (pending).
+`benches/wake_toggle.sp` (`make wake-divider`) runs the counters alone with Gear and a 50 ns step limit, asleep with CLK at 60 kHz, and reads 13.0 / 10.2 / 17.6 nA at tt / ss_cold / ff_hot. The wake block and counters together read 14.1 / 10.7 / 19.3 nA in wake_trip, so the comparator, latches, detector and gates take about 0.5 to 1.7 nA. Most of the counters' current is the gate charge of stage 1, which toggles at 30 kHz: every stage is at l=1 because shorter stages miscounted (failures below). The budget's 10 nA line for the comparator, latch and divider is exceeded at tt and ff_hot (pending).
 
 The line-by-line table of the earlier notes (divider 4.83 nA at tt and 35.2 nA at ff_hot) was measured on the two-phase stage, which did not count, and no longer describes the block.
 
@@ -100,6 +102,10 @@ A metered copy of the sleep entry deck at tt (each block on its own supply meter
 The fault `tests/faults/wake_inputs_swapped.patch` swaps the comparator's inputs. On a copy of the project with the patch applied, `signoff sim signoff/foyerpump.toml wake_trip --corner tt --samples 0` woke at once after the SLEEP pulse and read wake_v = 0.800 V on the current bench and netlist, so the wake_voc row fails. The patch applies to the current netlist unchanged.
 
 ## Design failures met
+
+- **Detector read VLOG good before it was biased.** With the patch's reference on the same cell (VREF rising with VBUF, at most VBUF less 0.3 V) and the cell put in place in 20 us, the first detector, with VREF on the diode side and GOOD taken from GOOD_OUT high, read good from RUN's early trip until about 100 us: its tail and load were starved (BIASN 0.12 V at 14 us at ss_cold), VREF's rise lifted the tail node so that neither side conducted, the sense node lagged VBUF by about 1 V, and the gain PMOS pulled GOOD_OUT up with VBUF. The supply latch took that as soon as ARM rose, and the logic left reset at VLOG 0 V at every corner with the counters on transistors. The inputs are now swapped and GOOD inverted, so an unbiased detector reads low, and the capacitors above fix the nodes while the cell is below the thresholds (release note).
+- **Detector drew 20 uA asleep.** The first cut of the mended detector parked its sense node at ground while asleep, as the inverse of the old park at VBUF. The sleep entry deck then read 19.7 / 15.0 / 19.2 uA asleep at tt / ss_cold / ff_hot: with the tail cut, VREF's device, its drain at ground, pulled the tail node down, and the VSENSE device, its gate at 0.889 of the sagging VLOG, drew current through the mirror's diode. The park is now a PMOS on SLPB that holds GOOD_OUT at VBUF, which needs no current from the pair.
+- **Supply latch set by the solver.** On the mended detector, three of eleven trapezoidal runs of the release deck with the counters on transistors (tt twice, one of them before the two capacitors were added, and ff_hot at Voc 1.2 V) set the supply latch within one step of 0.06 to 0.16 us with GOOD at 0 V and ARM steady. In the ff_hot run, with every node saved, nothing outside the latch and what RUNL drives moved by more than 0.05 V in that step, and the latch's nodes then alternated by about 40 mV from step to step. The two runs with the capacitors, rerun unchanged, repeated to the digit; with Gear both kept the latch cleared and released the logic with VLOG in its window, and the ff_hot case did so on the trapezoidal rule with steps held to 50 ns. The release decks integrate with Gear (release note).
 
 - **Latch flipped by the solver at a clock edge.** In the sleep entry deck at tt (whole circuit, trapezoidal, 1 us step limit) SLP fell 2.5 cycles after entry, at a CLK rising edge, with CLEAR_B at 1.79 V or above throughout. Every node of the latch and its outputs changed state within one accepted 15 ns step across the edge and then rang from step to step, which is the trapezoidal rule's response on nodes whose time constants are far below the step. With about 1 fF on each latch node that charge also passes the truncation check. 18 fF of MIM on LATCH and LATCH_B held the latch in the same deck.
 - **Ready latch flipped the same way.** With the sleep latch held, the same deck at tt (now with chgtol=1e-16) lost READY at a CLK rising edge while awake, so RUNL fell and the stand-in's sleep request never reached the latch. No input of the ready latch moved. 18 fF on READY and READY_B hold it.
