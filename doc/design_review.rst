@@ -324,8 +324,7 @@ also on the pending list (``signoff/pending``).
      - Met with VREF at 1.2 V before the cell rises (release note); with the reference on the cell, R5.
    * - R5
      - high
-     - With VREF rising with the cell, the unbiased supply detector read VLOG good and the logic left
-       reset at VLOG 0 V.
-     - Only a biased detector reads good; its nodes start in the not-good state.
-     - release_vlog_cell_ref, counters on transistors.
-     - Met at tt, ss_cold and ff_hot on the schematic blocks (release note).
+     - With VREF rising with the cell, the unbiased supply detector read good: release at VLOG 0 V.
+     - Only a biased detector reads good.
+     - release_vlog_cell_ref.
+     - Met at all three corners (release note).

@@ -137,8 +137,10 @@ fast ramp, READY being set at once by EN low, and the supply latch set at once.
 - **Gear in the release decks.** On the mended detector three of eleven trapezoidal runs with the
   counters on transistors set the supply latch within one step with GOOD at 0 V (wake note, design
   failures). Two of them, rerun unchanged, repeated to the digit; with Gear both kept the latch
-  cleared, and the ff_hot one did so on the trapezoidal rule with steps held to 50 ns. The release
-  decks (`benches/release_top.inc`) therefore integrate with Gear.
+  cleared, and the ff_hot one did so on the trapezoidal rule with steps held to 50 ns.
+  `benches/release_cell.sp` therefore integrates with Gear. The release decks with the event-driven
+  counters, where none of the runs here set the latch so, keep the trapezoidal rule of the other
+  whole-circuit decks (Gear cost four times as much on the tracking deck, CPU note).
 
 ### After the mend
 
@@ -154,8 +156,8 @@ pump_core, sensor and comparator extracted, counters on transistors, Gear):
 Each run released the logic once. Runs of copies of the deck on the mended circuit (trapezoidal
 unless named) also released once with VLOG in the window: the ideal reference at ss_cold and ff_hot,
 1.4079 and 1.4163 V, and with Gear at tt, 1.4022 V; Voc 1.2 V at ff_hot with Gear, 1.4166 V; a 2 us
-ramp at tt, 1.4099 V; and with the event-driven counters a reference held at 0 V for 0.1 ms at
-ss_cold, 1.4041 V.
+ramp at tt, 1.4099 V; and, before the two capacitors were added, with the event-driven counters a
+reference held at 0 V for 0.1 ms at ss_cold, 1.4041 V.
 
 The rows met before stay met on the mended circuit (`signoff sim signoff/foyerpump.toml BENCH`,
 schematic blocks with pump_core, sensor and comparator extracted):

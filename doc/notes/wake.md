@@ -81,7 +81,7 @@ The line-by-line table of the earlier notes (divider 4.83 nA at tt and 35.2 nA a
 
 `benches/wake_divider.sp` (`make wake-divider`, outside CI) holds one wake block and its counters for each check, all on a 1.8 V buffer with BIASN from an lvt diode carrying 29 nA, trapezoidal with a 1 us step limit and chgtol=1e-16. Such steps do not resolve the counters' stages, so the deck no longer judges the count (its first run, on the two-phase stage, read stage periods of 2, 3 and 8 cycles); `benches/wake_toggle.sp` does, with Gear. The preset copy that was to check the clear after 65,536 edges set the two-phase stage's master nodes, which the six-NAND stage does not have, and was taken out; that clear is checked on the counters' event-driven view only.
 
-On the present netlist at tt (`signoff sim tools/wake_blocks.toml wake_divider --corner tt`, about 20 CPU-minutes): EN low cleared the latch in 0.040 us and RUNL followed in 0.039 us, TEST high cleared it in 0.040 us and held SLP at 1.1 mV through a second SLEEP pulse, a VIN step to 1.4 V cleared it 6.23 us after the step, a copy stayed asleep for 107 cycles with the clock running (SLP at 1.798 V or above), and on a start-up ramp RUNL followed RUN by 1.2 ns, with RUN at a buffer of 1.539 V.
+On the present netlist at tt (`signoff sim tools/wake_blocks.toml wake_divider --corner tt`, about 20 CPU-minutes): EN low cleared the latch in 0.040 us and RUNL followed in 0.039 us, TEST high cleared it in 0.040 us and held SLP at 1.1 mV through a second SLEEP pulse, a VIN step to 1.4 V cleared it 6.23 us after the step, a copy stayed asleep for 107 cycles with the clock running (SLP at 1.798 V or above), and on a start-up ramp RUNL followed RUN by 1.2 ns, with RUN at a buffer of 1.539 V. Those figures are from the detector before its inputs were swapped. The same command on the present netlist was stopped by signoff's 30-minute time-out while seven other simulations shared the machine, and was not repeated, so this bench has no figures for the present detector.
 
 ## In the whole circuit
 
@@ -89,7 +89,7 @@ The top (`circuits/foyerpump.spice`) wires the block in: HALT to pump_core's OV 
 
 | Run | Figures | CPU |
 |---|---|---|
-| sleep_entry, tt / ss_cold / ff_hot (transistor counters) | entry at 1.2 ms at each corner; 66.3 / 46.8 / 86.6 nA from the cell over 64 cycles from 8 cycles after entry (65.0 / 46.8 / 86.3 nA before the supply detector and the reference's kick switch; CI run at commit e77131c) | 327 s of wall time for the three side by side, 944 s of CPU, before the supply detector |
+| sleep_entry, tt / ss_cold / ff_hot (transistor counters) | entry at 1.2 ms at each corner; 65.5 / 47.0 / 85.1 nA from the cell over 64 cycles from 8 cycles after entry (a copy of the deck that saves more nodes, on the present detector; 66.3 / 46.8 / 86.6 nA in the CI run at commit e77131c with the detector before its inputs were swapped, 65.0 / 46.8 / 86.3 nA before the supply detector and the reference's kick switch) | 327 s of wall time for the three side by side, 944 s of CPU, before the supply detector |
 | sleep, tt (event-driven counters) | entry 4.09 ms after the search at Voc 0.5 V, no wake before the step, wake 0.47 cycles after Voc steps to 1.3 V, RUNL 31.5 cycles after the step, no logic output unknown at the first trial, hold 100.56% of the best fixed M (M = 2, 2.52 uW) | 771 s |
 | ov_hold, tt, VBUF 1.9 V, Voc 2.0 V | no sleep entry, STOP low (ov_rise_cycles 10.4) | 170 s |
 | tracking, tt, Voc 1.2 V (VBUF 1.8 and 1.6 V) and 1.5 V | 101.12 / 100.92 / 100.50%, the hold window 29.7 / 35.7 / 63.7 cycles after the search | 931 s for the two at 1.2 V, 458 s at 1.5 V |
@@ -105,7 +105,7 @@ The fault `tests/faults/wake_inputs_swapped.patch` swaps the comparator's inputs
 
 - **Detector read VLOG good before it was biased.** With the patch's reference on the same cell (VREF rising with VBUF, at most VBUF less 0.3 V) and the cell put in place in 20 us, the first detector, with VREF on the diode side and GOOD taken from GOOD_OUT high, read good from RUN's early trip until about 100 us: its tail and load were starved (BIASN 0.12 V at 14 us at ss_cold), VREF's rise lifted the tail node so that neither side conducted, the sense node lagged VBUF by about 1 V, and the gain PMOS pulled GOOD_OUT up with VBUF. The supply latch took that as soon as ARM rose, and the logic left reset at VLOG 0 V at every corner with the counters on transistors. The inputs are now swapped and GOOD inverted, so an unbiased detector reads low, and the capacitors above fix the nodes while the cell is below the thresholds (release note).
 - **Detector drew 20 uA asleep.** The first cut of the mended detector parked its sense node at ground while asleep, as the inverse of the old park at VBUF. The sleep entry deck then read 19.7 / 15.0 / 19.2 uA asleep at tt / ss_cold / ff_hot: with the tail cut, VREF's device, its drain at ground, pulled the tail node down, and the VSENSE device, its gate at 0.889 of the sagging VLOG, drew current through the mirror's diode. The park is now a PMOS on SLPB that holds GOOD_OUT at VBUF, which needs no current from the pair.
-- **Supply latch set by the solver.** On the mended detector, three of eleven trapezoidal runs of the release deck with the counters on transistors (tt twice, one of them before the two capacitors were added, and ff_hot at Voc 1.2 V) set the supply latch within one step of 0.06 to 0.16 us with GOOD at 0 V and ARM steady. In the ff_hot run, with every node saved, nothing outside the latch and what RUNL drives moved by more than 0.05 V in that step, and the latch's nodes then alternated by about 40 mV from step to step. The two runs with the capacitors, rerun unchanged, repeated to the digit; with Gear both kept the latch cleared and released the logic with VLOG in its window, and the ff_hot case did so on the trapezoidal rule with steps held to 50 ns. The release decks integrate with Gear (release note).
+- **Supply latch set by the solver.** On the mended detector, three of eleven trapezoidal runs of the release deck with the counters on transistors (tt twice, one of them before the two capacitors were added, and ff_hot at Voc 1.2 V) set the supply latch within one step of 0.06 to 0.16 us with GOOD at 0 V and ARM steady. In the ff_hot run, with every node saved, nothing outside the latch and what RUNL drives moved by more than 0.05 V in that step, and the latch's nodes then alternated by about 40 mV from step to step. The two runs with the capacitors, rerun unchanged, repeated to the digit; with Gear both kept the latch cleared and released the logic with VLOG in its window, and the ff_hot case did so on the trapezoidal rule with steps held to 50 ns. The release deck with the counters on transistors (benches/release_cell.sp) integrates with Gear (release note).
 
 - **Latch flipped by the solver at a clock edge.** In the sleep entry deck at tt (whole circuit, trapezoidal, 1 us step limit) SLP fell 2.5 cycles after entry, at a CLK rising edge, with CLEAR_B at 1.79 V or above throughout. Every node of the latch and its outputs changed state within one accepted 15 ns step across the edge and then rang from step to step, which is the trapezoidal rule's response on nodes whose time constants are far below the step. With about 1 fF on each latch node that charge also passes the truncation check. 18 fF of MIM on LATCH and LATCH_B held the latch in the same deck.
 - **Ready latch flipped the same way.** With the sleep latch held, the same deck at tt (now with chgtol=1e-16) lost READY at a CLK rising edge while awake, so RUNL fell and the stand-in's sleep request never reached the latch. No input of the ready latch moved. 18 fF on READY and READY_B hold it.
