@@ -46,7 +46,7 @@ stops the pump, holds the logic in reset with its clock stopped, switches off th
 off the regulator and the charge diode. The latch clears when VIN passes V_wake, every 65,536 clock
 cycles, on EN low and on TEST high, and the logic leaves reset 32 cycles after a wake, and not before
 its supply has passed 1.35 V. In the release runs (schematic blocks, extracted pump_core, sensor and
-comparator) the logic left reset once at power-up, with VLOG at 1.400 to 1.422 V, at tt, ss_cold and
+comparator) the logic left reset once at power-up, with VLOG at 1.399 to 1.422 V, at tt, ss_cold and
 ff_hot: on a cell charged from empty in 1 ms or put in place in 20 us with VREF at 1.2 V before the
 cell rises (release_vlog, wake counters event-driven), and on a cell put in place in 20 us with VREF
 from a bandgap on that cell (release_vlog_cell_ref, counters on transistors); at ss_cold it left
