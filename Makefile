@@ -67,25 +67,36 @@ tracking: rtl extract
 flow:
 	flow/run.sh
 
-# project tests, then the whole sign-off run
-test: flow pytest signoff
+# Run the drawn blocks' configurations beside the whole circuit's, since they are short and the
+# whole circuit's run sets CI's time; their logs are printed once all have finished.
+define run_signoff
+signoff run signoff/pump_core.toml > build/pump_core_signoff.log 2>&1 & core=$$!; \
+{ status=0; \
+  signoff run signoff/sensor.toml > build/sensor_signoff.log 2>&1 || status=1; \
+  signoff run signoff/comparator.toml > build/comparator_signoff.log 2>&1 || status=1; \
+  exit $$status; } & blocks=$$!; \
+whole=0; signoff run $(CONFIG) || whole=$$?; \
+drawn=0; wait $$core || drawn=$$?; \
+sense=0; wait $$blocks || sense=$$?; \
+cat build/pump_core_signoff.log build/sensor_signoff.log build/comparator_signoff.log; \
+test $$whole -eq 0 -a $$drawn -eq 0 -a $$sense -eq 0
+endef
+
+# The project's tests, then the whole sign-off run. The tests (about 8 minutes on one core) run
+# beside the sign-off runs, and their log is printed once both have finished; either failing fails
+# the target.
+test: rtl extract flow
+	python3 -m pytest -v tests > build/pytest.log 2>&1 & tests=$$!; \
+	signed=0; ( $(run_signoff) ) || signed=$$?; \
+	passed=0; wait $$tests || passed=$$?; \
+	echo "== project tests (python3 -m pytest -v tests)"; cat build/pytest.log; \
+	test $$signed -eq 0 -a $$passed -eq 0
 
 pytest: rtl
 	python3 -m pytest -v tests
 
-# Run the drawn blocks' configurations beside the whole circuit's, since they are short and the
-# whole circuit's run sets CI's time; their logs are printed once all have finished.
 signoff: rtl extract flow
-	signoff run signoff/pump_core.toml > build/pump_core_signoff.log 2>&1 & core=$$!; \
-	{ status=0; \
-	  signoff run signoff/sensor.toml > build/sensor_signoff.log 2>&1 || status=1; \
-	  signoff run signoff/comparator.toml > build/comparator_signoff.log 2>&1 || status=1; \
-	  exit $$status; } & blocks=$$!; \
-	whole=0; signoff run $(CONFIG) || whole=$$?; \
-	drawn=0; wait $$core || drawn=$$?; \
-	sense=0; wait $$blocks || sense=$$?; \
-	cat build/pump_core_signoff.log build/sensor_signoff.log build/comparator_signoff.log; \
-	test $$whole -eq 0 -a $$drawn -eq 0 -a $$sense -eq 0
+	$(run_signoff)
 
 # gm/ID tables on the kit
 gmid:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs for the parameters, the model in Icarus, pump_core at each forced M"""
 import argparse
+import concurrent.futures
 import csv
 import os
 import pathlib
@@ -293,6 +294,20 @@ def main():
     progress(f"corner {bench.corner}, VBUF {bench.vdd:g} V, Voc {bench.voc:g} V")
     logic = max(logic_current(path, arguments.vlog) for path in arguments.report)
     sleep_deck(DECKS)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return run_bench(bench, logic, pool)
+
+
+# Decks that don't feed one another run side by side, one ngspice thread each, each writing its own
+# files: the wake block's two decks, pump_core at each forced M and the copy deck beside the other
+# parameter decks, and the model's runs over the sweep once it is compiled.
+WORKERS = 4
+
+
+def run_bench(bench, logic, pool):
+    sleep_job = pool.submit(bench.sleep)
+    transistor_job = pool.submit(bench.transistors)
+    copy_job = pool.submit(bench.copy)
 
     # parameters from the blocks
     parameters = {"vbuf": bench.vdd, "r_teg": R_TEG, "vref": VREF}
@@ -301,16 +316,17 @@ def main():
     parameters.update(bench.trial())
     parameters.update(bench.drivers())
     parameters.update(bench.controller(logic))
-    parameters.update(bench.sleep())
+    parameters.update(sleep_job.result())
     path = bench.folder / "model_params.txt"
     write_parameters(path, parameters, bench.corner)
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
 
-    # model and transistors at the bench's Voc
+    # model and transistors at the bench's Voc; the first model run compiles the model
     figures = bench.model(path, bench.voc)
+    sweep_jobs = {voc: pool.submit(bench.model, path, voc) for voc in SWEEP if voc != bench.voc}
     model_power = {stages: bench.vdd * figures[f"forced_iout_m{stages}"] for stages in (1, 2, 3, 4)}
-    transistor_power = bench.transistors()
+    transistor_power = transistor_job.result()
     for stages in (1, 2, 3, 4):
         print(f"p_model_uw_m{stages} = {1e6 * model_power[stages]:.4f}")
         print(f"p_transistor_uw_m{stages} = {1e6 * transistor_power[stages]:.4f}")
@@ -326,8 +342,8 @@ def main():
     print(f"net_power_pct = {measure.net_power_pct(output_power, controller_power, bench.voc, R_TEG):.3f}")
 
     # the model's pad current against the transistors' in test mode
-    runs = {voc: figures if voc == bench.voc else bench.model(path, voc) for voc in SWEEP}
-    transistor_copy = bench.copy()
+    runs = {voc: figures if voc == bench.voc else sweep_jobs[voc].result() for voc in SWEEP}
+    transistor_copy = copy_job.result()
     model_copy = {(voc, stages): runs[voc][f"forced_ipad_m{stages}"] for voc, stages in transistor_copy}
     for voc, stages in sorted(transistor_copy):
         print(f"ipad_model_na_voc{voc:.1f}_m{stages} = {1e9 * model_copy[voc, stages]:.4f}")

@@ -9,7 +9,9 @@ foyerpump release of the logic's reset
 .param period={1/60k}
 * the cell charged from 0 V in this time; a charged cell put in place comes up in tens of us
 .param ramp=1m
-.param t_stop=2m
+* 1 ms after the cell is in place: past the latest second release that the circuit before the
+* supply detector showed (0.56 ms on the 20 us ramp at ff_hot, 1.44 ms on the 1 ms ramp at ss_cold)
+.param t_stop={ramp+1m}
 * the reference at 1.2 V from the start (0) or from the cell (1), benches/release_top.inc
 .param ref_cell=0
 

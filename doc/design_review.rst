@@ -326,5 +326,5 @@ also on the pending list (``signoff/pending``).
      - high
      - With VREF rising with the cell, the unbiased supply detector read good: release at VLOG 0 V.
      - Only a biased detector reads good.
-     - release_vlog_cell_ref.
+     - release_vlog_cell_ref; the planted supply_detector_swapped.
      - Met at all three corners (release note).

@@ -154,7 +154,8 @@ copies the sweep from Voc 0.5 to 2.0 V that the bench writes into `doc/model_swe
 model asleep below the sense window. `make wake-divider` runs the wake block's clears, ready delay and
 periodic wake outside CI. `make datasheet-plots`
 redraws the datasheet's plots. `make test` runs the flow first, because the flow and controller
-benches read its reports.
+benches read its reports, and then the project's tests beside the sign-off runs, printing the tests'
+log at the end.
 `make logic` runs the search logic's reset test over a whole frame, on the RTL and on the routed netlist
 (so `make flow` must run first), and its testbench around the model in Icarus. `make
 logic-vcd` runs the same testbench and writes one frame of the logic's activity at Voc 1.2 V, a search
