@@ -288,7 +288,7 @@ also on the pending list (``signoff/pending``).
      - Standard-Vt switches driven by SLP in the regulator's pass path and the charge diode's path, the
        logic's clock stopped in reset, and a line-by-line leakage budget.
      - sleep_current_corners at ff_hot; the start-up note.
-     - Built, one row open. The regulator has a standard-Vt header on SLP, the reference switches off on SLP, the charge diode has a standard-Vt switch (leakage into VIN at ff_hot 55.3 to 0.002 nA, charge-path deck), and the wake block stops the logic's clock. sleep_entry (whole circuit, transistor wake counters) reads 66.3 / 46.8 / 86.6 nA at tt / ss_cold / ff_hot (CI run at commit e77131c), so sleep_current_corners is met at ff_hot (limit 150 nA) and sleep_current at tt misses 60 nA by the counters' current (pending). The line-by-line figures are in the wake note.
+     - Built, one row open. The regulator has a standard-Vt header on SLP, the reference switches off on SLP, the charge diode has a standard-Vt switch (leakage into VIN at ff_hot 55.3 to 0.002 nA, charge-path deck), and the wake block stops the logic's clock. sleep_entry (whole circuit, transistor wake counters) reads 65.5 / 47.0 / 85.1 nA at tt / ss_cold / ff_hot (CI run at commit 5b214af), so sleep_current_corners is met at ff_hot (limit 150 nA) and sleep_current at tt misses 60 nA by the counters' current (pending). The line-by-line figures are in the wake note.
    * - DR34
      - high
      - Drawing the sensor and the regulator would remove the probes that their stability benches alter,
@@ -315,7 +315,7 @@ also on the pending list (``signoff/pending``).
      - New rows and drawn blocks could push CI past what two cores finish in 120 minutes.
      - A table of CPU-minutes for each row and fault in the CPU note, kept with each landing.
      - The CPU note's table; CI's wall and CPU figures.
-     - Open; the CPU note holds the table. The wake block's 578-MOSFET counters made the tracking deck 2.9 times as costly, so the whole-circuit decks that judge the search carry their event-driven view, and the tracking deck's hold window now starts earlier at higher Voc, held at least 12 cycles after the search by the tracking_search_margin rows. The clean-clone CI run at commit e77131c, the first timed with the sleep and release rows, took 70 min 17 s and 320.7 CPU-minutes, over the 60-minute and 180 CPU-minute budget; the CPU note has its table, and cpu_time is pending.
+     - Open; the CPU note holds the table. The wake block's 578-MOSFET counters made the tracking deck 2.9 times as costly, so the whole-circuit decks that judge the search carry their event-driven view, and the tracking deck's hold window now starts earlier at higher Voc, held at least 12 cycles after the search by the tracking_search_margin rows. The project's rows stand in the order of their runs' cost, so that no long run starts last. The clean-clone CI run at commit 5b214af took 105 min 35 s and 735.7 CPU-minutes on a machine that ran the decks about twice as slowly as at commit 8ea2283 (79 min 47 s, 357.7 CPU-minutes), over the 60-minute and 180 CPU-minute budget; the CPU note has its tables, and cpu_time is pending.
    * - R4
      - high
      - The logic left reset at VLOG 0 V after a 20 us cell ramp, and 1.24 V after a short sleep.

@@ -28,20 +28,22 @@ The datasheet (`doc/datasheet.md`) is the user guide. It gives every row of the 
 the project's own, with its typical and worst figure, where the worst occurs and whether it comes from
 the model, the schematic blocks or the extracted pump_core, sensor and comparator.
 
-The last `.ci/run` on a clean clone with an empty HOME (commit 8ea2283) exited 0 after 79 min 47 s
-and 357.7 CPU-minutes on an 8-core machine (320.7 at commit e77131c), over the 60-minute and 180 CPU-minute budget (pending,
-CPU note). pump_core, the sensor and the comparator each ended SIGNOFF PASS on their own
+The last `.ci/run` on a clean clone with an empty HOME (commit 5b214af) exited 0 after 105 min 35 s
+and 735.7 CPU-minutes on an 8-core machine that ran the decks about twice as slowly as at commit
+8ea2283 (79 min 47 s, 357.7 CPU-minutes), over the 60-minute and 180 CPU-minute budget (pending, CPU
+note). pump_core, the sensor and the comparator each ended SIGNOFF PASS on their own
 configurations, with zero DRC errors, an LVS match and their rows met on the extracted blocks. The
-whole circuit ended SIGNOFF OPEN with 46 of 48 rows met, including tracking at every corner (100.3 to
+whole circuit ended SIGNOFF OPEN with 47 of 49 rows met, including tracking at every corner (100.3 to
 101.2%), pump efficiency on the extracted core (91.7% at worst), the logic's release only with VLOG in
-its window at every corner, on a 1 ms and a 20 us cell ramp with VREF at 1.2 V before the cell rose
-and after a short sleep (VLOG 1.400 V at worst; that run had no case of a reference rising with the
-cell, release note), the sleep rows and the wake block's threshold (1.102 to 1.106 V over the corners). The open
-rows are model_copy_agreement, whose model reads M = 1 at Voc 1.0 V 32% high at tt, and sleep_current,
-66.3 nA at tt against 60 nA. All six planted faults were caught: the replica on the array's drain
-(LVS), the output switch on the wrong phase (pump_efficiency), the search keeping the slowest M
-(logic_bench), the integrator's first size (model_window_tracking), the wake comparator's inputs
-swapped (wake_voc) and the supply detector's inputs swapped (release_vlog_wake).
+its window at every corner, on a 1 ms and a 20 us cell ramp with VREF at 1.2 V before the cell rose,
+on a 20 us ramp with VREF from a bandgap on the cell and wake counters on transistors, and after a
+short sleep (VLOG 1.399 V at worst), the sleep rows and the wake block's threshold (1.102 to 1.106 V
+over the corners). The open rows are model_copy_agreement, whose model reads M = 1 at Voc 1.0 V 32%
+high at tt, and sleep_current, 65.5 nA at tt against 60 nA. All six planted faults were caught: the
+replica on the array's drain (LVS), the output switch on the wrong phase (pump_efficiency), the search
+keeping the slowest M (logic_bench), the integrator's first size (model_window_tracking), the wake
+comparator's inputs swapped (wake_voc) and the supply detector's inputs swapped
+(release_vlog_cell_ref, VLOG 0.688 to 0.869 V at release).
 
 `signoff/pending` lists every row that is not met yet, every part of the specification that is not
 built yet, and the reason for each. CI prints it.

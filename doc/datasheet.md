@@ -57,8 +57,8 @@ input low and released the logic at VLOG 0.002 to 0.98 V (release note). On its 
 the wake block clears at V_wake = 1.102 / 1.105 / 1.106 V at tt / ss_cold / ff_hot (wake_trip,
 schematic). In the whole circuit at tt (schematic blocks, extracted pump_core) the harvester sleeps
 after the search at Voc 0.5 V, stays asleep until Voc steps to 1.3 V, wakes within a cycle, leaves
-reset 31.5 cycles after the step and holds 100.6% of the best fixed M (sleep). Asleep it draws 66.3 /
-46.8 / 86.6 nA from the cell at tt / ss_cold / ff_hot (sleep_entry), against 0.29 uA awake; the
+reset 31.5 cycles after the step and holds 100.6% of the best fixed M (sleep). Asleep it draws 65.5 /
+47.0 / 85.1 nA from the cell at tt / ss_cold / ff_hot (sleep_entry), against 0.29 uA awake; the
 typical figure misses the 60 nA row by the wake counters' current (pending). The whole-circuit decks
 that judge the search run the counters as an event-driven view of the same stages (see Views).
 
@@ -98,7 +98,7 @@ and every input may swing to VBUF.
 ## Results
 
 The table comes from the whole `signoff run` of every configuration that `.ci/run` made on a clean
-clone with an empty HOME (commit e77131c), written by `tools/datasheet_rows.py` from that run's
+clone with an empty HOME (commit 5b214af), written by `tools/datasheet_rows.py` from that run's
 `spec/values.csv`. The whole circuit's configuration ended SIGNOFF OPEN, with model_copy_agreement
 and sleep_current missed at tt and on the pending list, and pump_core, sensor and comparator each
 ended SIGNOFF PASS.
@@ -106,7 +106,7 @@ Typical is the tt figure at each Voc or buffer voltage of the row, worst is the 
 limit over every corner, Voc, buffer voltage and mismatch sample. Source says what was simulated:
 the drawn blocks are their C-only extractions, with parallel units merged for pump_core and the
 sensor, so they carry wiring capacitance but no wiring resistance, and the model rows use the
-real-number model with parameters from block runs at the same corner. Rows after tracking_reset are
+real-number model with parameters from block runs at the same corner. Rows after flow_slack_fast are
 the project's own, from the design review. wake_voc and wake_voc_mismatch judge the wake block alone
 with the start-up detector.
 
@@ -116,9 +116,9 @@ with the start-up detector.
 | tracking | ≥ 85 | % | 101.2, 100.3 | 100.3 | tt vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
 | pump_efficiency | ≥ 55 | % | 91.85 | 91.73 | ff_hot vdd=1.8 voc=2.0 | extracted pump_core |
 | startup_enable | ≥ 0.75, ≤ 1.05 | V | 0.8966 | 0.8503 | ff_hot voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| startup_reach | ≥ 1.5 | V | 1.83 | 1.813 | ss_cold voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| startup_reach | ≥ 1.5 | V | 1.835 | 1.813 | ss_cold voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
 | enable_mismatch | ≥ 0.75, ≤ 1.05 | V | see worst | 0.864 | tt sample 5 | schematic |
-| controller_current | ≤ 0.8 | uA | 0.2909 | 0.2909 | tt | schematic blocks, extracted pump_core, sensor and comparator |
+| controller_current | ≤ 0.8 | uA | 0.289 | 0.289 | tt | schematic blocks, extracted pump_core, sensor and comparator |
 | regulation_vout | ≥ 1.33, ≤ 1.47 | V | 1.376, 1.382 | 1.37 | ss_cold vdd=1.6 | schematic |
 | regulation_mismatch | ≥ 1.33, ≤ 1.47 | V | see worst | 1.363 | tt vdd=1.6 sample 1 | schematic |
 | regulation_phase_margin | ≥ 50 | deg | 72.7, 67.11 | 67.11 | tt vdd=1.8 | schematic |
@@ -133,34 +133,35 @@ with the start-up detector.
 | flow_routing | ≤ 0 |  | 0 | 0 | tt | OpenROAD flow reports |
 | flow_slack_slow | ≥ 0 | ns | 1.446 | 1.446 | tt | OpenROAD flow reports |
 | flow_slack_fast | ≥ 0 | ns | 0.2131 | 0.2131 | tt | OpenROAD flow reports |
+| sleep_wakes | ≤ 0 |  | 0 | 0 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
+| wake_tracking | ≥ 85 | % | 100.6 | 100.6 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
+| wake_release | ≤ 64 | cycles | 31.5 | 31.5 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
+| wake_reset | ≤ 0 |  | 0 | 0 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_bottom_voc | ≥ 85 | % | 101.9 | 101.9 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_fast_ramp | ≥ 85 | % | see worst | 100.3 | ss_cold cell_c=1e-08 cell_r=100 clk_r=2000.0 ramp=2e-05 ref_r=10000.0 vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_search_margin_fast_ramp | ≥ 12 | cycles | see worst | 88.75 | ss_cold cell_c=1e-08 cell_r=100 clk_r=2000.0 ramp=2e-05 ref_r=10000.0 vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_mid_voc | ≥ 85 | % | 100.5 | 100.5 | tt vdd=1.8 voc=1.5 | schematic blocks, extracted pump_core, sensor and comparator |
+| tracking_low_buffer | ≥ 85 | % | 100.9, 100.2 | 100.2 | tt vdd=1.6 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| sleep_current | ≤ 0.06 | uA | 0.06553 | 0.06553 | tt voc=0.5 | schematic blocks, extracted pump_core, sensor and comparator |
+| sleep_current_corners | ≤ 0.15 | uA | 0.06553 | 0.08509 | ff_hot voc=0.5 | schematic blocks, extracted pump_core, sensor and comparator |
+| release_vlog_wake | ≥ 1.33 | V | see worst | 1.415 | ss_cold vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| release_wake_rises | ≥ 2, ≤ 2 |  | see worst | 2 | ss_cold vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| release_vlog | ≥ 1.33 | V | 1.402, 1.408 | 1.399 | ss_cold ramp=0.001 vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| sleep_above_ov | ≤ 0 |  | 0 | 0 | tt vdd=1.9 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| stop_above_ov | ≤ 0 |  | 0 | 0 | tt vdd=1.9 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| release_vlog_cell_ref | ≥ 1.33 | V | 1.404 | 1.404 | tt vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
+| wake_voc | ≥ 1.05, ≤ 1.2 | V | 1.102 | 1.102 | tt | schematic |
+| wake_voc_mismatch | ≥ 1.05, ≤ 1.2 | V | see worst | 1.1 | tt sample 5 | schematic |
 | tracking_reset | ≤ 0 |  | 0, 0 | 0 | tt vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core, sensor and comparator |
 | release_window | ≥ 1.4, ≤ 1.58 | V | 1.51 | 1.521 | ss_cold | schematic |
 | release_mismatch | ≥ 1.4, ≤ 1.58 | V | see worst | 1.538 | tt sample 4 | schematic |
 | enable_fast_ramp | ≥ 0.75, ≤ 1.05 | V | 0.8978 | 0.8478 | ff_hot | schematic |
-| tracking_low_buffer | ≥ 85 | % | 100.9, 100.2 | 100.2 | tt vdd=1.6 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| tracking_bottom_voc | ≥ 85 | % | 102.2 | 102.2 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| tracking_mid_voc | ≥ 85 | % | 100.5 | 100.5 | tt vdd=1.8 voc=1.5 | schematic blocks, extracted pump_core, sensor and comparator |
-| tracking_fast_ramp | ≥ 85 | % | see worst | 100.3 | ss_cold cell_c=1e-08 cell_r=100 clk_r=2000.0 ramp=2e-05 ref_r=10000.0 vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| tracking_search_margin_fast_ramp | ≥ 12 | cycles | see worst | 90.75 | ss_cold cell_c=1e-08 cell_r=100 clk_r=2000.0 ramp=2e-05 ref_r=10000.0 vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| release_vlog | ≥ 1.33 | V | 1.402, 1.409 | 1.4 | ss_cold ramp=0.001 vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| release_vlog_wake | ≥ 1.33 | V | see worst | 1.415 | ss_cold vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| release_wake_rises | ≥ 2, ≤ 2 |  | see worst | 2 | ss_cold vdd=1.8 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
 | tracking_search_margin | ≥ 12 | cycles | 29.75, 49.75 | 19.75 | ss_cold vdd=1.8 voc=1.2 | schematic blocks, extracted pump_core, sensor and comparator |
 | tracking_search_margin_low_buffer | ≥ 12 | cycles | 35.75, 45.75 | 35.75 | tt vdd=1.6 voc=1.2 | schematic blocks, extracted pump_core, sensor and comparator |
 | tracking_search_margin_mid_voc | ≥ 12 | cycles | 63.75 | 63.75 | tt vdd=1.8 voc=1.5 | schematic blocks, extracted pump_core, sensor and comparator |
 | tracking_search_margin_bottom_voc | ≥ 12 | cycles | 22.75 | 22.75 | tt vdd=1.8 voc=1.0 | schematic blocks, extracted pump_core, sensor and comparator |
 | model_window_tracking | ≥ 85 | % | 100 | 92.21 | ss_cold voc=2.0 | model in Icarus, parameters from block runs |
 | model_copy_agreement | ≤ 10 | % | 32.34 | 32.34 | tt voc=2.0 | model in Icarus, parameters from block runs |
-| wake_voc | ≥ 1.05, ≤ 1.2 | V | 1.102 | 1.102 | tt | schematic |
-| wake_voc_mismatch | ≥ 1.05, ≤ 1.2 | V | see worst | 1.1 | tt sample 5 | schematic |
-| sleep_current | ≤ 0.06 | uA | 0.06628 | 0.06628 | tt voc=0.5 | schematic blocks, extracted pump_core, sensor and comparator |
-| sleep_wakes | ≤ 0 |  | 0 | 0 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
-| wake_tracking | ≥ 85 | % | 100.6 | 100.6 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
-| wake_release | ≤ 64 | cycles | 31.5 | 31.5 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
-| wake_reset | ≤ 0 |  | 0 | 0 | tt vdd=1.8 voc=1.3 | schematic blocks, extracted pump_core, sensor and comparator |
-| sleep_current_corners | ≤ 0.15 | uA | 0.06628 | 0.0866 | ff_hot voc=0.5 | schematic blocks, extracted pump_core, sensor and comparator |
-| sleep_above_ov | ≤ 0 |  | 0 | 0 | tt vdd=1.9 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
-| stop_above_ov | ≤ 0 |  | 0 | 0 | tt vdd=1.9 voc=2.0 | schematic blocks, extracted pump_core, sensor and comparator |
 
 Each drawn block passes its own configuration with zero DRC errors in KLayout and Magic and an LVS
 match (same run):

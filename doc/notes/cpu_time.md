@@ -310,3 +310,103 @@ the same verdicts, the same release and sleep figures and all 5 faults caught, i
 CPU between two runs. Cutting CI back to
 its budget needs the whole-circuit decks' cost itself cut, since the tracking runs alone take 115
 CPU-minutes; that is on the pending list (`cpu_time`).
+
+## The clean-clone CI run at commit 0e39562, which did not finish
+
+`.ci/run` on a clean clone with an empty HOME at commit 0e39562 (the supply detector's mend and
+release_cell) had run for 115 minutes, and was still running the sleep deck with the planted faults to
+come, when it was stopped; CI's own run of that commit passed its 120-minute limit too. Its run
+folders give each run's span from its deck's writing to its log's last write:
+
+| Bench | Runs | Seconds in all | Each |
+|---|---|---|---|
+| tracking | 11 | 16,533 | 1,318 to 1,682 |
+| startup | 3 | 3,629 | 1,170 to 1,240 |
+| release | 6 | 3,510 | 486 to 778 |
+| sleep_entry | 3 | 3,308 | 1,074 to 1,118 |
+| tester | 26 | 3,237 | about 125 |
+| model | 3 | 2,269 | 727 to 771 |
+| wake_trip | 13 | 1,658 | about 127 |
+| release_cell | 3 | 1,349 | 423 to 464 |
+| controller | 1 | 1,295 | |
+| release_wake | 1 | 959 | |
+| ov_hold | 1 | 637 | |
+| regulation, pump_eff, enable_trip, sensor_loop, bias_start | 48 | 496 | |
+
+That is 38,880 s before the sleep deck (which had run 3 s), against 19,239 s of CPU for the whole of the run at commit
+e77131c. The circuit did not make the difference: `signoff sim signoff/foyerpump.toml tracking
+--corner tt --at vdd=1.8 --at voc=2.0` (the row's run and the fast-ramp run at tt), on worktrees of
+8b9dc02 (before the mend) and 4f173c6 side by side with nothing else running, took 2,600 and 2,659
+s of user time, with power_pct 100.3 on both and p_uw_m1 8.5214 against 8.5180 uW. The same deck ran
+526 to 754 s a run on eight slots at e77131c and about 1,300 s a run on four today, so this machine
+ran the decks about twice as slowly as it did then.
+
+### Step control on the first 0.6 ms of the tracking deck
+
+The first 0.6 ms (36 cycles) of that deck at tt, run alone with plain ngspice from its signoff
+folder, took 57 s of analysis: 4,543 accepted and 1,305 rejected time points, 21,720 Newton
+iterations, 41.5 s of it in loading the 489 MOSFETs' 2,785 equations. Side by side in sets of four
+to six:
+
+| Change | Iterations | Accepted points | Analysis time |
+|---|---|---|---|
+| none | 21,720 | 4,543 | 73.9 s |
+| abstol 1e-11 / 1e-10 | 21,450 / 20,952 | 4,537 / 4,434 | 69.9 / 69.1 s |
+| trtol 1 / 10, itl4 6 / 30 | 21,720 | 4,543 | 70.1 to 74.7 s |
+| xmu 0.3 / vntol 1e-5 | 21,758 / 21,535 | 4,499 / 4,536 | 76.0 / 76.0 s |
+| CLK a tanh edge of the same rise time instead of the pulse | 22,470 | 2,901 | 72.1 s |
+| the logic's and the counters' CLK inputs tied low | 21,805 / 22,202 | 4,536 / 4,550 | 71.5 / 73.2 s |
+| CLK held low | 2,824 | 735 | 9.5 s |
+
+No option moved the work by more than 4%. The clock's edges set it, and the digital blocks' clock
+inputs do not: it is the analog circuit's switching at each edge, about 300 Newton iterations an
+edge, which only fewer cycles or fewer whole-circuit runs can cut.
+
+### The order of the runs
+
+signoff started the runs in the order of the rows, eight at a time on the eight cores, the locked
+rows first. In that run
+the sleep deck (678 cycles, about 2,200 s here) and the three sleep_entry runs started 71 minutes in,
+after every other row. Placing the recorded spans on eight slots in that order gives 108 minutes for
+the rows; with the project's rows ordered by the cost of the runs they add, longest first, it gives
+86. The project's rows now stand in that order. Three more changes aim at the waits that are not rows:
+
+- The planted supply_detector_swapped fault is aimed at release_vlog_cell_ref (three runs of about
+  460 s) instead of release_vlog_wake (one of 959 s), expecting the three to run side by side; they
+  did not (below).
+- The model bench runs its decks that don't feed one another side by side, one ngspice thread each:
+  the wake block's two decks, pump_core at each forced M and the copy deck beside the parameter
+  decks, and the model's sweep once compiled. `signoff sim signoff/foyerpump.toml model --corner tt`
+  took 325 s of wall time and 667 s of user time, and printed every figure and the sweep table as CI
+  had; the planted integrator_first_size fault runs this bench at three corners.
+- `make test` runs the project's tests beside the sign-off runs instead of before them (250 tests,
+  467 s of wall time on their own).
+
+The release deck's runs on the 20 us ramp also stop 1 ms after the ramp's end, at 1.02 ms instead of
+2 ms, about half of the 1,995 s that those three runs took (release note).
+
+### The clean-clone CI run at commit 5b214af
+
+`.ci/run` on a clean clone with an empty HOME at commit 5b214af exited 0 after 105 min 35 s of wall
+time, with 44,139 s (735.7 CPU-minutes) of user time (`/usr/bin/time -v`), nothing else running on the
+machine. pump_core, the sensor and the comparator each ended SIGNOFF PASS; the whole circuit ended
+SIGNOFF OPEN with 47 of 49 spec items met (model_copy_agreement and sleep_current open and pending) in
+5,079 s and all 5 planted faults caught in 1,111 s. The install, the layouts, the extractions and the
+flow took the first 2.6 minutes, and the project's tests (250 passed, 468 s) ran beside the sign-off.
+
+| Part | Wall time | Against the run at 0e39562 |
+|---|---|---|
+| spec rows | 5,079 s (84.7 min) | 86 minutes placed from its spans in the new order; the last runs ended within 6 minutes of one another, the sleep deck (2,790 s, started 38 minutes in) last |
+| planted faults | 1,111 s | not reached there |
+| supply_detector_swapped | 1,109 s | signoff runs each fault's rows with `-j 1` (the fault's command line in its folder), so release_cell's three corners shared one job |
+| integrator_first_size | 1,050 s | the model bench at three corners one after another, 421, 328 and 301 s with its decks side by side; 727 to 771 s a corner among the rows at 0e39562 |
+
+Against the run at 8ea2283 (79 min 47 s, 357.7 CPU-minutes) the same decks cost about twice the CPU,
+as the side-by-side tracking runs above showed for this machine today, so the CPU figure says little
+about the project itself; the wall time came down from past 120 minutes to 105.6 by the order of the
+rows, the model bench's side-by-side decks and the project's tests beside the sign-off. It is still
+over the 60-minute limit and far over the budget of about 180 CPU-minutes, and cpu_time stays on the
+pending list: on a machine this slow, only fewer whole-circuit cycles bring it back (a shorter cell
+ramp in the tracking and sleep-entry decks, which precedes the search in all fourteen of their runs,
+is the next thing to try).
+

@@ -217,7 +217,10 @@ Window_tracking_pct is still the worst of Voc 1.0 to 2.0 V. You can rerun the sw
 kept parameter file with `make model-sweep-params` (about a minute in Icarus).
 
 `doc/model_sweep.csv` is from `make model` at tt (its sweep copied as `make model-sweep` does), with
-V_wake 1.102 V and a sleep current of 63.3 nA from the block runs. The sleep deck now sets
+V_wake 1.102 V and a sleep current of 63.3 nA from the block runs. The model bench at tt in the
+clean-clone CI run at commit 5b214af, with the supply detector as it is now, read every parameter of
+`tests/cases/model_params_tt.txt` within 0.1% (i_sleep 63.4 nA, V_wake 1.102 V), so the recorded
+sweep and parameter file were not made again. The sleep deck now sets
 chgtol=1e-16 and runs the six-NAND wake counters, which count; the earlier 66.0 nA was read on the
 two-phase counters, which did not (wake note), and with ngspice's default chgtol. From Voc 0.5 to
 0.95 V the model sleeps after every search and wakes only by the divider, since Voc never reaches

@@ -25,9 +25,9 @@ rise of RUNL and the number of rises. The rows are release_vlog (tt, ss_cold and
 from 0 V in 1 ms and in 20 us), release_vlog_wake and release_wake_rises (ss_cold), each VLOG at
 least 1.33 V, and tracking_fast_ramp with its search margin (tracking deck, ss_cold, 20 us ramp).
 release.sp stops 1 ms after the ramp's end, past the latest second release that the circuit before
-the mend showed (0.558 ms on the 20 us ramp, 1.442 ms on the 1 ms ramp); the runs on the 20 us ramp
-stopped at 2 ms before the CI run of commit 0e39562 (the note on simulation time), and at tt the
-shorter run read the same 1.4082 V.
+the mend showed (0.558 ms on the 20 us ramp, 1.442 ms on the 1 ms ramp). Up to commit 0e39562 the
+runs on the 20 us ramp also stopped at 2 ms (the note on simulation time); at tt the shorter run read
+the same 1.4082 V.
 
 On the circuit before the mend (`signoff sim signoff/foyerpump.toml release --corner
 tt,ss_cold,ff_hot` and `release_wake --corner ss_cold`; schematic blocks, pump_core, sensor and
@@ -181,7 +181,8 @@ schematic blocks with pump_core, sensor and comparator extracted):
 
 The planted swap of the detector's inputs (`tests/faults/supply_detector_swapped.patch`, now for the
 mended detector) released the logic at power-up with VLOG at 0.780 V in release_wake at ss_cold. The
-fault is aimed at release_vlog_cell_ref, whose three runs of about 8 minutes each are shorter than
-release_wake's one run of about 16 in CI: with the patch, `signoff sim signoff/foyerpump.toml
-release_cell --corner tt` (a worktree of the mended circuit) released the logic once, with VLOG at
-0.869 V.
+fault is now aimed at release_vlog_cell_ref: in the clean-clone CI run at commit 5b214af the patched
+copy released the logic once at each corner, with VLOG at 0.869 / 0.812 / 0.688 V at tt / ss_cold /
+ff_hot. signoff runs a fault's runs one at a time, so its three runs took 1,109 s there, about what
+release_wake's one run takes; the fault was moved in the expectation that the three would run side
+by side.
